@@ -36,7 +36,9 @@ xpreamp_b vdd 0 p_b n_b outp_b outn_b vdd 0 0 vdd ibias vbp preamp
 xlatch_b vdd 0 outp_b outn_b 0 latch_out_b latch
 
 * Preamp amplifying, P and N held at their stored levels
-* Noiseless 1 Tohm ties stand for the charge that holds P and N.
+* Noiseless 1 Gohm ties stand for the charge that holds P and N. With 1 Tohm the
+* junction leakage of the open offset ties pulled P and N 0.3 V off their stored
+* level in the operating point at ff_hot, and the preamp sat at the rail.
 vbs_c bs_c 0 0.9 ac 1
 vbr_c br_c 0 0.9
 xarray_c p_c n_c bs_c br_c vrefp vrefp vrefp vrefn vrefn vrefn
@@ -46,8 +48,8 @@ cwire_p_c p_c 0 20f
 cwire_n_c n_c 0 20f
 ehold_p hold_p 0 p_b 0 1
 ehold_n hold_n 0 n_b 0 1
-rhold_p p_c hold_p 1e12 noisy=0
-rhold_n n_c hold_n 1e12 noisy=0
+rhold_p p_c hold_p 1e9 noisy=0
+rhold_n n_c hold_n 1e9 noisy=0
 xpreamp_c vdd 0 p_c n_c outp_c outn_c 0 vdd 0 vdd ibias vbp preamp
 xlatch_c vdd 0 outp_c outn_c 0 latch_out_c latch
 
@@ -90,8 +92,9 @@ noise v(xlatch_l.dip, xlatch_l.din) vin_l dec 20 1k 10g
 setplot previous
 wrdata noise_latch.txt inoise_spectrum
 
-* Only vbs_c drives circuit C, so this gives alpha of P and the preamp gain.
-ac lin 1 1k 1k
+* Only vbs_c drives circuit C, so this gives alpha of P and the preamp gain. At
+* 100 kHz the 1 Gohm ties no longer shunt the array.
+ac lin 1 100k 100k
 let alpha = mag(v(p_c) - v(n_c))
 let gain = mag(v(outp_c) - v(outn_c)) / alpha
 echo "alpha = $&alpha"

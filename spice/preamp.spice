@@ -7,6 +7,8 @@ XMINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd
 XMINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * fixed part of the tail
+* 2.2 uA. The feedback below adds about 2.4 uA through its mirror and 0.6 uA from
+* its plate-side halves, leaving 2 uA a branch.
 XMTAIL TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * loads
@@ -18,16 +20,26 @@ XMDIOP OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.8 ad=0.1218 as=0
 XMDION OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * common-mode reference
+* A load diode at the diode's own current marks where the outputs should sit. It has
+* the load diodes' current density at half their current, 0.22 uA.
 XMREFD VREF VREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMREFS VREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* common-mode feedback
+* common-mode feedback into the tail
+* While AZ is on, the loads alone would restore the common mode of P and N with a time
+* constant near 120 ns. Each pfet pair compares one plate with VREF. Its plate-side half
+* returns to TAIL, and its reference-side half feeds the diode XMCMD, which XMCMM copies
+* four times into TAIL. With 1.2 uA the loop has the gain and crossover (14 dB, 4 MHz)
+* that 6.4 uA gave when the reference halves went to ground. A differential input cancels at
+* TAIL and CMG, and nothing here is switched, so the stored offset sees no new mismatch.
+* W/L = 8 keeps the pairs in weak inversion at 0.3 uA a device.
 XMCMTP CMSP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=3.98 ps=3.98
 XMCMTN CMSN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=3.98 ps=3.98
 XMCMIP TAIL INP CMSP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCMRP CMG VREF CMSP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCMIN TAIL INN CMSN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCMRN CMG VREF CMSN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L = 1 keeps the mirror's own pole well above the loop's crossover
 XMCMD CMG CMG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCMM TAIL CMG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

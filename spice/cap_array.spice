@@ -2,8 +2,10 @@
 .subckt cap_array P N BS BR DP2 DP1 DP0 DN2 DN1 DN0 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
 + TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0 VREFP VREFN AZ VDD VSS
 
-* Units are 3 x 3 um (about 20 fF, 0.15 % sigma). Each is its own instance so that it
-* draws its own mismatch.
+* Units are 3 x 3 um (about 20 fF). Each is its own instance so that it draws its own
+* mismatch. The kit's MIM card gives sigma(C)/C = 2.8 % um/sqrt(area), 0.93 % for a unit,
+* but the combined model library that the benches load draws only 0.47 % um/sqrt(area),
+* 0.15 % for a unit, so mismatch samples understate the unit spread by a factor of 6.
 
 * P sampling capacitor, 16 units
 XCP0 P BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3

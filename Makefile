@@ -2,11 +2,12 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-# Debian's python3 carries numpy and pytest for the tests and the bench scripts
+# Debian's python3 carries numpy and pytest for the tests and the bench scripts,
+# and matplotlib for the datasheet plots
 export PATH := $(CURDIR)/build/bin:$(PATH)
 PYTHON := build/bin/python3
 
-.PHONY: all setup test column signoff pending clean
+.PHONY: all setup test column signoff plots pending clean
 
 all: setup cosim
 
@@ -16,7 +17,7 @@ setup: build/setup.stamp
 
 build/setup.stamp:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ python3 python3-numpy python3-pytest > /dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ python3 python3-numpy python3-pytest python3-matplotlib > /dev/null
 	mkdir -p build/bin
 	ln -sf /usr/bin/python3 build/bin/python3
 	touch $@
@@ -31,6 +32,12 @@ column: all
 
 signoff: all
 	$(SIGNOFF) run signoff/column.toml
+
+# datasheet plots from the logs of the last full sign-off run; LABEL names that run
+PLOT_RUN ?= build/signoff/column/spec
+plots: setup
+	@test -n "$(LABEL)" || { echo "plots: give LABEL, the run that made the logs" >&2; exit 1; }
+	$(PYTHON) tools/plot_datasheet.py --run $(PLOT_RUN) --label "$(LABEL)"
 
 pending:
 	@cat signoff/pending

@@ -56,7 +56,7 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 |---|---|
 | `make column` | the main job: builds the controller library, runs the whole column at tt and prints the 18 codes against the ideal ones |
 | `make test` | builds everything from source and runs the tests (pytest, the logic bench and the co-simulation smoke test) |
-| `make crossings` | runs the short bench of every block at the crossing corners of `sweeps/crossings.toml`, outside CI, and writes `doc/crossings.md` (about 10 minutes on 3 cores) |
+| `make crossings` | runs the short bench of every block at the crossing corners of `sweeps/crossings.toml`, outside CI, and writes `doc/crossings.md` (about 6 minutes on 3 cores) |
 
 `make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. A clean CI run took 965 s (16 minutes) on 8 cores, 919 s of it in sign-off. The corner for `make column` can be changed with `CORNER=ss_cold`.
 

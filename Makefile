@@ -12,6 +12,7 @@ PYTHON := build/bin/python3
 all: setup cosim
 
 include mk/logic.mk
+include mk/crossings.mk
 
 setup: build/setup.stamp
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with what caused it and what fixed it. Figures are from schematic simulations at the corner named.
+Each entry is a failure met while building the column, with what caused it and what fixed it. Figures are from schematic simulations at the corner named.
 
 ## Pixel and column bench
 
@@ -59,3 +59,21 @@ Each entry is a failure met while building the first cut, with what caused it an
 ## Noise
 
 **Noise runs aborted.** ngspice aborts .noise when the named input source has no AC value. Each input source of the noise deck now carries `ac 1`, and the alpha measurement uses its own quiet source for the N-side bottom plate.
+
+## Power
+
+**The common-mode feedback took most of the column's power.** The first cut drew 28.3 µW at tt, and 19.5 µW of it went into the preamp. Each feedback pair had a 3.2 µA tail and sent the reference half of it straight to ground. We kept the pairs but sent their reference halves into an nfet diode that a 1:4 mirror copies into the preamp tail, while the plate halves still return to the tail. The attempts, each checked with the short benches at all four corners before the column ran:
+
+| attempt | change | preamp at tt | column at tt | what it showed |
+|---|---|---|---|---|
+| 1 | pairs of 0.6 µA at W/L = 8, 1:4 mirror into the tail, fixed tail cut to 2.2 µA | 5.6 µA | 18.8 µW, 18 of 18 | common-mode loop 14 dB with a 3.7 MHz crossover (13.7 dB and 3.8 MHz before), release error 0.030 mV at ss_cold and 0.087 mV at ss_hot without mismatch |
+| 2 | as 1, with the VBP branch and the common-mode reference halved (0.25 µA and 0.22 µA) | 5.4 µA | 18.1 µW, 18 of 18 at every corner | release error 0.015 mV at ss_cold without mismatch and at most 0.068 mV over 20 samples there, comparator offset at most 0.84 mV over 20 samples a corner, phase margins above 93° (cancellation) and 97° (common mode) |
+
+Attempt 2 is the design. The column load keeps its 2.2 µA, because the cut above was enough and the follower's settling stays as it was.
+
+## Benches
+
+**The noise bench held its amplifying preamp off the operating point.** The copy of the preamp that stands for the decision holds P and N through noiseless ties to the levels of the copy in offset storage. With 1 TΩ ties, 0.06 pA (tt) to 0.28 pA (ff, 85 C) of junction leakage from the open offset and X ties pulled P and N 63 mV to 283 mV low. The preamp gain then read 7.7 at tt and 4.0 at ss_hot instead of about 13, and at ff_hot the input pair was cut off and the estimate read several millivolts. The ties are now 1 GΩ, and alpha and the gain are taken at 100 kHz, above the 260 Hz pole that the ties make with the array. The gain is 13.5 to 14 at every corner, and the estimate fell from 0.58 mV to 0.50 mV at tt.
+
+**The mismatch samples draw a sixth of the MIM card's unit mismatch.** The combined models that every bench loads give the MIM a sigma of 0.47 %·µm/√area, 0.15 % for a 3 × 3 µm unit, while the kit's MIM card gives 2.8 %·µm/√area, 0.93 %. The shift_levels row therefore understated the unit spread. The dac_card deck adds the difference, 0.918 % of a unit times the square root of the group's units, as one capacitor beside each group, in mismatch samples only. Its own row holds the worst shift level to 0.25 LSBm over 20 samples a corner, and it gave at most 0.13 LSBm (ff_hot).
+

@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand.
-A second review of the plan added three cases (S1 to S3).
+A second review of the plan added three cases (S1 to S3), and a review of the revised plan (power target, layout, reconstruction) added five more (R1 to R5).
 The table keeps each finding with its failing case, its severity, the fix and the run that now covers it.
-Figures come from schematic simulations of the first cut (``signoff run signoff/column.toml``, or ``signoff sim`` of the bench named), since no block is drawn yet.
+Figures come from schematic simulations (``signoff run signoff/column.toml``, or ``signoff sim`` of the bench named), since no block is drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -93,10 +93,36 @@ Figures come from schematic simulations of the first cut (``signoff run signoff/
    * - S2
      - With AZ on and a fixed tail only the load diodes restore the common mode (tau about 120 ns), so P at cycle 8 minus N at cycle 20 freezes up to 12 mV at x.
      - serious
-     - Common-mode feedback from P and N into the preamp tail, always on, so nothing is switched between cancellation and conversion.
+     - Common-mode feedback from P and N into the preamp tail, always on, so nothing is switched between cancellation and conversion. Its reference halves reach the tail through a 1:4 mirror, which gives the loop gain of the first cut's 6.4 µA with 1.2 µA.
      - ``preamp_loop`` prints ``cm_phase_margin_deg`` (over 100 degrees); ``comparator`` prints ``release_error_mv`` (0.013 mV at tt, up to 0.23 mV over 20 samples at ss_hot).
    * - S3
      - The row phase of the shift order after reset was undefined, so a kept code could be paired with the wrong k.
      - serious
      - VALID stays low for the discarded conversion, the first valid conversion is row 0, and shift[3:0] holds the k of the code shown while VALID is high.
      - logic_bench checks all three; the column checker derives k from the row count of valid conversions and compares it with shift[3:0].
+   * - R1
+     - With P-side and N-side shift units in a checkerboard, X couples about 2.7 fF to the other X and 0.9 fF to the other side's plates, and level 8 lands near −0.45 LSBm. The unit mismatch is 0.93 % (the kit's MIM card), not the 0.15 % that the budget assumed, and takes about 0.15 LSBm of the row alone.
+     - serious
+     - The mismatch comment and the README's error budget now use 0.93 %. The combined models that the benches load draw only 0.15 % a unit, so an own deck (dac_card) adds the difference group by group. The shift block's halves, guards and the bridge resize belong to the drawn array.
+     - Row shift_levels_card_mismatch, 20 samples at every corner. The coupling part is not covered until the array is drawn (listed in ``signoff/pending``).
+   * - R2
+     - Cs units beside Cr units couple BR's swing into the floating BS and move Vs by 1.1 mV to 2.3 mV at x after every bright pixel.
+     - serious
+     - No Cs unit next to a Cr unit, separate BS and BR escapes, c(BS, BR) under 0.3 fF.
+     - Not covered yet, since the array is not drawn (listed in ``signoff/pending``).
+   * - R3
+     - At a 4.5 µm pitch capm.11 leaves no room to wire a bottom plate out between units.
+     - serious
+     - Bottom plates escape on metal 2 through one via2 tab a unit, pitch about 4.75 × 4.5 µm.
+     - Not covered yet, since the array is not drawn (listed in ``signoff/pending``).
+   * - R4
+     - The reconstruction placed a window sum of 63 at 352.8 mV and ended the c = 7 interval at 8Δ − kΔ/9, which gives 27.7 dB on a full-range sinusoid.
+     - minor
+     - Sum 63 placed at 375 mV, the c = 7 interval ends at full scale, k map from the sequencer's phases.
+     - Not covered yet, since the reconstruction is not written (listed in ``signoff/pending``).
+   * - R5
+     - The common-mode feedback is a second loop around the preamp, and no row held its stability.
+     - minor
+     - An own row holds its phase margin to 60° at every corner.
+     - Row cm_loop_phase_margin (``preamp_loop`` prints ``cm_phase_margin_deg``, 97° to 99° at the four corners).
+

@@ -15,26 +15,50 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COARSE_MV = 50.0
 
 
+RESULTS = ("ok", "WRONG", "MISPLACED")
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"plot_datasheet: no file {path}")
+    return path.read_text()
+
+
+def number(text, path):
+    try:
+        return float(text)
+    except ValueError:
+        raise SystemExit(f"plot_datasheet: {path}: {text!r} is not a number") from None
+
+
 def table(post_log):
+    """Rows of the column checker's table: conversion, x, placement, k, code, ideal, margin, result."""
     rows = []
-    for line in Path(post_log).read_text().split("\n"):
+    for line in read(post_log).split("\n"):
         words = line.split()
-        if len(words) == 7 and words[0].isdigit() and words[6] in ("ok", "WRONG"):
-            rows.append({"x": float(words[1]), "k": int(words[2]), "code": int(words[3]), "ideal": int(words[4]), "ok": words[6] == "ok"})
+        if words and words[0].isdigit() and words[-1] in RESULTS:
+            if len(words) != 8:
+                raise SystemExit(f"plot_datasheet: {post_log}: a table row of {len(words)} words: {line.strip()}")
+            rows.append({"x": number(words[1], post_log), "k": int(words[3]), "code": int(words[4]),
+                         "result": words[7]})
     if not rows:
         raise SystemExit(f"plot_datasheet: no conversion table in {post_log}")
     return rows
 
 
 def shift_errors(run_log):
-    found = {int(k): float(e) for k, e in re.findall(r"^level (\d) error (\S+) LSBm", Path(run_log).read_text(), re.M)}
-    if len(found) != 8:
-        raise SystemExit(f"plot_datasheet: {run_log} has {len(found)} shift levels, not 8")
+    found = {int(k): number(e, run_log) for k, e in re.findall(r"^level (\d) error (\S+) LSBm", read(run_log), re.M)}
+    if sorted(found) != list(range(1, 9)):
+        raise SystemExit(f"plot_datasheet: {run_log} has shift levels {sorted(found)}, not 1 to 8")
     return [found[k] for k in range(1, 9)]
 
 
 def noise_parts(post_log):
-    return {name: float(value) for name, value in re.findall(r"^noise_(\w+)_mv = (\S+)", Path(post_log).read_text(), re.M)}
+    parts = {name: number(value, post_log) for name, value in re.findall(r"^noise_(\w+)_mv = (\S+)", read(post_log), re.M)}
+    if not parts:
+        raise SystemExit(f"plot_datasheet: no noise parts in {post_log}")
+    return parts
 
 
 def main(argv=None):

@@ -11,6 +11,7 @@ PYTHON := build/bin/python3
 all: setup cosim
 
 include mk/logic.mk
+include mk/sweep.mk
 
 setup: build/setup.stamp
 

@@ -6,11 +6,12 @@ Column readout at 2 MS/s: pixel, column, controller and bench photodiode
 * 64 MHz clock, otherwise the 1 MS/s bench
 .param tclk=15.625n
 .param tper='32*tclk'
-.param t0='5*tclk'
-.param tm='t0+5*tper'
-.param tend='tm+19*tper+tclk'
-.param lsbm='0.05/9'
-.param xa='16.5*lsbm' xb='40.5*lsbm'
+
+* inputs A and B in LSBm, each at a fine-cell centre
+.param xa=16.5 xb=40.5
+
+* first guess of x against the photodiode target at this clock
+.param slope0=1.13 offset0=-0.080
 .include benches/column_core.inc
 
 .tran 0.5n {tend}

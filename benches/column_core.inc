@@ -1,5 +1,15 @@
 * Column bench body, shared by the 1 MS/s and 2 MS/s decks
 
+* The controller is held in reset before t0 and again in conversion 7.
+* Conversions 0 to 6 place the inputs, 8 is the discarded dark conversion and
+* the eighteen from 9 on are judged. The first reset lasts 24.5 cycles so that the
+* column line falls to 0 V as in the second, because the dark conversion after
+* each reset bootstraps PD above VDD by the rise of the column line.
+.param t0='25*tclk'
+.param tm='t0+8*tper'
+.param tend='tm+19*tper+tclk'
+.param lsbm='0.05/9'
+
 * Gear integration: with trapezoidal steps much longer than the 1 ns tracking of
 * the bench's hold nodes, those nodes ring and x scatters by a few mV.
 .options method=gear
@@ -66,7 +76,7 @@ aclock clock_control clk_d clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5 init_phase=180
 + rise_delay=1e-12 fall_delay=1e-12
 vrstn rstn_source 0 pwl(0 0 {t0-tclk/2} 0 {t0-tclk/2+1n} {vddd}
-+ {t0+4*tper-tclk/2} {vddd} {t0+4*tper-tclk/2+1n} 0 {tm-tclk/2} 0 {tm-tclk/2+1n} {vddd})
++ {t0+7*tper-tclk/2} {vddd} {t0+7*tper-tclk/2+1n} 0 {tm-tclk/2} 0 {tm-tclk/2+1n} {vddd})
 rrstn rstn_source rstn_a 1k
 crstn rstn_a 0 20f
 
@@ -132,14 +142,20 @@ cshift1 shift1_a 0 5f
 cshift0 shift0_a 0 5f
 
 * Bench photodiode
-* A junction of the kit with a photocurrent from mid cycle 23 to mid cycle 30. The
-* current stops once PD reaches the level at which a replica pixel, on its own
-* supply, shows the wanted x below the reset level of this conversion.
+* A junction of the kit with a photocurrent from mid cycle 23 to mid cycle 30 that
+* holds PD at the level where a replica pixel, on its own supply, shows the target
+* below the reset level of this conversion. The current may also flow back into PD:
+* the column line falls through the window and pulls PD down through the
+* follower, so a current that could only discharge PD would stop early and leave
+* small inputs on a floor of a few mV.
 xphotodiode 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20
 vlight light 0 pulse(0 1 {t0+23.5*tclk} 1n 1n {7*tclk-2n} {tper})
-bphoto pd 0 i='v(light)*min(100n, max(0, 2u*(v(pd)-v(pd_replica))))'
+bphoto pd 0 i='v(light)*min(1u, max(-1u, 20u*(v(pd)-v(pd_replica))))'
 
-* reset level of this conversion, held from the Vr release
+* levels of this conversion, held from the bottom-plate releases
+bvs_hold vs_hold 0 i='1m*v(shs_a)/vddd*(v(vs_hold)-v(col))'
+cvs_hold vs_hold 0 1p
+rvs_hold vs_hold 0 1e12
 bvr_hold vr_hold 0 i='1m*v(shr_a)/vddd*(v(vr_hold)-v(col))'
 cvr_hold vr_hold 0 1p
 rvr_hold vr_hold vr_start 1e12
@@ -157,37 +173,60 @@ cservo pd_replica 0 1p
 * Input order
 * Bench edges sit half a cycle away from the controller's. A source corner that
 * meets a bridge edge within rounding leaves ngspice a time step of 1e-21 s.
-* Integration in conversion j sets x of conversion j + 1: B after even j, A after odd j.
-* Preamble conversions 1, 2 and 3 take B, A and B, so 2 and 3 see the neighbours of the
-* judged ones. Conversion 4 is held in reset, and from conversion 6 A and B alternate.
-vwhich which 0 pulse(1 0 {t0+tper+21.5*tclk} 1n 1n {tper-2n} {2*tper})
-bwanted wanted 0 v='xa + (xb-xa)*v(which)'
+* Integration in conversion j sets x of conversion j + 1, A after even j and B
+* after odd j. Conversions 1 to 6 take A, B, A, B, A, B, and the judged ones from
+* 9 on start with A.
+vwhich which 0 pulse(0 1 {t0+tper+22.5*tclk} 1n 1n {tper-2n} {2*tper})
+btarget target 0 v='v(target_a) + (v(target_b)-v(target_a))*v(which)'
 
-* Calibration
-* The replica misses the dynamic coupling of the real PD, so x follows the
-* target as a*target + b. We read x of preamble conversions 2 and 3 and solve.
-.param slope0=1.0 offset0=-0.032
-.param target_a0='(xa-offset0)/slope0' target_b0='(xb-offset0)/slope0'
-vwin_sa win_sa 0 pwl(0 0 {t0+2*tper+7*tclk} 0 {t0+2*tper+7*tclk+1n} 1 {t0+2*tper+8*tclk-1n} 1 {t0+2*tper+8*tclk} 0)
-vwin_ra win_ra 0 pwl(0 0 {t0+2*tper+19*tclk} 0 {t0+2*tper+19*tclk+1n} 1 {t0+2*tper+20*tclk-1n} 1 {t0+2*tper+20*tclk} 0)
-vwin_sb win_sb 0 pwl(0 0 {t0+3*tper+7*tclk} 0 {t0+3*tper+7*tclk+1n} 1 {t0+3*tper+8*tclk-1n} 1 {t0+3*tper+8*tclk} 0)
-vwin_rb win_rb 0 pwl(0 0 {t0+3*tper+19*tclk} 0 {t0+3*tper+19*tclk+1n} 1 {t0+3*tper+20*tclk-1n} 1 {t0+3*tper+20*tclk} 0)
-bhold_sa hold_sa 0 i='1m*v(win_sa)*(v(hold_sa)-v(col))'
-bhold_ra hold_ra 0 i='1m*v(win_ra)*(v(hold_ra)-v(col))'
-bhold_sb hold_sb 0 i='1m*v(win_sb)*(v(hold_sb)-v(col))'
-bhold_rb hold_rb 0 i='1m*v(win_rb)*(v(hold_rb)-v(col))'
-chold_sa hold_sa 0 1p
-chold_ra hold_ra 0 1p
-chold_sb hold_sb 0 1p
-chold_rb hold_rb 0 1p
-rhold_sa hold_sa 0 1e12
-rhold_ra hold_ra 0 1e12
-rhold_sb hold_sb 0 1e12
-rhold_rb hold_rb 0 1e12
-vcalibrated calibrated 0 pwl(0 0 {t0+3*tper+21.5*tclk} 0 {t0+3*tper+21.5*tclk+1n} 1)
-bslope slope 0 v='slope0 + v(calibrated)*(((v(hold_rb)-v(hold_sb))-(v(hold_ra)-v(hold_sa)))/(target_b0-target_a0) - slope0)'
-boffset offset 0 v='offset0 + v(calibrated)*((v(hold_ra)-v(hold_sa))-v(slope)*target_a0 - offset0)'
-btarget target 0 v='(v(wanted)-v(offset))/v(slope)'
+* Input placement
+* The replica misses the reset feedthrough and the bootstrapping of the real PD,
+* and x also depends a little on the conversions before, so x is not quite the
+* target. x of each preamble conversion is kept, and each input's target takes
+* two Newton steps: A from conversions 3 and 5, B from 4 and 6. The step divides
+* by the slope of x against the target, measured between conversions 2 and 3
+* unless the inputs lie within a coarse step of each other.
+* Conversions 1 and 2 see the history of the first two judged ones, a dark
+* conversion after a long reset and then A. They take the same targets as
+* conversions 3 and 4, and the differences correct the first judged A and B.
+.param input_a='xa*lsbm' input_b='xb*lsbm'
+.param target_a0='(input_a-offset0)/slope0' target_b0='(input_b-offset0)/slope0'
+.param secant='abs(xb-xa) >= 9 ? 1 : 0'
+.param secant_span='abs(xb-xa) >= 9 ? target_b0-target_a0 : 1'
+vinput_a input_a 0 {input_a}
+vinput_b input_b 0 {input_b}
+bx x 0 v='v(vr_hold)-v(vs_hold)'
+xkeep1 x x1 keep1 keep
+xkeep2 x x2 keep2 keep
+xkeep3 x x3 keep3 keep
+xkeep4 x x4 keep4 keep
+xkeep5 x x5 keep5 keep
+xkeep6 x x6 keep6 keep
+vkeep1 keep1 0 pwl(0 0 {t0+tper+20.5*tclk} 0 {t0+tper+20.5*tclk+1n} 1 {t0+tper+21.5*tclk-1n} 1 {t0+tper+21.5*tclk} 0)
+vkeep2 keep2 0 pwl(0 0 {t0+2*tper+20.5*tclk} 0 {t0+2*tper+20.5*tclk+1n} 1 {t0+2*tper+21.5*tclk-1n} 1 {t0+2*tper+21.5*tclk} 0)
+vkeep3 keep3 0 pwl(0 0 {t0+3*tper+20.5*tclk} 0 {t0+3*tper+20.5*tclk+1n} 1 {t0+3*tper+21.5*tclk-1n} 1 {t0+3*tper+21.5*tclk} 0)
+vkeep4 keep4 0 pwl(0 0 {t0+4*tper+20.5*tclk} 0 {t0+4*tper+20.5*tclk+1n} 1 {t0+4*tper+21.5*tclk-1n} 1 {t0+4*tper+21.5*tclk} 0)
+vkeep5 keep5 0 pwl(0 0 {t0+5*tper+20.5*tclk} 0 {t0+5*tper+20.5*tclk+1n} 1 {t0+5*tper+21.5*tclk-1n} 1 {t0+5*tper+21.5*tclk} 0)
+vkeep6 keep6 0 pwl(0 0 {t0+6*tper+20.5*tclk} 0 {t0+6*tper+20.5*tclk+1n} 1 {t0+6*tper+21.5*tclk-1n} 1 {t0+6*tper+21.5*tclk} 0)
+
+* steps, each taken in mid cycle 22 of its conversion
+vstep3 step3 0 pwl(0 0 {t0+3*tper+22.5*tclk} 0 {t0+3*tper+22.5*tclk+1n} 1)
+vstep4 step4 0 pwl(0 0 {t0+4*tper+22.5*tclk} 0 {t0+4*tper+22.5*tclk+1n} 1)
+vstep5 step5 0 pwl(0 0 {t0+5*tper+22.5*tclk} 0 {t0+5*tper+22.5*tclk+1n} 1)
+vstep6 step6 0 pwl(0 0 {t0+6*tper+22.5*tclk} 0 {t0+6*tper+22.5*tclk+1n} 1)
+vfirst_a first_a 0 pwl(0 0 {t0+8*tper+22.5*tclk} 0 {t0+8*tper+22.5*tclk+1n} 1 {t0+9*tper+22.5*tclk} 1 {t0+9*tper+22.5*tclk+1n} 0)
+vfirst_b first_b 0 pwl(0 0 {t0+9*tper+22.5*tclk} 0 {t0+9*tper+22.5*tclk+1n} 1 {t0+10*tper+22.5*tclk} 1 {t0+10*tper+22.5*tclk+1n} 0)
+bslope slope 0 v='slope0 + v(step3)*secant*((v(x2)-v(x3))/secant_span - slope0)'
+btarget_a target_a 0 v='target_a0 + (v(step3)*(v(input_a)-v(x3)) + v(step5)*(v(input_a)-v(x5))
++ - v(first_a)*(v(x1)-v(x3)))/v(slope)'
+btarget_b target_b 0 v='target_b0 + (v(step4)*(v(input_b)-v(x4)) + v(step6)*(v(input_b)-v(x6))
++ - v(first_b)*(v(x2)-v(x4)))/v(slope)'
+
+.subckt keep in out window
+bkeep out 0 i='1m*v(window)*(v(out)-v(in))'
+ckeep out 0 1p
+rkeep out 0 1e12
+.ends keep
 
 * Sampler on-resistance over the column range
 * A copy of the sampler passes 1 mV from a ramp that sweeps 0.45 V to 1.35 V,
@@ -205,9 +244,15 @@ bron ron_kohm 0 v='1e-6/max(abs(i(vsense)),1e-15)'
 .meas tran ivrefp_avg avg i(vvrefp) from={tm+tper} to={tm+19*tper}
 .meas tran ivrefn_avg avg i(vvrefn) from={tm+tper} to={tm+19*tper}
 .meas tran sampler_ron_max_kohm max v(ron_kohm) from={0.05*tend} to={0.95*tend}
-.meas tran calibration_slope find v(slope) at={tm}
-.meas tran calibration_offset_mv find par('1000*v(offset)') at={tm}
-
+.meas tran input_a_mv find par('1000*v(input_a)') at={tm}
+.meas tran input_b_mv find par('1000*v(input_b)') at={tm}
+.meas tran placement_slope find v(slope) at={tm}
+.meas tran history_a_mv find par('1000*(v(x1)-v(x3))') at={tm}
+.meas tran history_b_mv find par('1000*(v(x2)-v(x4))') at={tm}
+.meas tran miss_a_mv find par('1000*(v(input_a)-v(x3))') at={tm}
+.meas tran miss_b_mv find par('1000*(v(input_b)-v(x4))') at={tm}
+.meas tran residual_a_mv find par('1000*(v(input_a)-v(x5))') at={tm}
+.meas tran residual_b_mv find par('1000*(v(input_b)-v(x6))') at={tm}
 .control
 run
 linearize v(col) v(shs_a) v(shr_a) v(valid_a) v(code2_a) v(code1_a) v(code0_a)
@@ -216,4 +261,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata column_wave.txt v(col) v(shs_a) v(shr_a) v(valid_a) v(code2_a) v(code1_a) v(code0_a)
 + v(shift3_a) v(shift2_a) v(shift1_a) v(shift0_a) v(cp1_a) v(cp0_a) v(rstn_a)
+* In batch mode ngspice runs the deck's .tran once more after this block unless it quits here.
+quit
 .endc

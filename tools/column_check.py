@@ -18,6 +18,9 @@ SHIFT_ORDER = ((0, 7, 3), (6, 5, 2), (4, 1, 8))
 LOGIC = ("shs", "shr", "valid", "code2", "code1", "code0", "shift3", "shift2", "shift1", "shift0", "cp1", "cp0", "rstn")
 WAVES = ("time", "col") + LOGIC
 SUPPLIES = ("ivdd_avg", "ivrefp_avg", "ivrefn_avg")
+INPUTS = ("input_a_mv", "input_b_mv")
+PLACEMENT_LSBM = 0.1
+CENTRES = (0.5, 62.5)
 
 
 class CheckError(Exception):
@@ -35,6 +38,20 @@ def thresholds():
 
 def margin_lsbm(x):
     return float(np.min(np.abs(thresholds() - x)) / LSBM)
+
+
+def wanted_inputs(figures):
+    """Inputs A and B in volts, each a fine-cell centre (n + 0.5) LSBm within CENTRES."""
+    inputs = []
+    for name in INPUTS:
+        value = figures[name]
+        cells = value / 1e3 / LSBM
+        if not math.isfinite(cells) or abs(cells - 0.5 - round(cells - 0.5)) > 1e-3 \
+                or not CENTRES[0] - 1e-3 <= cells <= CENTRES[1] + 1e-3:
+            raise CheckError(f"{name} = {value} mV is not a fine-cell centre from "
+                             f"{CENTRES[0]} to {CENTRES[1]} LSBm")
+        inputs.append((round(cells - 0.5) + 0.5) * LSBM)
+    return inputs
 
 
 def read_waves(path):
@@ -81,6 +98,11 @@ def at(waves, name, when):
     return float(np.interp(when, waves["time"], waves[name]))
 
 
+def before(waves, name, when):
+    """The last point of the wave at or before the given time."""
+    return float(waves[name][max(0, np.searchsorted(waves["time"], when, side="right") - 1)])
+
+
 def conversions(waves):
     """One record for each conversion that sampled both levels and showed its result."""
     logic_high = max(float(np.max(waves[name])) for name in ("shs", "shr"))
@@ -104,7 +126,9 @@ def conversions(waves):
         if not vs_at or not vr_at or shown > waves["time"][-1]:
             continue
         bit = lambda name, when=shown: at(waves, name, when) > level
-        x = at(waves, "col", vr_at[0]) - at(waves, "col", vs_at[0])
+        # The sampler's charge injection kicks COL just after each release, and the
+        # waves come on a 1 ns grid, so COL is read at the last point before the edge.
+        x = before(waves, "col", vr_at[0]) - before(waves, "col", vs_at[0])
         records.append({
             "start": start, "x": x,
             "valid": bit("valid"),
@@ -115,8 +139,8 @@ def conversions(waves):
     return records
 
 
-def judge(records):
-    """Mark each kept conversion against the ideal quantizer. The first one after reset is discarded."""
+def judge(records, inputs):
+    """Mark each kept conversion against the ideal quantizer and its wanted input. The first one after reset is discarded."""
     if not records:
         raise CheckError("no complete conversion")
     if records[0]["valid"]:
@@ -127,7 +151,10 @@ def judge(records):
         record["k"] = SHIFT_ORDER[row % 3][phase] if phase < 3 else None
         record["ideal"] = ideal_code(record["x"], record["k"]) if record["k"] is not None else None
         record["margin"] = margin_lsbm(record["x"])
-        record["correct"] = record["valid"] and record["shift"] == record["k"] and record["code"] == record["ideal"]
+        record["placement"] = (record["x"] - inputs[row % 2]) / LSBM
+        record["misplaced"] = abs(record["placement"]) > PLACEMENT_LSBM
+        record["correct"] = record["valid"] and record["shift"] == record["k"] and record["code"] == record["ideal"] \
+            and not record["misplaced"]
     return kept
 
 
@@ -145,22 +172,26 @@ def main(argv=None):
         if not math.isfinite(args.vdd) or args.vdd <= 0:
             raise CheckError("the supply voltage is unknown: give --vdd or SIGNOFF_VDD")
         folder = Path(args.dir)
-        kept = judge(conversions(read_waves(folder / "column_wave.txt")))
-        currents = read_figures(folder / "run.log", SUPPLIES)
+        records = conversions(read_waves(folder / "column_wave.txt"))
+        figures = read_figures(folder / "run.log", SUPPLIES + INPUTS)
+        kept = judge(records, wanted_inputs(figures))
     except (CheckError, BenchLogError) as error:
         print(f"column_check: {error}", file=sys.stderr)
         return 1
-    print("conversion   x (mV)  k  code  ideal  margin (LSBm)  result")
+    print("conversion   x (mV)  placement (LSBm)  k  code  ideal  margin (LSBm)  result")
     for index, record in enumerate(kept, 1):
-        print(f"{index:10d}  {record['x'] * 1e3:7.2f}  {record['shift']}  {record['code']:4d}  {record['ideal']!s:>5}"
-              f"  {record['margin']:13.2f}  {'ok' if record['correct'] else 'WRONG'}")
+        result = "MISPLACED" if record["misplaced"] else "ok" if record["correct"] else "WRONG"
+        print(f"{index:10d}  {record['x'] * 1e3:7.2f}  {record['placement']:+16.3f}  {record['shift']}  {record['code']:4d}"
+              f"  {record['ideal']!s:>5}  {record['margin']:13.2f}  {result}")
     print(f"correct_codes = {sum(record['correct'] for record in kept)}")
+    print(f"misplaced_inputs = {sum(record['misplaced'] for record in kept)}")
+    print(f"placement_error_lsbm = {max(abs(record['placement']) for record in kept):.4f}")
     print(f"kept_conversions = {len(kept)}")
     counts = [sum(record["shift"] == k for record in kept) for k in range(9)]
     print(f"shifts_converted = {sum(count > 0 for count in counts)}")
     print(f"shifts_twice = {sum(count >= 2 for count in counts)}")
     print(f"min_margin_lsbm = {min(record['margin'] for record in kept):.4f}")
-    print(f"analog_power_uw = {power_uw(currents, args.vdd):.4f}")
+    print(f"analog_power_uw = {power_uw(figures, args.vdd):.4f}")
     return 0
 
 

@@ -19,8 +19,8 @@ def table(post_log):
     rows = []
     for line in Path(post_log).read_text().split("\n"):
         words = line.split()
-        if len(words) == 7 and words[0].isdigit() and words[6] in ("ok", "WRONG"):
-            rows.append({"x": float(words[1]), "k": int(words[2]), "code": int(words[3]), "ideal": int(words[4]), "ok": words[6] == "ok"})
+        if len(words) == 8 and words[0].isdigit() and words[7] in ("ok", "WRONG", "MISPLACED"):
+            rows.append({"x": float(words[1]), "k": int(words[3]), "code": int(words[4]), "ideal": int(words[5]), "ok": words[7] == "ok"})
     if not rows:
         raise SystemExit(f"plot_datasheet: no conversion table in {post_log}")
     return rows

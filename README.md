@@ -59,6 +59,8 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 
 `make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. A clean CI run took 965 s (16 minutes) on 8 cores, 919 s of it in sign-off. The corner for `make column` can be changed with `CORNER=ss_cold`.
 
+`make column-sweep` runs the column bench for six pairs of inputs at tt and ss_cold, nominal and with two mismatch samples each, three simulations at a time. It is not part of CI. Its table goes to `build/column_sweep/table.csv` and its page to `doc/column_sweep.md`, and it fails when a run leaves no result.
+
 ## Design
 
 ### Signal chain
@@ -155,13 +157,19 @@ The linear sum is above the 2.78 mV margin, although the parts are unlikely to l
 | dac | `benches/dac.sp` | DAC levels as differential top-plate steps, shift error against k/9 of the coarse step, driver settling, hold drift |
 | comparator | `benches/comparator.sp` | offset after cancellation, one transient on the column's own sequence with steps on BS and BR, and the frozen release error |
 | preamp_loop | `benches/preamp_loop.sp` | Tian-probe loop gain of the cancellation loop and of the common-mode loop with the array as load, output common mode, tail Vds |
-| column | `benches/column.sp` | pixel, column and co-simulated controller: a discarded dark conversion then 18 at 1 MS/s, codes, margins, power, sampler on-resistance |
+| column | `benches/column.sp` | pixel, column and co-simulated controller: a discarded dark conversion then 18 at 1 MS/s, codes, input placement, margins, power, sampler on-resistance |
 | column_2msps | `benches/column_2msps.sp` | the same at 64 MHz |
 | noise | `benches/noise.sp` | .noise of follower and sampler, preamp loop, preamp and latch, combined into an input-referred estimate, with a kT/C check on an RC |
 | logic | `make logic-bench` | self-checking controller bench and reset test in Icarus |
 | flow | `flow/run.sh` | the controller through the stock OpenROAD flow on sky130hd |
 
-The column bench places its two inputs at fine-cell centres, 91.7 mV and 225 mV, and alternates them so that a bright input follows a dark one. col_phase runs 0, 0, 0, 1, 1, 1, 2, 2, 2 twice, so each input meets all nine shifts. The bench photodiode is a kit junction with a photocurrent that flows from mid cycle 23 to mid cycle 30 and stops at a level set through a replica pixel. A preamble of four conversions before a controller reset reads x of two of them and corrects that level, because the replica misses the reset feedthrough and the bootstrapping of the floating PD. `tools/column_check.py` reads x from COL at the two bottom-plate releases and judges each code against the ideal code of that x, with k taken from the shift order and compared with shift[3:0]. The inputs land within 0.2 mV of the cell centres, except the first judged one, which follows the dark conversion and lands up to 2 mV off at ff_hot. The printed smallest margin is therefore below 0.5 LSBm at some corners.
+The column bench places its two inputs A and B at fine-cell centres and alternates them, so that a bright input follows a dark one. The deck parameters xa and xb give the centres in LSBm (16.5 and 40.5 by default, that is 91.7 mV and 225 mV), and any pair from 0.5 to 62.5 can be run, for example with `signoff sim signoff/column.toml column --at xa=0.5 --at xb=62.5`. col_phase runs 0, 0, 0, 1, 1, 1, 2, 2, 2 twice, so each input meets all nine shifts.
+
+The bench photodiode is a kit junction with a photocurrent that flows from mid cycle 23 to mid cycle 30 and holds PD at a level set through a replica pixel. The current may also flow back into PD, because the column line falls through the whole window and pulls PD down through the follower. A current that could only discharge PD would stop early and leave small inputs on a floor of a few millivolts.
+
+The replica misses the reset feedthrough and the bootstrapping of the floating PD, and x also depends a little on the conversions before it. A preamble of seven conversions before the controller reset therefore places the inputs. The bench reads x of six of them from COL and takes two Newton steps on the target of each input. The step divides by the slope of x against the target, which the bench measures between A and B unless they lie within a coarse step of each other. The first two preamble conversions follow a long reset and a dark conversion, as the first two judged ones do, so the differences against later conversions at the same targets correct the first judged A and B alone. The deck prints the wanted inputs (input_a_mv, input_b_mv), the measured slope and the preamble's misses.
+
+`tools/column_check.py` reads x from COL at the two bottom-plate releases and judges each code against the ideal code of that x, with k taken from the shift order and compared with shift[3:0]. It also compares each x with its wanted centre, A for the first judged conversion and then B and A in turn. An input more than 0.1 LSBm from its centre is marked MISPLACED, is not counted among the correct codes and is counted in misplaced_inputs, and the worst distance is printed as placement_error_lsbm. The inputs land within 0.07 LSBm of their centres at every corner, and `doc/column_sweep.md` shows the same for six pairs across the range.
 
 ## Layout of the repository
 

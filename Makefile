@@ -13,6 +13,7 @@ all: setup cosim
 
 include mk/logic.mk
 include mk/crossings.mk
+include mk/sweep.mk
 
 setup: build/setup.stamp
 

@@ -11,7 +11,7 @@ Column readout at 1 MS/s: pixel, column, controller and bench photodiode
 .param xa=16.5 xb=40.5
 
 * first guess of x against the photodiode target at this clock
-.param slope0=1.17 offset0=-0.160
+.param slope0=1.17 offset0=-0.121
 .include benches/column_core.inc
 
 .tran 1n {tend}

@@ -11,7 +11,7 @@ Column readout at 2 MS/s: pixel, column, controller and bench photodiode
 .param xa=16.5 xb=40.5
 
 * first guess of x against the photodiode target at this clock
-.param slope0=1.13 offset0=-0.080
+.param slope0=1.13 offset0=-0.041
 .include benches/column_core.inc
 
 .tran 0.5n {tend}

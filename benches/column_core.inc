@@ -144,13 +144,27 @@ cshift0 shift0_a 0 5f
 * Bench photodiode
 * A junction of the kit with a photocurrent from mid cycle 23 to mid cycle 30 that
 * holds PD at the level where a replica pixel, on its own supply, shows the target
-* below the reset level of this conversion. The current may also flow back into PD:
-* the column line falls through the window and pulls PD down through the
-* follower, so a current that could only discharge PD would stop early and leave
-* small inputs on a floor of a few mV.
+* below the column level of a second replica held in reset. The current may also
+* flow back into PD: the column line falls through the window and pulls PD down
+* through the follower, so a current that could only discharge PD would stop early
+* and leave small inputs on a floor of a few mV.
 xphotodiode 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20
 vlight light 0 pulse(0 1 {t0+23.5*tclk} 1n 1n {7*tclk-2n} {tper})
 bphoto pd 0 i='v(light)*min(1u, max(-1u, 20u*(v(pd)-v(pd_replica))))'
+
+* replica pixels, one servoed to the target and one in reset
+* The reset replica is the reference, not the reset level of the last conversion.
+* That level leans on the bottom plate BR's state before its window, and at ss_cold
+* it came out 0.2 mV higher in the judged dark conversion than in the preamble's.
+vreplica vdd_replica 0 {vdd}
+ireplica vdd_replica ibias_replica dc 1u
+xbias_replica vdd_replica 0 ibias_replica vbp_replica bias
+xload_replica col_replica ibias_replica 0 column_load
+xpixel_replica vdd_replica pd_replica vdd_replica 0 col_replica 0 pixel
+xload_reset col_reset ibias_replica 0 column_load
+xpixel_reset vdd_replica vdd_replica vdd_replica 0 col_reset 0 pixel
+bservo pd_replica 0 i='1e-4*(v(col_replica)-(v(col_reset)-v(target)))'
+cservo pd_replica 0 1p
 
 * levels of this conversion, held from the bottom-plate releases
 bvs_hold vs_hold 0 i='1m*v(shs_a)/vddd*(v(vs_hold)-v(col))'
@@ -158,17 +172,7 @@ cvs_hold vs_hold 0 1p
 rvs_hold vs_hold 0 1e12
 bvr_hold vr_hold 0 i='1m*v(shr_a)/vddd*(v(vr_hold)-v(col))'
 cvr_hold vr_hold 0 1p
-rvr_hold vr_hold vr_start 1e12
-vvr_start vr_start 0 1
-
-* replica pixel, servoed to the target
-vreplica vdd_replica 0 {vdd}
-ireplica vdd_replica ibias_replica dc 1u
-xbias_replica vdd_replica 0 ibias_replica vbp_replica bias
-xload_replica col_replica ibias_replica 0 column_load
-xpixel_replica vdd_replica pd_replica vdd_replica 0 col_replica 0 pixel
-bservo pd_replica 0 i='1e-4*(v(col_replica)-(v(vr_hold)-v(target)))'
-cservo pd_replica 0 1p
+rvr_hold vr_hold 0 1e12
 
 * Input order
 * Bench edges sit half a cycle away from the controller's. A source corner that

@@ -166,7 +166,7 @@ The linear sum is above the 2.78 mV margin, although the parts are unlikely to l
 
 The column bench places its two inputs A and B at fine-cell centres and alternates them, so that a bright input follows a dark one. The deck parameters xa and xb give the centres in LSBm (16.5 and 40.5 by default, that is 91.7 mV and 225 mV), and any pair from 0.5 to 62.5 can be run, for example with `signoff sim signoff/column.toml column --at xa=0.5 --at xb=62.5`. col_phase runs 0, 0, 0, 1, 1, 1, 2, 2, 2 twice, so each input meets all nine shifts.
 
-The bench photodiode is a kit junction with a photocurrent that flows from mid cycle 23 to mid cycle 30 and holds PD at a level set through a replica pixel. The current may also flow back into PD, because the column line falls through the whole window and pulls PD down through the follower. A current that could only discharge PD would stop early and leave small inputs on a floor of a few millivolts.
+The bench photodiode is a kit junction with a photocurrent that flows from mid cycle 23 to mid cycle 30 and holds PD at a level set through a replica pixel, the target below the column level of a second replica held in reset. The current may also flow back into PD, because the column line falls through the whole window and pulls PD down through the follower. A current that could only discharge PD would stop early and leave small inputs on a floor of a few millivolts.
 
 The replica misses the reset feedthrough and the bootstrapping of the floating PD, and x also depends a little on the conversions before it. A preamble of seven conversions before the controller reset therefore places the inputs. The bench reads x of six of them from COL and takes two Newton steps on the target of each input. The step divides by the slope of x against the target, which the bench measures between A and B unless they lie within a coarse step of each other. The first two preamble conversions follow a long reset and a dark conversion, as the first two judged ones do, so the differences against later conversions at the same targets correct the first judged A and B alone. The deck prints the wanted inputs (input_a_mv, input_b_mv), the measured slope and the preamble's misses.
 

@@ -68,7 +68,7 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 
 The pixel is a 3T cell. A pfet_01v8 resets the photodiode to VDD, an nfet_01v8_lvt source follower drives the column line, and a pfet_01v8 select sits on the follower's drain. The column load is a 2 µA nfet mirror of the 1 µA bench reference. The sampler puts Vs on the bottom plate of Cs (BS) and Vr on the bottom plate of Cr (BR) through lvt transmission gates, and a third gate shorts BS to BR for the conversion. Each side of the capacitor DAC holds Cs (16 units), MSB groups of 4, 2 and 1 units, a termination unit and a bridge to a floating node with eight shift units. The bridge is one MIM of Cu + C_X/8 (20.41 fF against a 19.85 fF unit), so each shift unit weighs one ninth of an MSB unit. Δ = 2·Cu·(VREFP − VREFN)/C_S = 50 mV with VREFP − VREFN = 0.4 V.
 
-The comparator is a static preamplifier with input offset storage in front of a double-tail latch. While AZ is high each input gate is tied to its own drain, so the preamp offset is stored on the array. Always-on common-mode feedback from P and N into the preamp tail settles the common mode of both plates during sampling. A switch (PEQ) shorts the preamp outputs while the DAC moves. Eleven dac_drivers switch the bottom plates between VREFN = 0.7 V and VREFP = 1.1 V with lvt inverters, and every switch gate is buffered on VDD.
+The comparator is a static preamplifier with input offset storage in front of a double-tail latch. While AZ is high each input gate is tied to its own drain, so the preamp offset is stored on the array. Always-on common-mode feedback from P and N into the preamp tail settles the common mode of both plates during sampling. Each of its two pfet pairs compares one plate with a reference diode. The plate-side halves return to the tail, and the reference-side halves feed an nfet diode that a 1:4 mirror copies into the tail, so 1.2 µA of feedback current gives the loop gain (14 dB, crossover near 4 MHz) that needed 6.4 µA when those halves went to ground. A switch (PEQ) shorts the preamp outputs while the DAC moves. Eleven dac_drivers switch the bottom plates between VREFN = 0.7 V and VREFP = 1.1 V with lvt inverters, and every switch gate is buffered on VDD.
 
 ### Ports of the column
 
@@ -119,14 +119,14 @@ Power at 1 MS/s, tt, 1.8 V. The total is measured by the column bench. The split
 
 | part | current or energy | power |
 |---|---|---|
-| preamp: tail 7.2 µA, load sources, common-mode feedback pairs | 10.9 µA | 19.5 µW |
+| preamp: input pair 2 × 2 µA, common-mode feedback 1.2 µA, common-mode reference 0.22 µA | 5.4 µA | 9.8 µW |
 | column load (follower bias) | 2.2 µA | 4.0 µW |
-| bias reference and VBP branch | 1.5 µA | 2.7 µW |
-| latch, drivers, switch buffers, DAC charge | about 1.2 pJ a conversion | 1.2 µW |
+| bias reference (1 µA) and VBP branch (0.26 µA) | 1.26 µA | 2.3 µW |
+| latch, drivers, switch buffers, DAC charge | about 1.5 pJ a conversion | 1.5 µW |
 | references, taken as drawn from VDD by their buffers | 0.18 µA each | 0.6 µW |
-| total measured by the column bench | | 28.3 µW |
+| total measured by the column bench (specification 30 µW, own margin row 21 µW) | | 18.1 µW |
 
-The preamp takes more than the 5.4 µW of the plan, because its common-mode feedback needs about 6.4 µA to settle P and N within a sampling window.
+The first cut took 28.3 µW, 19.5 µW of it in the preamp, because its feedback pairs sent half of 6.4 µA to ground. At ff_hot the column takes 21.0 µW and at ss_cold 16.9 µW, but the power row is stated at tt alone.
 
 Input-referred noise at x, estimated from .noise (ngspice has no periodic noise analysis). The follower and sampler spectrum is weighted by the correlated double sampling of two samples 12 cycles apart. The comparator parts are referred to x through alpha.
 
@@ -142,14 +142,14 @@ The column rows judge codes at x with inputs 0.5 LSBm (2.78 mV) from a threshold
 
 | part | error at x |
 |---|---|
-| comparator offset after cancellation, worst of 20 samples (0.91 mV at P − N, alpha 0.55) | 1.65 mV |
-| common-mode release error P(cycle 8) − N(cycle 20), worst of 20 samples at ss_hot | 0.23 mV |
-| shift level, worst of 20 samples (0.097 LSBm) | 0.54 mV |
+| comparator offset after cancellation, worst of 20 samples a corner (0.84 mV at P − N at ff_hot, alpha 0.56) | 1.51 mV |
+| common-mode release error P(cycle 8) − N(cycle 20), worst of 20 samples (0.18 mV at P − N at ss_hot, alpha 0.58) | 0.31 mV |
+| shift level, worst of 20 samples a corner with the MIM card's unit mismatch of 0.93 % (0.13 LSBm, row shift_levels_card_mismatch) | 0.72 mV |
 | level-dependent sampling charge (plan estimate, not yet measured apart) | 0.8 mV |
 | coarse-step gain and DAC settling (plan estimate) | 0.3 mV |
-| linear sum | 3.5 mV |
+| linear sum | 3.6 mV |
 
-The linear sum is above the 2.78 mV margin, although the parts are unlikely to line up. The column therefore also runs with fixed-seed mismatch at every corner (row column_mismatch), where all eight samples gave 18 correct codes.
+The linear sum is above the 2.78 mV margin, although the parts are unlikely to line up. The column therefore also runs with fixed-seed mismatch at every corner (row column_mismatch), where all eight samples gave 18 correct codes. Note that those samples, like every mismatch sample of the sign-off, draw the combined models' MIM mismatch of 0.15 % a unit, a sixth of the card's (listed in `signoff/pending`).
 
 ## Benches
 

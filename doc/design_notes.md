@@ -10,13 +10,29 @@ Each entry is a failure met while building the column, with what caused it and w
 
 **The column line was still creeping when the sample was taken.** At ff_hot COL still rose by about 2 mV over the last cycle of the Vs window, and Vr fell by about as much, because the minimum-length reset pfet leaks into PD at 85 C. With L = 0.5 the change over that cycle is 0.05 mV.
 
-**The first judged input lands off its cell centre (open).** The calibration sees conversions whose neighbour is the other input, but the first judged conversion follows the dark one. At ff_hot it lands 1.8 mV from its target, so the printed margin is 0.17 LSBm there, against 0.47 LSBm for the rest.
+**The first judged input landed off its cell centre.** The calibration saw conversions whose neighbour is the other input, but the first judged conversion follows the dark one. At ff_hot it landed 1.8 mV from its target, so the printed margin was 0.17 LSBm there, against 0.47 LSBm for the rest. The placement notes below give the fix.
 
 **The column bench took 9 to 10 minutes a corner.** A run of 24 µs needed about 2700 time points a microsecond, most of them restarting after the four corners of the analog clock source in every cycle, although the clock feeds only the co-simulated controller. The clock is now a digital oscillator, which halved the run time.
 
 **Coincident breakpoints stalled the time step.** With the digital clock the run stopped at 19.8 µs with "timestep too small" at the end of an edge of the input-order source. That corner fell on the same instant as the AZ edge out of its bridge, one nanosecond after a clock edge. Every bench edge that is not a controller output now sits half a cycle away from the clock.
 
 **Trapezoidal ringing scattered the inputs.** Once the time steps between controller events grew, the same input landed anywhere within ±3 mV of its target (221.7 mV to 227.4 mV for 225 mV at ff_hot), and one code was judged wrong for an input 0.07 LSBm from its threshold. Trapezoidal integration rings on nodes whose time constant is far below the step, such as the bench's 1 ns hold nodes. With gear integration the same run places every input within 0.2 mV of its target and the scatter is below 0.1 mV.
+
+## Input placement
+
+**The placement held only for the bench's own two inputs.** At other fine-cell centres and in mismatch samples the two-point fit put inputs 0.09 to 0.35 LSBm from a threshold, and in one sample at tt an input landed 2.2 mV low and came back as a wrong code. A single correction step leaves the curvature of x against the target, so each input now takes two Newton steps in a longer preamble, and the checker counts an input more than 0.1 LSBm from its centre as misplaced rather than correct.
+
+**The photodiode servo could only discharge PD.** The column line falls through the whole photocurrent window and pulls PD down through the follower, about 16 mV a cycle at tt. Once PD reached the replica's level the current stopped but PD kept falling, so x bent against the target and 0.5 LSBm came out at 3.8 mV whatever the target. The servo now also pushes current back into PD (up to 1 µA), so PD follows the replica to the end of the window.
+
+**The dark conversion after a reset is not dark.** RST_B stays low while the column line falls to 0 V. When the next conversion selects the row, the column line rises 1.2 V and bootstraps PD 0.24 V above VDD, which gives x = −184 mV at tt. The preamble's dark conversion came after a reset of only 4.5 cycles, where the column line fell only to 0.49 V, so it could not stand for the judged start. The first reset now lasts 24.5 cycles, and preamble conversions 1 and 2 repeat the judged start (dark, A, B) at the targets of conversions 3 and 4, whose differences correct the first judged A and B alone.
+
+**The target followed the last conversion's reset level.** That level depends on BR's voltage before its window, which the sampler does not fully erase at ss_cold. BR started 172 mV apart in the preamble's dark conversion and in the judged one, so their reset levels differed by 0.2 mV and the first judged input landed up to 0.08 LSBm low in one sample. The target is now referred to a replica pixel held in reset.
+
+**The checker read COL across the sampler's kick.** At the releases COL kicks by −0.07 mV (SHS) and +0.22 mV (SHR) at tt, and interpolating across the edge on the 1 ns grid picked up half of each kick. The checker now reads COL at the last point before each edge.
+
+**ngspice ran the column transient twice.** In batch mode it reruns the deck's `.tran` after a `.control` block that has its own `run`. A `quit` at the end of the block stops this and halves the run time.
+
+**The first guess moves with the clock.** The offset of x against the target is −121 mV at 1 MS/s and −41 mV at 2 MS/s (tt), so each deck sets its own first guess. With one shared guess the 2 MS/s preamble missed by 79 mV.
 
 ## DAC
 

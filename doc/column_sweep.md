@@ -6,7 +6,7 @@ The column bench places its two inputs A and B at fine-cell centres, (n + 0.5) L
 that lands more than 0.1 LSBm from its centre as misplaced. This sweep runs the bench for pairs of
 centres across the whole range, nominal and with fixed-seed mismatch.
 
-The table was made by `make column-sweep COLUMN_SWEEP_PAIRS='0.5:62.5 62.5:0.5 16.5:40.5 61.5:62.5 4.5:31.5 47.5:9.5' COLUMN_SWEEP_CORNERS=tt,ss_cold COLUMN_SWEEP_SAMPLES=2` on commit 5691e5e.
+The table was made by `make column-sweep COLUMN_SWEEP_PAIRS='0.5:62.5 62.5:0.5 16.5:40.5 61.5:62.5 4.5:31.5 47.5:9.5' COLUMN_SWEEP_CORNERS=tt,ss_cold COLUMN_SWEEP_SAMPLES=2` on commit ca71ffc.
 
 | result | value |
 |---|---|
@@ -14,44 +14,44 @@ The table was made by `make column-sweep COLUMN_SWEEP_PAIRS='0.5:62.5 62.5:0.5 1
 | runs that failed or left no result | 0 |
 | runs with all 18 codes correct | 36 |
 | misplaced inputs | 0 |
-| worst placement | 0.070 LSBm (pair 47.5, 9.5, ss_cold, sample 1) |
-| smallest margin to a threshold | 0.430 LSBm |
+| worst placement | 0.030 LSBm (pair 16.5, 40.5, tt, sample 1) |
+| smallest margin to a threshold | 0.470 LSBm |
 
 | xa (LSBm) | xb (LSBm) | corner | sample | correct codes | misplaced inputs | worst placement (LSBm) | smallest margin (LSBm) |
 |---|---|---|---|---|---|---|---|
 | 0.5 | 62.5 | tt | nominal | 18 | 0 | 0.014 | 0.486 |
-| 0.5 | 62.5 | tt | 1 | 18 | 0 | 0.025 | 0.475 |
-| 0.5 | 62.5 | tt | 2 | 18 | 0 | 0.009 | 0.491 |
-| 0.5 | 62.5 | ss_cold | nominal | 18 | 0 | 0.007 | 0.493 |
-| 0.5 | 62.5 | ss_cold | 1 | 18 | 0 | 0.020 | 0.485 |
-| 0.5 | 62.5 | ss_cold | 2 | 18 | 0 | 0.012 | 0.490 |
-| 62.5 | 0.5 | tt | nominal | 18 | 0 | 0.020 | 0.480 |
-| 62.5 | 0.5 | tt | 1 | 18 | 0 | 0.037 | 0.463 |
-| 62.5 | 0.5 | tt | 2 | 18 | 0 | 0.032 | 0.468 |
-| 62.5 | 0.5 | ss_cold | nominal | 18 | 0 | 0.040 | 0.460 |
-| 62.5 | 0.5 | ss_cold | 1 | 18 | 0 | 0.031 | 0.469 |
-| 62.5 | 0.5 | ss_cold | 2 | 18 | 0 | 0.038 | 0.462 |
-| 16.5 | 40.5 | tt | nominal | 18 | 0 | 0.013 | 0.487 |
-| 16.5 | 40.5 | tt | 1 | 18 | 0 | 0.021 | 0.479 |
-| 16.5 | 40.5 | tt | 2 | 18 | 0 | 0.012 | 0.488 |
-| 16.5 | 40.5 | ss_cold | nominal | 18 | 0 | 0.019 | 0.481 |
-| 16.5 | 40.5 | ss_cold | 1 | 18 | 0 | 0.038 | 0.462 |
-| 16.5 | 40.5 | ss_cold | 2 | 18 | 0 | 0.021 | 0.479 |
-| 61.5 | 62.5 | tt | nominal | 18 | 0 | 0.019 | 0.481 |
-| 61.5 | 62.5 | tt | 1 | 18 | 0 | 0.028 | 0.472 |
-| 61.5 | 62.5 | tt | 2 | 18 | 0 | 0.019 | 0.481 |
-| 61.5 | 62.5 | ss_cold | nominal | 18 | 0 | 0.011 | 0.489 |
-| 61.5 | 62.5 | ss_cold | 1 | 18 | 0 | 0.022 | 0.478 |
-| 61.5 | 62.5 | ss_cold | 2 | 18 | 0 | 0.014 | 0.486 |
-| 4.5 | 31.5 | tt | nominal | 18 | 0 | 0.016 | 0.484 |
-| 4.5 | 31.5 | tt | 1 | 18 | 0 | 0.036 | 0.464 |
-| 4.5 | 31.5 | tt | 2 | 18 | 0 | 0.011 | 0.488 |
-| 4.5 | 31.5 | ss_cold | nominal | 18 | 0 | 0.033 | 0.467 |
-| 4.5 | 31.5 | ss_cold | 1 | 18 | 0 | 0.042 | 0.458 |
-| 4.5 | 31.5 | ss_cold | 2 | 18 | 0 | 0.038 | 0.462 |
-| 47.5 | 9.5 | tt | nominal | 18 | 0 | 0.018 | 0.482 |
-| 47.5 | 9.5 | tt | 1 | 18 | 0 | 0.027 | 0.473 |
-| 47.5 | 9.5 | tt | 2 | 18 | 0 | 0.020 | 0.480 |
-| 47.5 | 9.5 | ss_cold | nominal | 18 | 0 | 0.055 | 0.445 |
-| 47.5 | 9.5 | ss_cold | 1 | 18 | 0 | 0.070 | 0.430 |
-| 47.5 | 9.5 | ss_cold | 2 | 18 | 0 | 0.061 | 0.439 |
+| 0.5 | 62.5 | tt | 1 | 18 | 0 | 0.023 | 0.484 |
+| 0.5 | 62.5 | tt | 2 | 18 | 0 | 0.010 | 0.490 |
+| 0.5 | 62.5 | ss_cold | nominal | 18 | 0 | 0.004 | 0.496 |
+| 0.5 | 62.5 | ss_cold | 1 | 18 | 0 | 0.018 | 0.482 |
+| 0.5 | 62.5 | ss_cold | 2 | 18 | 0 | 0.012 | 0.488 |
+| 62.5 | 0.5 | tt | nominal | 18 | 0 | 0.016 | 0.484 |
+| 62.5 | 0.5 | tt | 1 | 18 | 0 | 0.014 | 0.486 |
+| 62.5 | 0.5 | tt | 2 | 18 | 0 | 0.013 | 0.487 |
+| 62.5 | 0.5 | ss_cold | nominal | 18 | 0 | 0.006 | 0.494 |
+| 62.5 | 0.5 | ss_cold | 1 | 18 | 0 | 0.026 | 0.488 |
+| 62.5 | 0.5 | ss_cold | 2 | 18 | 0 | 0.017 | 0.483 |
+| 16.5 | 40.5 | tt | nominal | 18 | 0 | 0.009 | 0.491 |
+| 16.5 | 40.5 | tt | 1 | 18 | 0 | 0.030 | 0.470 |
+| 16.5 | 40.5 | tt | 2 | 18 | 0 | 0.011 | 0.489 |
+| 16.5 | 40.5 | ss_cold | nominal | 18 | 0 | 0.010 | 0.490 |
+| 16.5 | 40.5 | ss_cold | 1 | 18 | 0 | 0.018 | 0.482 |
+| 16.5 | 40.5 | ss_cold | 2 | 18 | 0 | 0.018 | 0.482 |
+| 61.5 | 62.5 | tt | nominal | 18 | 0 | 0.013 | 0.487 |
+| 61.5 | 62.5 | tt | 1 | 18 | 0 | 0.018 | 0.481 |
+| 61.5 | 62.5 | tt | 2 | 18 | 0 | 0.020 | 0.480 |
+| 61.5 | 62.5 | ss_cold | nominal | 18 | 0 | 0.008 | 0.492 |
+| 61.5 | 62.5 | ss_cold | 1 | 18 | 0 | 0.017 | 0.483 |
+| 61.5 | 62.5 | ss_cold | 2 | 18 | 0 | 0.013 | 0.487 |
+| 4.5 | 31.5 | tt | nominal | 18 | 0 | 0.015 | 0.485 |
+| 4.5 | 31.5 | tt | 1 | 18 | 0 | 0.019 | 0.481 |
+| 4.5 | 31.5 | tt | 2 | 18 | 0 | 0.013 | 0.487 |
+| 4.5 | 31.5 | ss_cold | nominal | 18 | 0 | 0.008 | 0.492 |
+| 4.5 | 31.5 | ss_cold | 1 | 18 | 0 | 0.017 | 0.483 |
+| 4.5 | 31.5 | ss_cold | 2 | 18 | 0 | 0.025 | 0.475 |
+| 47.5 | 9.5 | tt | nominal | 18 | 0 | 0.021 | 0.479 |
+| 47.5 | 9.5 | tt | 1 | 18 | 0 | 0.021 | 0.478 |
+| 47.5 | 9.5 | tt | 2 | 18 | 0 | 0.011 | 0.489 |
+| 47.5 | 9.5 | ss_cold | nominal | 18 | 0 | 0.010 | 0.490 |
+| 47.5 | 9.5 | ss_cold | 1 | 18 | 0 | 0.024 | 0.476 |
+| 47.5 | 9.5 | ss_cold | 2 | 18 | 0 | 0.017 | 0.483 |

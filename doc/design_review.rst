@@ -24,12 +24,12 @@ Figures come from schematic simulations (``signoff run signoff/column.toml``, or
      - Column line near 0.9 V at ss_cold: an nfet select on the source and a pfet_01v8 sampling gate barely conduct, and a select driven from the 1.6 V logic supply caps COL near 0.77 V.
      - serious
      - pfet select on the follower's drain, lvt transmission gates, every switch gate buffered on VDD (row_driver, sampler, comparator and cap_array buffers).
-     - ``column`` bench prints ``sampler_ron_max_kohm`` over 0.45 V to 1.25 V at every corner; column_corners at ss_cold.
+     - ``column`` bench prints ``sampler_ron_max_kohm`` over 0.45 V to 1.35 V at every corner; column_corners at ss_cold.
    * - 3
      - Preamp with pfet_01v8 diode loads sits near 0.5 V at ss_cold and leaves 0 to 50 mV across the tail.
      - serious
      - pfet_01v8_lvt loads, lvt input pair, tail margin of at least 150 mV.
-     - ``preamp_loop`` prints ``output_cm_v`` and ``tail_vds_mv`` at every corner (170 mV at ss_cold). The common mode follows VDD minus an lvt diode (0.74 V to 1.23 V), not 0.85 V everywhere.
+     - ``preamp_loop`` prints ``output_cm_v`` and ``tail_vds_mv`` at every corner (196 mV at ss_cold). The common mode follows VDD minus an lvt diode (0.77 V to 1.25 V), not 0.85 V everywhere.
    * - 4
      - A split load with gain 25 leaves the diode 4 % of the branch; load mismatch starves it and the latch offset is no longer divided.
      - serious
@@ -54,7 +54,7 @@ Figures come from schematic simulations (``signoff run signoff/column.toml``, or
      - The offset budget was at P − N while the column rows are judged at x; with alpha about 0.45 a passing 1.3 mV offset is 2.8 mV at x.
      - serious
      - C_S = 16 units; the error budget is kept at x in the README.
-     - alpha is printed by the ``comparator``, ``dac`` and ``noise`` benches (0.54 to 0.58); column_corners at every corner.
+     - alpha is printed by the ``comparator``, ``dac`` and ``noise`` benches (0.56 to 0.59); column_corners at every corner.
    * - 9
      - C_X of 3 to 5 fF crosses the 0.25 LSBm row near 4.4 fF, and a compensating C_X/8 cannot be a MIM.
      - serious
@@ -94,7 +94,7 @@ Figures come from schematic simulations (``signoff run signoff/column.toml``, or
      - With AZ on and a fixed tail only the load diodes restore the common mode (tau about 120 ns), so P at cycle 8 minus N at cycle 20 freezes up to 12 mV at x.
      - serious
      - Common-mode feedback from P and N into the preamp tail, always on, so nothing is switched between cancellation and conversion. Its reference halves reach the tail through a 1:4 mirror, which gives the loop gain of the first cut's 6.4 µA with 1.2 µA.
-     - ``preamp_loop`` prints ``cm_phase_margin_deg`` (over 100 degrees); ``comparator`` prints ``release_error_mv`` (0.013 mV at tt, up to 0.23 mV over 20 samples at ss_hot).
+     - Row cm_loop_phase_margin (97° to 99°); ``comparator`` prints ``release_error_mv`` (0.007 mV at tt and 0.015 mV at ss_cold without mismatch, up to 0.18 mV over 20 samples at ss_hot).
    * - S3
      - The row phase of the shift order after reset was undefined, so a kept code could be paired with the wrong k.
      - serious

@@ -13,17 +13,21 @@ Note that nine 3-bit codes sum to at most 63. A tile resolves LSBm steps from 0 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice 45 with the SKY130 models at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, −20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). The run that made them is `signoff run signoff/column.toml` on the sources of commit 7590d5e; the logic rows come from Icarus and the stock OpenROAD flow.
+Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice 45 with the SKY130 models at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, −20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). The run that made them is `signoff run signoff/column.toml` in `.ci/run` on a clean clone of commit 80a0533. The logic rows come from Icarus and the stock OpenROAD flow.
 
-| Row (specification's limit) | Worst figure | Where | Status |
+| Row (limit) | Worst figure | Where | Status |
 |---|---|---|---|
-| Shift levels within 0.25 LSBm of k/9 of the coarse step (20 mismatch samples) | 0.097 LSBm | ss_hot, sample 10 of 20 | met on the schematic |
-| Comparator offset after cancellation ≤ 2 mV (20 mismatch samples) | 0.91 mV | ss_cold, sample 3 of 20 | met on the schematic |
-| Offset-cancellation loop phase margin ≥ 60° | 93.9° | ff_hot | met on the schematic |
+| Shift levels within 0.25 LSBm of k/9 of the coarse step (20 mismatch samples) | 0.101 LSBm | ss_hot, sample 8 of 20 | met on the schematic |
+| Own row: the same with the MIM card's unit mismatch of 0.93 % (20 samples) | 0.130 LSBm | ff_hot, sample 3 of 20 | met on the schematic |
+| Comparator offset after cancellation ≤ 2 mV (20 mismatch samples) | 0.84 mV | ff_hot, sample 8 of 20 | met on the schematic |
+| Offset-cancellation loop phase margin ≥ 60° | 93.8° | ff_hot | met on the schematic |
+| Own row: common-mode feedback loop phase margin ≥ 60° | 97.2° | ss_hot | met on the schematic |
 | 18 conversions at 1 MS/s correct, tt | 18 of 18 | tt | met on the schematic |
 | 18 conversions at 1 MS/s correct, every corner | 18 of 18 | all four corners | met on the schematic |
-| Input-referred noise ≤ 1.5 mV rms (estimate from .noise) | 0.73 mV | ss_hot (0.58 mV at tt) | met on the schematic |
-| Analog power ≤ 30 µW at 1 MS/s, tt | 28.3 µW | tt | met on the schematic |
+| Own row: 18 conversions correct with fixed-seed mismatch, two samples a corner | 18 of 18 | all eight samples | met on the schematic |
+| Input-referred noise ≤ 1.5 mV rms (estimate from .noise) | 0.53 mV | ss_hot (0.50 mV at tt) | met on the schematic |
+| Analog power ≤ 30 µW at 1 MS/s, tt | 18.1 µW | tt | met on the schematic |
+| Own stretch row: analog power ≤ 21 µW at tt | 18.1 µW | tt | met on the schematic |
 | 72 thresholds within 0.5 LSBm (model) | not measured | | open: no model yet |
 | Model shift levels within 0.1 LSBm of the transistors' | not measured | | open: no model yet |
 | Controller bench failures = 0 | 0 | Icarus | met |
@@ -34,9 +38,15 @@ Every figure below comes from the schematic (no block is drawn yet), simulated i
 | Stretch: PSNR ≥ 30 dB | not measured | | no reconstruction yet |
 | Stretch: 18 conversions at 2 MS/s correct, tt | 18 of 18 | tt | met on the schematic |
 
-The column bench with fixed-seed mismatch (row column_mismatch of `signoff/column.toml`, two samples at each of the four corners) gives 18 of 18 correct codes in all eight samples. The column bench also prints the sampler on-resistance over 0.45 V to 1.35 V (at most 20.1 kΩ at tt, 49.9 kΩ at ss_cold, 34.9 kΩ at ss_hot and 13.2 kΩ at ff_hot) and the smallest distance of any judged input from an ideal threshold (0.41 LSBm to 0.47 LSBm at tt, ss_cold and ss_hot, and 0.17 LSBm at ff_hot for the first judged conversion, which follows the dark one).
+In the same run the column bench placed every judged input within 0.031 LSBm of its fine-cell centre (tt, sample 1), so the smallest distance of any input from a threshold was 0.47 LSBm. The sampler on-resistance over 0.45 V to 1.35 V was at most 20.1 kΩ at tt, 49.9 kΩ at ss_cold, 34.8 kΩ at ss_hot and 13.2 kΩ at ff_hot. The release error P(cycle 8) − N(cycle 20) of the comparator bench was at most 0.031 mV at tt, 0.068 mV at ss_cold, 0.18 mV at ss_hot and 0.017 mV at ff_hot over 20 samples, and 0.015 mV at ss_cold without mismatch (`signoff sim signoff/column.toml comparator --corner ss_cold --samples 0`).
 
-The 2 MS/s stretch row is met at tt; at ss_cold and ss_hot the same bench gives 17 of 18, which no row asks for.
+The mismatch samples of the sign-off draw the combined models' MIM mismatch, 0.15 % a unit, while the kit's MIM card gives 0.93 %. The own row on the dac_card deck adds the difference, and the column_mismatch row has no such stand-in yet (listed in `signoff/pending`).
+
+`make column-sweep` ran the column bench for six pairs of fine-cell centres from 0.5 LSBm to 62.5 LSBm at tt and ss_cold, nominal and with two mismatch samples each, on commit ca71ffc. All 36 runs gave 18 correct codes, and the worst input landed 0.030 LSBm from its centre (`doc/column_sweep.md`).
+
+`make crossings` ran the short bench of every block at five crossings of the supply and temperature ranges on commit 80a0533 (slow and cold with nominal passives, fast and hot at 1.7 V, and slow transistors with low passives or fast ones with high passives). All 25 runs held their rows and the benches' own bounds (`doc/crossings.md`). The tightest figures there are the preamp tail's 196 mV at the cold crossings (bound 150 mV) and the column's 21.2 µW with fast transistors and high passives at 1.9 V, where no power row applies.
+
+At 2 MS/s the column gives 18 of 18 at tt, which the stretch row asks for, but 17 of 18 at ss_cold and 16 of 18 at ss_hot (listed in `signoff/pending`).
 
 The datasheet curves are made by `tools/plot_datasheet.py` from the logs of that run and labelled with it.
 
@@ -50,15 +60,17 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 ## Getting started
 
-On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, OpenROAD, signoff and the SKY130 PDK under `$PDK_ROOT`), two commands do everything, including the package installs:
+On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, OpenROAD, signoff and the SKY130 PDK under `$PDK_ROOT`), these commands do everything, including the package installs:
 
 | command | what it does |
 |---|---|
 | `make column` | the main job: builds the controller library, runs the whole column at tt and prints the 18 codes against the ideal ones |
 | `make test` | builds everything from source and runs the tests (pytest, the logic bench and the co-simulation smoke test) |
-| `make crossings` | runs the short bench of every block at the crossing corners of `sweeps/crossings.toml`, outside CI, and writes `doc/crossings.md` (about 6 minutes on 3 cores) |
+| `make crossings` | runs the short bench of every block at the crossing corners of `sweeps/crossings.toml`, outside CI, and writes `doc/crossings.md` (about 12 minutes on 3 cores) |
+| `make column-sweep` | runs the column bench for six pairs of inputs at tt and ss_cold, outside CI, and writes `doc/column_sweep.md` (about 45 minutes on 3 cores) |
+| `make plots LABEL="..."` | redraws the datasheet curves in `doc/` from the logs of the last `make signoff` (or `PLOT_RUN=folder`), labelled with the run that made them |
 
-`make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. A clean CI run took 965 s (16 minutes) on 8 cores, 919 s of it in sign-off. The corner for `make column` can be changed with `CORNER=ss_cold`.
+`make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. A clean CI run (`.ci/run` on a clean clone of commit 80a0533 with an empty HOME) took 384 s on 8 cores, most of it in sign-off. The corner for `make column` can be changed with `CORNER=ss_cold`.
 
 `make column-sweep` runs the column bench for six pairs of inputs at tt and ss_cold, nominal and with two mismatch samples each, three simulations at a time. It is not part of CI. Its table goes to `build/column_sweep/table.csv` and its page to `doc/column_sweep.md`, and it fails when a run leaves no result.
 
@@ -132,11 +144,13 @@ Input-referred noise at x, estimated from .noise (ngspice has no periodic noise 
 
 | part | tt | ss_hot |
 |---|---|---|
-| follower, load and sampler, two samples | 0.21 mV | 0.22 mV |
-| top-plate release on P and N (offset storage loop) | 0.24 mV | 0.25 mV |
-| preamp at the decision | 0.47 mV | 0.64 mV |
-| latch (integration over 1 ns assumed) | 0.10 mV | 0.12 mV |
-| total (specification 1.5 mV) | 0.58 mV | 0.73 mV |
+| follower, load and sampler, two samples | 0.22 mV | 0.23 mV |
+| top-plate release on P and N (offset storage loop) | 0.25 mV | 0.25 mV |
+| preamp at the decision | 0.37 mV | 0.40 mV |
+| latch (integration over 1 ns assumed) | 0.06 mV | 0.04 mV |
+| total (specification 1.5 mV) | 0.50 mV | 0.53 mV |
+
+The first cut's estimate (0.58 mV and 0.73 mV) was pessimistic, because the bench's amplifying preamp sat off its operating point (see the design notes).
 
 The column rows judge codes at x with inputs 0.5 LSBm (2.78 mV) from a threshold and remove no offset. The error at x, stacked linearly at its worst:
 
@@ -156,6 +170,7 @@ The linear sum is above the 2.78 mV margin, although the parts are unlikely to l
 | bench | deck | what it measures |
 |---|---|---|
 | dac | `benches/dac.sp` | DAC levels as differential top-plate steps, shift error against k/9 of the coarse step, driver settling, hold drift |
+| dac_card | `benches/dac_card.sp` | the dac bench with the rest of the MIM card's unit mismatch added beside each group of units, in mismatch samples only |
 | comparator | `benches/comparator.sp` | offset after cancellation, one transient on the column's own sequence with steps on BS and BR, and the frozen release error |
 | preamp_loop | `benches/preamp_loop.sp` | Tian-probe loop gain of the cancellation loop and of the common-mode loop with the array as load, output common mode, tail Vds |
 | column | `benches/column.sp` | pixel, column and co-simulated controller: a discarded dark conversion then 18 at 1 MS/s, codes, input placement, margins, power, sampler on-resistance |
@@ -170,7 +185,7 @@ The bench photodiode is a kit junction with a photocurrent that flows from mid c
 
 The replica misses the reset feedthrough and the bootstrapping of the floating PD, and x also depends a little on the conversions before it. A preamble of seven conversions before the controller reset therefore places the inputs. The bench reads x of six of them from COL and takes two Newton steps on the target of each input. The step divides by the slope of x against the target, which the bench measures between A and B unless they lie within a coarse step of each other. The first two preamble conversions follow a long reset and a dark conversion, as the first two judged ones do, so the differences against later conversions at the same targets correct the first judged A and B alone. The deck prints the wanted inputs (input_a_mv, input_b_mv), the measured slope and the preamble's misses.
 
-`tools/column_check.py` reads x from COL at the two bottom-plate releases and judges each code against the ideal code of that x, with k taken from the shift order and compared with shift[3:0]. It also compares each x with its wanted centre, A for the first judged conversion and then B and A in turn. An input more than 0.1 LSBm from its centre is marked MISPLACED, is not counted among the correct codes and is counted in misplaced_inputs, and the worst distance is printed as placement_error_lsbm. The inputs land within 0.07 LSBm of their centres at every corner, and `doc/column_sweep.md` shows the same for six pairs across the range.
+`tools/column_check.py` reads x from COL at the two bottom-plate releases and judges each code against the ideal code of that x, with k taken from the shift order and compared with shift[3:0]. It also compares each x with its wanted centre, A for the first judged conversion and then B and A in turn. An input more than 0.1 LSBm from its centre is marked MISPLACED, is not counted among the correct codes and is counted in misplaced_inputs, and the worst distance is printed as placement_error_lsbm. In the sign-off run the inputs landed within 0.031 LSBm of their centres at every corner and in every mismatch sample, and `doc/column_sweep.md` shows at most 0.030 LSBm for six pairs across the range.
 
 ## Layout of the repository
 

@@ -8,6 +8,13 @@ class BenchLogError(Exception):
     pass
 
 
+def printed(path):
+    """(name as printed, text) of each 'name = value' line of a log, in order."""
+    for line in Path(path).read_text(errors="replace").split("\n"):
+        if match := re.match(r"\s*(\w+)\s*=\s*(\S+)", line):
+            yield match[1], match[2]
+
+
 def read_figures(path, names):
     """{name: value} for each of names, the last value printed under it. Names match without case."""
     path = Path(path)
@@ -15,13 +22,12 @@ def read_figures(path, names):
         raise BenchLogError(f"no log {path}")
     wanted = {name.lower() for name in names}
     found = {}
-    for line in path.read_text(errors="replace").split("\n"):
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if match and match[1].lower() in wanted:
+    for name, text in printed(path):
+        if name.lower() in wanted:
             try:
-                found[match[1].lower()] = float(match[2])
+                found[name.lower()] = float(text)
             except ValueError:
-                raise BenchLogError(f"{path}: {match[1]} is not a number: {match[2]}") from None
+                raise BenchLogError(f"{path}: {name} is not a number: {text}") from None
     if missing := [name for name in names if name.lower() not in found]:
         raise BenchLogError(f"{path}: no value for {', '.join(missing)}")
     return found

@@ -9,6 +9,8 @@ import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
+from bench_log import printed
+
 CLOCK_CYCLE_NS = 31.25
 
 
@@ -116,9 +118,7 @@ def read_logs(folder):
         raise ReportError(f"no log {logs[0]}")
     for log in logs:
         if log.is_file():
-            for line in log.read_text(errors="replace").split("\n"):
-                if match := re.match(r"\s*(\w+)\s*=\s*(\S+)", line):
-                    texts[match[1].lower()] = match[2]
+            texts.update((name.lower(), text) for name, text in printed(log))
     return texts
 
 

@@ -70,7 +70,7 @@ cwtn7 tn7 0 3f
 * comparator preamp as load, amplifying as during conversion
 ibias vdd ibias dc 1u
 xbias vdd 0 ibias vbp bias
-xpreamp vdd 0 p n outp outn 0 vdd 0 vdd ibias vbp preamp
+xpreamp vdd 0 p n outp outn 0 0 ibias vbp preamp
 
 * bottom plates held at mid level
 vbmid bmid 0 0.75

@@ -32,7 +32,7 @@ xarray_b p_b n_b bottom_b bottom_b vrefp vrefp vrefp vrefn vrefn vrefn
 + vrefp vrefn vdd_logic vdd 0 cap_array
 cwire_p_b p_b 0 20f
 cwire_n_b n_b 0 20f
-xpreamp_b vdd 0 p_b n_b outp_b outn_b vdd 0 0 vdd ibias vbp preamp
+xpreamp_b vdd 0 p_b n_b outp_b outn_b vdd 0 ibias vbp preamp
 xlatch_b vdd 0 outp_b outn_b 0 latch_out_b latch
 
 * Preamp amplifying, P and N held at their stored levels
@@ -50,7 +50,7 @@ ehold_p hold_p 0 p_b 0 1
 ehold_n hold_n 0 n_b 0 1
 rhold_p p_c hold_p 1e9 noisy=0
 rhold_n n_c hold_n 1e9 noisy=0
-xpreamp_c vdd 0 p_c n_c outp_c outn_c 0 vdd 0 vdd ibias vbp preamp
+xpreamp_c vdd 0 p_c n_c outp_c outn_c 0 0 ibias vbp preamp
 xlatch_c vdd 0 outp_c outn_c 0 latch_out_c latch
 
 * Latch input pair while it integrates

@@ -57,7 +57,7 @@ VOFF off 0 0
 * own ties are held open and copies of them close the loop outside, through the probes.
 * The cell below with its own ties closed gives the operating point, and loop_copy_cm_v
 * must match its output_cm_v.
-XDUT vdd 0 p n outp outn off on off on ibias vbp preamp
+XDUT vdd 0 p n outp outn off off ibias vbp preamp
 XLDUT vdd 0 outp outn off cmpdut latch
 XHP p bs rest half_array
 XHN n bsn rest half_array
@@ -73,14 +73,14 @@ VPRN tn n dc 0 ac 1 180
 IPRN 0 tn dc 0 ac 0 180
 
 * cell with its own ties closed
-XAZ vdd 0 pa na outpa outna on off off on ibias vbp preamp
+XAZ vdd 0 pa na outpa outna on off ibias vbp preamp
 XLAZ vdd 0 outpa outna off cmpaz latch
 XHPA pa bs_src rest_src half_array
 XHNA na bsn_src rest_src half_array
 
 * open-loop gain, ties open
 * A large inductor closes the loop for the operating point alone.
-XOL vdd 0 pg ng outpg outng off on off on ibias vbp preamp
+XOL vdd 0 pg ng outpg outng off off ibias vbp preamp
 XLOL vdd 0 outpg outng off cmpol latch
 LFBP outng pg 1e6
 LFBN outpg ng 1e6

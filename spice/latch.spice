@@ -1,5 +1,12 @@
 * Double-tail dynamic latch, reset while CLK is low
-.subckt latch VDD VSS INP INN CLK OUT
+.subckt latch VDD VSS INP INN COMPCLK OUT
+
+* strobe buffer
+* The second inverter drives the whole latch clock load, so its edge stays near 0.2 ns.
+XMCK1N CLK_B COMPCLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMCK1P CLK_B COMPCLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMCK2N CLK CLK_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMCK2P CLK CLK_B VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * clock complement
 XMCKN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,5 +1,18 @@
 * Comparator preamplifier with input offset storage
-.subckt preamp VDD VSS INP INN OUTP OUTN AZ AZ_B PEQ PEQ_B IBIAS VBP
+.subckt preamp VDD VSS INP INN OUTP OUTN AZ PEQ IBIAS VBP
+
+* offset storage control, buffered on VDD
+* Minimum inverters: each drives four tie gates of about 1 fF.
+XMAZ1N AZ_B AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAZ1P AZ_B AZ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMAZ2N AZ_BUF AZ_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAZ2P AZ_BUF AZ_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* equalizer control, minimum inverters driving two gates
+XMEQ1N PEQ_B PEQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEQ1P PEQ_B PEQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMEQ2N PEQ_BUF PEQ_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEQ2P PEQ_BUF PEQ_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * input pair
 * lvt at W/L = 12 for gm near weak inversion and 150 mV of tail margin at ss_cold
@@ -46,12 +59,12 @@ XMCMM TAIL CMG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * offset storage ties
 * The lvt nfet alone conducts over the whole common-mode range. The pfet half is a regular
 * device because an open lvt pfet leaks about 2 nA into P or N once its output nears VDD.
-XMAZPN INP AZ OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAZPN INP AZ_BUF OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAZPP INP AZ_B OUTN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAZNN INN AZ OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAZNN INN AZ_BUF OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAZNP INN AZ_B OUTP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output equalizer
-XMEQN OUTP PEQ OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEQN OUTP PEQ_BUF OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEQP OUTP PEQ_B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends preamp

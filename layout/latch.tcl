@@ -4,10 +4,12 @@ source layout/common.tcl
 # geometry
 set sd 0.36
 set rail 0.48
-set tail1_y 0.97
-set n_bottom 2.1
-set track_pitch 0.6
-set track_width 0.34
+set quad_bottom 2.1
+set tail1_y 6.6
+set local_rail 10.1
+set n_level 11.0
+set channel 13.0
+set pitch 0.5
 
 set terminals {}
 set dry 0
@@ -27,13 +29,25 @@ proc via1_at {x y} {
 
 proc via2_at {x y} {
     r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    r m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    r m2 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
     r m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-proc terminal {net x y dir} {
+proc m1_column {x y0 y1} {
+    r m1 [expr {$x - 0.13}] [expr {min($y0, $y1)}] [expr {$x + 0.13}] [expr {max($y0, $y1)}]
+}
+
+proc m3_column {x y0 y1} {
+    r m3 [expr {$x - 0.2}] [expr {min($y0, $y1)}] [expr {$x + 0.2}] [expr {max($y0, $y1)}]
+}
+
+proc m2_track {x0 x1 y} {
+    r m2 [expr {min($x0, $x1) - 0.2}] [expr {$y - 0.17}] [expr {max($x0, $x1) + 0.2}] [expr {$y + 0.17}]
+}
+
+proc terminal {net x y side} {
     global terminals
-    lappend terminals [list $net $x $y $dir]
+    lappend terminals [list $net $x $y $side]
 }
 
 # contacted source or drain strip between y0 and y1
@@ -53,30 +67,43 @@ proc gate_contact {x y} {
     r m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
-# One transistor of nf fingers. Its diffusion starts at x0, the gate bar sits on
-# the channel side and is contacted in a column just outside the diffusion on
-# the side named. The strips list gives the net of each source or drain, left to right.
-proc fet {type x0 w l strips gate side} {
-    global sd n_bottom p_top
+# li to first metal and up to the third
+proc li_stack {x y} {
+    r li [expr {$x - 0.17}] [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+    r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    r m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    via1_at $x $y
+    via2_at $x $y
+}
+
+proc fet_length {nf l} {
+    global sd
+    return [expr {$nf * $l + ($nf + 1) * $sd}]
+}
+
+# One transistor of nf fingers. Its diffusion starts at x0 and rests on base
+# (NMOS bottom, PMOS top). The gate bar sits on the channel side and is
+# contacted in a column just outside the diffusion on the side named, or on
+# both. The strips list gives the net of each source or drain, left to right.
+proc fet {type x0 base w l strips gate side} {
+    global sd
     set nf [expr {[llength $strips] - 1}]
-    set length [expr {$nf * $l + ($nf + 1) * $sd}]
-    set x1 [expr {$x0 + $length}]
+    set x1 [expr {$x0 + [fet_length $nf $l]}]
     if {$type eq "n"} {
-        set y0 $n_bottom
+        set y0 $base
         set y1 [expr {$y0 + $w}]
         set bar0 [expr {$y1 + 0.2}]
         set bar1 [expr {$y1 + 0.47}]
         set gate_y [expr {$y1 + 0.335}]
         r ndiff $x0 $y0 $x1 $y1
     } else {
-        set y1 $p_top
+        set y1 $base
         set y0 [expr {$y1 - $w}]
         set bar0 [expr {$y0 - 0.47}]
         set bar1 [expr {$y0 - 0.2}]
         set gate_y [expr {$y0 - 0.335}]
         r pdiff $x0 $y0 $x1 $y1
     }
-    set gate_x [expr {$side eq "left" ? $x0 - 0.32 : $x1 + 0.32}]
 
     for {set i 0} {$i < $nf} {incr i} {
         set g0 [expr {$x0 + $sd + $i * ($l + $sd)}]
@@ -86,321 +113,419 @@ proc fet {type x0 w l strips gate side} {
             r poly $g0 $bar0 [expr {$g0 + $l}] [expr {$y1 + 0.13}]
         }
     }
-    set first [expr {$x0 + $sd}]
-    set last [expr {$x1 - $sd}]
-    if {$side eq "left"} {
-        r poly [expr {$gate_x - 0.165}] $bar0 $last $bar1
-    } else {
-        r poly $first $bar0 [expr {$gate_x + 0.165}] $bar1
+    set bar_left [expr {$x0 + $sd}]
+    set bar_right [expr {$x1 - $sd}]
+    set columns {}
+    if {$side in {left both}} {
+        set bar_left [expr {$x0 - 0.485}]
+        lappend columns [expr {$x0 - 0.32}]
     }
-    gate_contact $gate_x $gate_y
-    terminal $gate $gate_x $gate_y [expr {$type eq "n" ? "up" : "down"}]
+    if {$side in {right both}} {
+        set bar_right [expr {$x1 + 0.485}]
+        lappend columns [expr {$x1 + 0.32}]
+    }
+    r poly $bar_left $bar0 $bar_right $bar1
+    foreach x $columns {
+        gate_contact $x $gate_y
+        terminal $gate $x $gate_y $type
+    }
 
     for {set i 0} {$i <= $nf} {incr i} {
         set cx [expr {$x0 + $sd / 2.0 + $i * ($l + $sd)}]
         strip $type $cx $y0 $y1
         set net [lindex $strips $i]
         if {$type eq "n"} {
-            if {$net in {VSS TAIL1}} {
-                terminal $net $cx $y0 down
-            } else {
-                terminal $net $cx $y1 up
-            }
+            terminal $net $cx [expr {$net eq "VSS" ? $y0 : $y1}] n
         } else {
-            if {$net in {VDD TAIL2}} {
-                terminal $net $cx $y1 up
-            } else {
-                terminal $net $cx $y0 down
-            }
+            terminal $net $cx [expr {$net in {VDD TAIL2} ? $y1 : $y0}] p
         }
     }
-    return $length
-}
-
-
-proc fet_length {nf l} {
-    global sd
-    return [expr {$nf * $l + ($nf + 1) * $sd}]
 }
 
 # The OP-side device ends at distance inner from the axis, and its ON-side copy
 # is mirrored with the strips reversed. Returns the distance of the outer end.
-proc fet_pair {type inner w l strips gate_left gate_right} {
+proc fet_pair {type inner base w l strips gate_left gate_right} {
     set nf [expr {[llength $strips] - 1}]
     set length [fet_length $nf $l]
-    fet $type [expr {-$inner - $length}] $w $l $strips $gate_left left
+    fet $type [expr {-$inner - $length}] $base $w $l $strips $gate_left left
     set mirrored [lreverse $strips]
     foreach pair {{OP ON} {DIP DIN} {OPB ONB} {OUT ONBB}} {
         lassign $pair a b
         set mirrored [lmap net $mirrored {expr {$net eq $a ? $b : $net}}]
     }
-    fet $type $inner $w $l $mirrored $gate_right right
+    fet $type $inner $base $w $l $mirrored $gate_right right
     return [expr {$inner + $length}]
 }
 
-# Input quad A B B A with a dummy gate at each end. The middle DIN region is
-# twice as wide as the end DIP regions so that both nodes carry the same
-# junction area.
+# Input quad, cross-coupled 2 x 2 with fingers of 4 um. The lower row reads
+# DIP A TAIL1 B DIN and the upper row DIN B TAIL1 A DIP, so the quad is its own
+# mirror image with OP and ON sides exchanged. A dummy gate closes each row end.
 proc input_quad {} {
-    global n_bottom sd
-    set y0 $n_bottom
-    set y1 [expr {$y0 + 4.0}]
+    global quad_bottom sd tail1_y rail
     set l 0.5
-    set x0 -2.08
-    r ndiff $x0 $y0 [expr {-$x0}] $y1
-    set regions {{-1.9 DIP} {-1.04 TAIL1} {0 DIN} {1.04 TAIL1} {1.9 DIP}}
-    foreach region $regions {
-        lassign $region cx net
-        strip n $cx $y0 $y1
-        if {$net eq "TAIL1"} {
-            terminal $net $cx $y0 down
-        } else {
-            terminal $net $cx $y1 up
+    set low0 $quad_bottom
+    set low1 [expr {$low0 + 4.0}]
+    set high0 [expr {$low1 + 1.0}]
+    set high1 [expr {$high0 + 4.0}]
+    set column 3.0
+
+    foreach y0 [list $low0 $high0] {
+        set y1 [expr {$y0 + 4.0}]
+        r ndiff -1.04 $y0 1.04 $y1
+        foreach cx {-0.86 0 0.86} {
+            strip n $cx $y0 $y1
         }
     }
-    if {!$::dry} {
-        netlabel DIP m1 -2.03 4.0 -1.77 4.2
-        netlabel DIN m1 -0.13 4.0 0.13 4.2
+
+    # gates, lower row contacted below and upper row above
+    foreach x {-0.43 0.43} {
+        r poly [expr {$x - 0.25}] [expr {$low0 - 0.47}] [expr {$x + 0.25}] [expr {$low1 + 0.13}]
+        gate_contact $x [expr {$low0 - 0.335}]
+        r poly [expr {$x - 0.25}] [expr {$high0 - 0.13}] [expr {$x + 0.25}] [expr {$high1 + 0.47}]
+        gate_contact $x [expr {$high1 + 0.335}]
     }
 
-    # A fingers to the INP bar above, B fingers to the INN bar below
-    set column 4.05
-    foreach g0 {-1.72 1.22} {
-        r poly $g0 [expr {$y0 - 0.13}] [expr {$g0 + $l}] [expr {$y1 + 0.97}]
-    }
-    foreach g0 {-0.86 0.36} {
-        r poly $g0 [expr {$y0 - 0.65}] [expr {$g0 + $l}] [expr {$y1 + 0.13}]
-    }
-    r poly [expr {-$column - 0.165}] [expr {$y1 + 0.7}] 1.72 [expr {$y1 + 0.97}]
-    r poly -0.86 [expr {$y0 - 0.65}] [expr {$column + 0.165}] [expr {$y0 - 0.38}]
-    set inp_y [expr {$y1 + 0.835}]
-    set inn_y [expr {$y0 - 0.515}]
-    gate_contact [expr {-$column}] $inp_y
-    gate_contact $column $inn_y
-
-    # input columns from the lower edge, drawn alike
-    set top [expr {$inp_y + 0.2}]
-    foreach x [list [expr {-$column}] $column] y [list $inp_y $inn_y] net {INP INN} {
+    # inputs from the lower edge on equal columns
+    set low_y [expr {$low0 - 0.335}]
+    set top [expr {$high1 + 1.55}]
+    foreach side {-1 1} net {INP INN} high_y [list [expr {$high1 + 0.85}] [expr {$high1 + 1.35}]] {
+        set x [expr {$side * $column}]
+        r li [expr {min($x, $side * 0.43)}] [expr {$low_y - 0.085}] [expr {max($x, $side * 0.43)}] [expr {$low_y + 0.085}]
+        li_stack $x $low_y
+        set pad [expr {-$side * 0.43}]
+        m1_column $pad [expr {$high1 + 0.335}] [expr {$high_y + 0.17}]
+        via1_at $pad $high_y
+        m2_track $pad $x $high_y
+        via2_at $x $high_y
+        m3_column $x 0 $top
         if {!$::dry} {
-            via1_at $x $y
-            via2_at $x $y
-            rect m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $top
-            pin $net m3 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] 0.34
+            pin $net m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.4
         }
+    }
+
+    # tail through both rows to the tail track
+    m1_column 0 $low0 $high1
+    via1_at 0 $tail1_y
+    terminal TAIL1 0 $tail1_y q
+
+    # drains across the rows, each on its own second-metal bar and third-metal riser
+    foreach side {-1 1} y {3.6 4.6} {
+        set near [expr {$side * 0.86}]
+        via1_at $near $y
+        m2_track $near [expr {-$near}] $y
+        via2_at [expr {-$near}] $y
+        set land [expr {$y + 6.0}]
+        m3_column [expr {-$near}] $y $land
+        via2_at [expr {-$near}] $land
+        via1_at [expr {-$near}] $land
+    }
+    terminal DIP 0.86 $high1 n
+    terminal DIN -0.86 $high1 n
+    if {!$::dry} {
+        netlabel DIP m1 0.73 10.6 0.99 10.9
+        netlabel DIN m1 -0.99 10.6 -0.73 10.9
     }
 
     # dummies, gate, source and drain on VSS
     foreach side {-1 1} {
-        set d0 [expr {$side < 0 ? -3.6 : 2.38}]
+        set d0 [expr {$side < 0 ? -2.56 : 1.34}]
         set d1 [expr {$d0 + 1.22}]
-        set g0 [expr {$d0 + $sd}]
-        set g1 [expr {$g0 + $l}]
-        set gx [expr {($g0 + $g1) / 2.0}]
-        r ndiff $d0 $y0 $d1 $y1
-        foreach cx [list [expr {$d0 + 0.18}] [expr {$d1 - 0.18}]] {
-            strip n $cx $y0 $y1
-            terminal VSS $cx $y0 down
-        }
-        if {$side < 0} {
-            set py [expr {$y0 - 0.335}]
-            r poly $g0 [expr {$y0 - 0.47}] $g1 [expr {$y1 + 0.13}]
-        } else {
+        set gx [expr {$d0 + $sd + $l / 2.0}]
+        set strips [list [expr {$d0 + 0.18}] [expr {$d1 - 0.18}]]
+        foreach y0 [list $low0 $high0] {
+            set y1 [expr {$y0 + 4.0}]
             set py [expr {$y1 + 0.335}]
-            r poly $g0 [expr {$y0 - 0.13}] $g1 [expr {$y1 + 0.47}]
+            r ndiff $d0 $y0 $d1 $y1
+            r poly [expr {$gx - 0.25}] [expr {$y0 - 0.13}] [expr {$gx + 0.25}] [expr {$y1 + 0.47}]
+            r pc [expr {$gx - 0.085}] [expr {$py - 0.085}] [expr {$gx + 0.085}] [expr {$py + 0.085}]
+            r li [expr {$d0 + 0.095}] [expr {$py - 0.085}] [expr {$d1 - 0.095}] [expr {$py + 0.085}]
+            foreach cx $strips {
+                strip n $cx $y0 $y1
+                r li [expr {$cx - 0.085}] $y1 [expr {$cx + 0.085}] [expr {$py + 0.085}]
+            }
         }
-        r pc [expr {$gx - 0.085}] [expr {$py - 0.085}] [expr {$gx + 0.085}] [expr {$py + 0.085}]
-        r li [expr {$d0 + 0.095}] [expr {$py - 0.085}] [expr {$d1 - 0.095}] [expr {$py + 0.085}]
-        foreach cx [list [expr {$d0 + 0.18}] [expr {$d1 - 0.18}]] {
-            r li [expr {$cx - 0.085}] [expr {min($py, $y0) - 0.085}] [expr {$cx + 0.085}] [expr {max($py, $y1) + 0.085}]
+        foreach cx $strips {
+            m1_column $cx [expr {$rail / 2}] $high1
         }
     }
-    return [expr {$column + 0.13}]
+    return [expr {$column + 0.2}]
 }
 
 proc place_devices {} {
-    global gap
-    # NMOS row
-    set edge [input_quad]
-    set edge [fet_pair n [expr {$edge + 0.5}] 1.0 0.15 {VSS TAIL1} CLK CLK]
-    set edge [fet_pair n [expr {$edge + $gap}] 1.0 0.3 {VSS OP VSS} DIP DIN]
-    set edge [fet_pair n [expr {$edge + $gap}] 1.0 0.3 {VSS OP} ON OP]
-    set edge [fet_pair n [expr {$edge + $gap}] 0.42 0.15 {VSS OPB} OP ON]
-    set edge [fet_pair n [expr {$edge + $gap}] 0.84 0.15 {VSS OUT} OPB ONB]
-    set x [expr {-$edge - $gap - [fet_length 2 0.15]}]
-    fet n $x 0.84 0.15 {VSS CLK VSS} CLK_B left
-    set x [expr {$x - $gap - [fet_length 1 0.15]}]
-    fet n $x 0.84 0.15 {VSS CLK_B} COMPCLK left
-    fet n [expr {$edge + $gap}] 0.84 0.15 {CLKB VSS} CLK right
-
-    # PMOS row
-    fet p -1.2 1.0 0.15 {VDD TAIL2 VDD TAIL2 VDD} CLKB left
-    set edge [fet_pair p [expr {1.2 + $gap}] 1.0 0.3 {TAIL2 OP TAIL2} ON OP]
-    set edge [fet_pair p [expr {$edge + $gap}] 0.84 0.15 {VDD DIP} CLK CLK]
-    set edge [fet_pair p [expr {$edge + $gap}] 0.84 0.15 {VDD OPB} OP ON]
-    set edge [fet_pair p [expr {$edge + $gap}] 0.84 0.15 {VDD OUT VDD} OPB ONB]
-    set x [expr {-$edge - $gap - [fet_length 4 0.15]}]
-    fet p $x 0.84 0.15 {VDD CLK VDD CLK VDD} CLK_B left
-    set x [expr {$x - $gap - [fet_length 2 0.15]}]
-    fet p $x 0.84 0.15 {VDD CLK_B VDD} COMPCLK left
-    fet p [expr {$edge + $gap}] 0.84 0.15 {VDD CLKB VDD} CLK right
-}
-
-# Left-edge packing of spans onto tracks. Returns net -> track index.
-proc pack_tracks {spans} {
-    set order [lsort -real -index 1 $spans]
-    set ends {}
-    set result {}
-    foreach span $order {
-        lassign $span net x0 x1
-        set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] > $x0 - 0.6} {
-            incr index
-        }
-        if {$index == [llength $ends]} {
-            lappend ends $x1
-        } else {
-            lset ends $index $x1
-        }
-        dict set result $net $index
-    }
-    return [list $result [llength $ends]]
-}
-
-draw_block latch {
+    global quad_bottom n_level p_top
     set gap 0.75
 
+    # NMOS: quad and tail beside it, the rest above the local rails
+    input_quad
+    fet_pair n 3.6 $quad_bottom 1.0 0.15 {VSS TAIL1} CLK CLK
+    set edge [fet_pair n 5.85 $n_level 1.0 0.3 {VSS OP VSS} DIP DIN]
+    set edge [fet_pair n [expr {$edge + $gap}] $n_level 1.0 0.3 {VSS OP} ON OP]
+    set edge [fet_pair n [expr {$edge + $gap}] $n_level 0.42 0.15 {VSS OPB} OP ON]
+    set edge [fet_pair n [expr {$edge + $gap}] $n_level 0.84 0.15 {VSS OUT} OPB ONB]
+    set x [expr {-$edge - $gap - [fet_length 2 0.15]}]
+    fet n $x $n_level 0.84 0.15 {VSS CLK VSS} CLK_B left
+    set x [expr {$x - $gap - [fet_length 1 0.15]}]
+    fet n $x $n_level 0.84 0.15 {VSS CLK_B} COMPCLK left
+    fet n [expr {$edge + $gap}] $n_level 0.84 0.15 {CLKB VSS} CLK right
+
+    # PMOS
+    fet p -1.2 $p_top 1.0 0.15 {VDD TAIL2 VDD TAIL2 VDD} CLKB both
+    set edge [fet_pair p 1.95 $p_top 1.0 0.3 {TAIL2 OP TAIL2} ON OP]
+    set edge [fet_pair p [expr {$edge + $gap}] $p_top 0.84 0.15 {VDD DIP} CLK CLK]
+    set edge [fet_pair p [expr {$edge + $gap}] $p_top 0.84 0.15 {VDD OPB} OP ON]
+    set edge [fet_pair p [expr {$edge + $gap}] $p_top 0.84 0.15 {VDD OUT VDD} OPB ONB]
+    set x [expr {-$edge - $gap - [fet_length 4 0.15]}]
+    fet p $x $p_top 0.84 0.15 {VDD CLK VDD CLK VDD} CLK_B left
+    set x [expr {$x - $gap - [fet_length 2 0.15]}]
+    fet p $x $p_top 0.84 0.15 {VDD CLK_B VDD} COMPCLK left
+    fet p [expr {$edge + $gap}] $p_top 0.84 0.15 {VDD CLKB VDD} CLK right
+}
+
+proc hull {xs} {
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+proc overlaps {a b} {
+    lassign $a a0 a1
+    lassign $b b0 b1
+    return [expr {$a0 < $b1 + 0.8 && $b0 < $a1 + 0.8}]
+}
+
+# Each group of nets takes tracks of its own, in order from the bottom. Nets of a
+# group share a track where their spans leave room.
+proc assign_tracks {groups spans first} {
+    set tracks {}
+    set next $first
+    foreach group $groups {
+        set used {}
+        foreach net $group {
+            set span [dict get $spans $net]
+            set index 0
+            while {$index < [llength $used]} {
+                set clear 1
+                foreach other [lindex $used $index] {
+                    if {[overlaps $span $other]} { set clear 0 }
+                }
+                if {$clear} break
+                incr index
+            }
+            if {$index == [llength $used]} {
+                lappend used [list $span]
+            } else {
+                lset used $index [concat [lindex $used $index] [list $span]]
+            }
+            dict set tracks $net [expr {$next + $index}]
+        }
+        incr next [llength $used]
+    }
+    return [list $tracks $next]
+}
+
+set pairs {{OP ON} {DIP DIN} {OPB ONB} {OUT ONBB}}
+set n_groups {VSS {DIP DIN} VSS {OP ON} VSS {OPB ONB} {OUT ONBB} CLK CLKB {CLK_B COMPCLK}}
+set p_groups {{CLK_B COMPCLK} CLKB CLK {OUT ONBB} {OPB ONB} {DIP DIN} VDD {OP ON} VDD}
+
+draw_block latch {
     # first pass: terminals only
     set dry 1
-    set p_top 20.0
+    set p_top 30.0
     place_devices
-    set xs {}
-    foreach t $terminals {
-        lappend xs [lindex $t 1]
-    }
-    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.9}]
-    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.9}]
+    set xs [lmap t $terminals {lindex $t 1}]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
 
-    # channel nets on the NMOS and PMOS sides
-    set n_nets {}
-    set p_nets {}
+    # channel terminals of each side
+    set n_xs {}
+    set p_xs {}
     foreach t $terminals {
-        lassign $t net x y dir
+        lassign $t net x y side
         if {$net in {VSS VDD TAIL1 TAIL2}} continue
-        if {$dir eq "up"} {
-            dict lappend n_nets $net $x
-        } else {
-            dict lappend p_nets $net $x
-        }
+        dict lappend [expr {$side eq "n" ? "n_xs" : "p_xs"}] $net $x
     }
-    dict lappend n_nets COMPCLK [expr {$left + 0.2}]
+    dict lappend n_xs COMPCLK [expr {$left + 0.2}]
 
-    # The OUT riser and each jumper between a net's two tracks take their own
-    # column in the third metal.
-    set risers {}
-    set out_x [tcl::mathfunc::min {*}[dict get $p_nets OUT]]
-    lappend risers $out_x -4.05 4.05
+    # Third-metal columns: the OUT riser, a copy of it on ONBB, the input
+    # columns, and one jumper per net between its two tracks (mirrored for the
+    # pairs, and doubled about the axis for CLK and CLKB).
+    set out_x [tcl::mathfunc::min {*}[dict get $p_xs OUT]]
+    set risers [list [list $out_x OUT] [list [expr {-$out_x}] ONBB] {-3.0 INP} {3.0 INN}]
     set jumpers {}
-    foreach net [dict keys $n_nets] {
-        if {![dict exists $p_nets $net]} continue
-        set target [expr {[tcl::mathfunc::min {*}[dict get $p_nets $net]] / 2.0 + [tcl::mathfunc::max {*}[dict get $p_nets $net]] / 2.0}]
-        set best {}
-        foreach x [concat [dict get $n_nets $net] [dict get $p_nets $net]] {
+    set mates {}
+    foreach pair $pairs {
+        lassign $pair a b
+        dict set mates $a $b
+        dict set mates $b $a
+    }
+    foreach net {OP DIP OPB OUT CLK CLKB CLK_B COMPCLK} {
+        set mirror [expr {[dict exists $mates $net] ? [dict get $mates $net] : ""}]
+        set both [expr {$mirror ne "" || $net in {CLK CLKB}}]
+        set p_mean [expr {[tcl::mathop::+ {*}[dict get $p_xs $net]] / [llength [dict get $p_xs $net]]}]
+        set candidates [lsort -real -command [list apply {{m a b} {expr {abs($a - $m) < abs($b - $m) ? -1 : 1}}} $p_mean] \
+            [concat [dict get $p_xs $net] [dict get $n_xs $net]]]
+        set chosen {}
+        foreach x $candidates {
             set clear 1
-            foreach other $risers {
-                if {abs($x - $other) < 0.9} { set clear 0 }
+            set places [list [list $x $net]]
+            if {$both} {
+                lappend places [list [expr {-$x}] [expr {$mirror ne "" ? $mirror : $net}]]
+                if {abs($x) < 0.5} { set clear 0 }
             }
-            if {$clear && ($best eq "" || abs($x - $target) < abs($best - $target))} {
-                set best $x
+            foreach place_owner $places {
+                lassign $place_owner place owner
+                foreach riser $risers {
+                    lassign $riser other other_net
+                    if {abs($place - $other) < 0.9 && $other_net ne $owner} { set clear 0 }
+                }
+            }
+            if {$clear} {
+                set chosen $x
+                break
             }
         }
-        if {$best eq ""} {
+        if {$chosen eq ""} {
             error "no jumper column for $net"
         }
-        lappend risers $best
-        dict set jumpers $net $best
-        dict lappend n_nets $net $best
-        dict lappend p_nets $net $best
+        if {$mirror ne ""} {
+            set jumper_list [list [list $net $chosen] [list $mirror [expr {-$chosen}]]]
+        } elseif {$both} {
+            set jumper_list [list [list $net $chosen] [list $net [expr {-$chosen}]]]
+        } else {
+            set jumper_list [list [list $net $chosen]]
+        }
+        foreach jumper $jumper_list {
+            lassign $jumper owner x
+            lappend risers [list $x $owner]
+            lappend jumpers $jumper
+            dict lappend n_xs $owner $x
+            dict lappend p_xs $owner $x
+        }
     }
 
-    set n_spans {}
-    dict for {net xs} $n_nets {
-        lappend n_spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    # spans, mirrored for the pairs and symmetric for CLK and CLKB
+    set full [list $left $right]
+    set n_spans [dict create VSS $full]
+    set p_spans [dict create VDD $full]
+    foreach side {n p} {
+        set table [set ${side}_xs]
+        dict for {net xs} $table {
+            set span [hull $xs]
+            if {[dict exists $mates $net]} {
+                set mirrored [lmap x [dict get $table [dict get $mates $net]] {expr {-$x}}]
+                set span [hull [concat $xs $mirrored]]
+            } elseif {$net in {CLK CLKB}} {
+                set span [hull [concat $xs [lmap x $xs {expr {-$x}}]]]
+            }
+            dict set ${side}_spans $net $span
+        }
     }
-    set p_spans {}
-    dict for {net xs} $p_nets {
-        lappend p_spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
-    lassign [pack_tracks $n_spans] n_track n_count
-    lassign [pack_tracks $p_spans] p_track p_count
-    set channel 7.5
-    set p_first [expr {$channel + ($n_count + $p_count - 1) * $track_pitch}]
-    set p_top [expr {$p_first + 1.9}]
+    lassign [assign_tracks $n_groups $n_spans 0] n_track n_count
+    lassign [assign_tracks $p_groups $p_spans $n_count] p_track count
+    set top_track [expr {$channel + ($count - 1) * $pitch}]
+    set p_top [expr {$top_track + 1.8}]
 
     # second pass: devices
     set dry 0
     set terminals {}
     place_devices
 
-    # channel tracks
+    # channel
+    set shields {}
+    foreach side {n p} shield {VSS VDD} {
+        set index [expr {$side eq "n" ? 0 : $n_count}]
+        foreach group [set ${side}_groups] {
+            if {$group eq $shield} {
+                lappend shields [list $shield [expr {$channel + $index * $pitch}]]
+                incr index
+            } else {
+                set tracks [lmap net $group {dict get [set ${side}_track] $net}]
+                set index [expr {[tcl::mathfunc::max {*}$tracks] + 1}]
+            }
+        }
+    }
     proc track_y {side net} {
-        upvar n_track n_track p_track p_track channel channel p_first p_first track_pitch pitch
-        if {$side eq "n"} {
-            return [expr {$channel + [dict get $n_track $net] * $pitch}]
-        }
-        return [expr {$p_first - [dict get $p_track $net] * $pitch}]
+        upvar #0 channel channel pitch pitch
+        upvar n_track n_track p_track p_track
+        return [expr {$channel + [dict get [set ${side}_track] $net] * $pitch}]
     }
-    foreach {side spans} [list n $n_spans p $p_spans] {
-        foreach span $spans {
-            lassign $span net x0 x1
-            set y [track_y $side $net]
-            rect m2 [expr {$x0 - 0.2}] [expr {$y - 0.17}] [expr {$x1 + 0.2}] [expr {$y + 0.17}]
+    foreach side {n p} {
+        dict for {net span} [set ${side}_spans] {
+            if {$net in {VSS VDD}} continue
+            m2_track {*}$span [track_y $side $net]
         }
     }
-    dict for {net x} $jumpers {
+    foreach jumper $jumpers {
+        lassign $jumper net x
         set y0 [track_y n $net]
         set y1 [track_y p $net]
         via2_at $x $y0
         via2_at $x $y1
-        rect m3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+        m3_column $x $y0 $y1
     }
 
-    # rails and the tail tracks
+    # rails, local rails and tail tracks
     set vdd_y [expr {$p_top + 1.0}]
     set tail2_y [expr {$p_top + 0.5}]
     rect m1 $left 0 $right $rail
     rect m1 $left $vdd_y $right [expr {$vdd_y + $rail}]
+    set local_mid [expr {$local_rail + $rail / 2}]
+    foreach side {-1 1} {
+        set inner [expr {$side * 5.2}]
+        set outer [expr {$side < 0 ? $left : $right}]
+        rect m1 [expr {min($inner, $outer)}] $local_rail [expr {max($inner, $outer)}] [expr {$local_rail + $rail}]
+        rect m1 [expr {min($inner, $inner + $side * 0.3)}] [expr {$rail / 2}] [expr {max($inner, $inner + $side * 0.3)}] $local_mid
+        rect m1 [expr {min($outer, $outer - $side * 0.6)}] [expr {$rail / 2}] [expr {max($outer, $outer - $side * 0.6)}] $local_mid
+        rect psd [expr {min($inner, $outer)}] [expr {$local_rail + 0.05}] [expr {max($inner, $outer)}] [expr {$local_rail + 0.43}]
+        rect psc [expr {min($inner, $outer) + 0.2}] [expr {$local_mid - 0.085}] [expr {max($inner, $outer) - 0.2}] [expr {$local_mid + 0.085}]
+        rect li [expr {min($inner, $outer)}] [expr {$local_rail + 0.07}] [expr {max($inner, $outer)}] [expr {$local_rail + 0.41}]
+        rect mcon [expr {min($inner, $outer) + 0.2}] [expr {$local_mid - 0.085}] [expr {max($inner, $outer) - 0.2}] [expr {$local_mid + 0.085}]
+    }
     set tail1_xs {}
     set tail2_xs {}
     foreach t $terminals {
-        lassign $t net x y dir
+        lassign $t net x y side
         if {$net eq "TAIL1"} { lappend tail1_xs $x }
         if {$net eq "TAIL2"} { lappend tail2_xs $x }
     }
-    rect m2 [expr {[tcl::mathfunc::min {*}$tail1_xs] - 0.2}] [expr {$tail1_y - 0.17}] [expr {[tcl::mathfunc::max {*}$tail1_xs] + 0.2}] [expr {$tail1_y + 0.17}]
-    rect m2 [expr {[tcl::mathfunc::min {*}$tail2_xs] - 0.2}] [expr {$tail2_y - 0.17}] [expr {[tcl::mathfunc::max {*}$tail2_xs] + 0.2}] [expr {$tail2_y + 0.17}]
+    m2_track {*}[hull $tail1_xs] $tail1_y
+    m2_track {*}[hull $tail2_xs] $tail2_y
+
+    # shields, tied at both cell edges
+    foreach shield $shields {
+        lassign $shield net y
+        m2_track [expr {$left + 0.3}] [expr {$right - 0.3}] $y
+        foreach x [list [expr {$left + 0.3}] [expr {$right - 0.3}]] {
+            via1_at $x $y
+            if {$net eq "VSS"} {
+                m1_column $x $local_mid [expr {$y + 0.17}]
+            } else {
+                m1_column $x [expr {$vdd_y + $rail / 2}] [expr {$y - 0.17}]
+            }
+        }
+    }
 
     # verticals from each terminal
     foreach t $terminals {
-        lassign $t net x y dir
+        lassign $t net x y side
         switch $net {
-            VSS { rect m1 [expr {$x - 0.13}] [expr {$rail / 2}] [expr {$x + 0.13}] $y }
-            VDD { rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$vdd_y + $rail / 2}] }
+            VSS {
+                m1_column $x [expr {$y > $local_rail ? $local_mid : $rail / 2}] $y
+            }
+            VDD {
+                m1_column $x $y [expr {$vdd_y + $rail / 2}]
+            }
             TAIL1 {
-                rect m1 [expr {$x - 0.13}] [expr {$tail1_y - 0.17}] [expr {$x + 0.13}] $y
-                via1_at $x $tail1_y
+                if {$side ne "q"} {
+                    m1_column $x $y [expr {$tail1_y + 0.17}]
+                    via1_at $x $tail1_y
+                }
             }
             TAIL2 {
-                rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$tail2_y + 0.17}]
+                m1_column $x $y [expr {$tail2_y + 0.17}]
                 via1_at $x $tail2_y
             }
             default {
-                if {$dir eq "up"} {
-                    set ty [track_y n $net]
-                    rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$ty + 0.17}]
-                } else {
-                    set ty [track_y p $net]
-                    rect m1 [expr {$x - 0.13}] [expr {$ty - 0.17}] [expr {$x + 0.13}] $y
-                }
+                set ty [track_y $side $net]
+                m1_column $x $y [expr {$side eq "n" ? $ty + 0.17 : $ty - 0.17}]
                 via1_at $x $ty
             }
         }
@@ -409,14 +534,14 @@ draw_block latch {
     # probed inner nets
     set labelled {}
     foreach t $terminals {
-        lassign $t net x y dir
-        if {$net in {OP ON ONBB} && $dir eq "up" && $net ni $labelled} {
+        lassign $t net x y side
+        if {$net in {OP ON ONBB} && $side eq "n" && $net ni $labelled} {
             netlabel $net m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.2}]
             lappend labelled $net
         }
     }
 
-    # taps under the rails
+    # taps under the main rails
     rect psd $left 0.05 $right 0.43
     rect psc [expr {$left + 0.2}] 0.155 [expr {$right - 0.2}] 0.325
     rect li $left 0.07 $right 0.41
@@ -426,16 +551,18 @@ draw_block latch {
     rect nsc [expr {$left + 0.2}] [expr {$tap_y - 0.085}] [expr {$right - 0.2}] [expr {$tap_y + 0.085}]
     rect li $left [expr {$tap_y - 0.17}] $right [expr {$tap_y + 0.17}]
     rect mcon [expr {$left + 0.2}] [expr {$tap_y - 0.085}] [expr {$right - 0.2}] [expr {$tap_y + 0.085}]
-    rect nwell [expr {$left - 0.2}] [expr {$p_top - 1.0 - 0.7}] [expr {$right + 0.2}] [expr {$vdd_y + $rail + 0.2}]
+    rect nwell [expr {$left - 0.2}] [expr {$p_top - 1.7}] [expr {$right + 0.2}] [expr {$vdd_y + $rail + 0.2}]
 
-    # ports
+    # ports, and a copy of the OUT riser on ONBB
     pin VSS m1 $left 0 [expr {$left + 0.5}] $rail
     pin VDD m1 $left $vdd_y [expr {$left + 0.5}] [expr {$vdd_y + $rail}]
     set y [track_y n COMPCLK]
-    pin COMPCLK m2 $left [expr {$y - 0.17}] [expr {$left + 0.4}] [expr {$y + 0.17}]
-    set y [track_y p OUT]
+    pin COMPCLK m2 [expr {$left + 0.0}] [expr {$y - 0.17}] [expr {$left + 0.4}] [expr {$y + 0.17}]
     set top [expr {$vdd_y + $rail + 0.2}]
-    via2_at $out_x $y
-    rect m3 [expr {$out_x - 0.2}] $y [expr {$out_x + 0.2}] $top
-    pin OUT m3 [expr {$out_x - 0.17}] [expr {$top - 0.34}] [expr {$out_x + 0.17}] $top
+    foreach net {OUT ONBB} x [list $out_x [expr {-$out_x}]] {
+        set y [track_y p $net]
+        via2_at $x $y
+        m3_column $x $y $top
+    }
+    pin OUT m3 [expr {$out_x - 0.2}] [expr {$top - 0.4}] [expr {$out_x + 0.2}] $top
 }

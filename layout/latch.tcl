@@ -193,7 +193,7 @@ proc input_quad {} {
         r li [expr {min($x, $side * 0.43)}] [expr {$low_y - 0.085}] [expr {max($x, $side * 0.43)}] [expr {$low_y + 0.085}]
         li_stack $x $low_y
         set pad [expr {-$side * 0.43}]
-        m1_column $pad [expr {$high1 + 0.335}] [expr {$high_y + 0.17}]
+        m1_column $pad [expr {$high1 + 0.335}] [expr {$high1 + 1.52}]
         via1_at $pad $high_y
         m2_track $pad $x $high_y
         via2_at $x $high_y
@@ -208,8 +208,10 @@ proc input_quad {} {
     via1_at 0 $tail1_y
     terminal TAIL1 0 $tail1_y q
 
-    # drains across the rows, each on its own second-metal bar and third-metal riser
-    foreach side {-1 1} y {3.6 4.6} {
+    # Drains cross between the rows, each on its own second-metal bar and
+    # third-metal riser. The DIP bar runs above the DIN bar because the other
+    # order left DIP about 0.05 fF heavier than DIN.
+    foreach side {-1 1} y {4.6 3.6} {
         set near [expr {$side * 0.86}]
         via1_at $near $y
         m2_track $near [expr {-$near}] $y
@@ -255,6 +257,10 @@ proc place_devices {} {
     global quad_bottom n_level p_top
     set gap 0.75
 
+    # The clock buffers stand further off, and face the output buffers with a
+    # supply strip on both sides, to keep clock coupling on OPB and ONB alike.
+    set clock_gap 1.5
+
     # NMOS: quad and tail beside it, the rest above the local rails
     input_quad
     fet_pair n 3.6 $quad_bottom 1.0 0.15 {VSS TAIL1} CLK CLK
@@ -262,11 +268,11 @@ proc place_devices {} {
     set edge [fet_pair n [expr {$edge + $gap}] $n_level 1.0 0.3 {VSS OP} ON OP]
     set edge [fet_pair n [expr {$edge + $gap}] $n_level 0.42 0.15 {VSS OPB} OP ON]
     set edge [fet_pair n [expr {$edge + $gap}] $n_level 0.84 0.15 {VSS OUT} OPB ONB]
-    set x [expr {-$edge - $gap - [fet_length 2 0.15]}]
+    set x [expr {-$edge - $clock_gap - [fet_length 2 0.15]}]
     fet n $x $n_level 0.84 0.15 {VSS CLK VSS} CLK_B left
     set x [expr {$x - $gap - [fet_length 1 0.15]}]
     fet n $x $n_level 0.84 0.15 {VSS CLK_B} COMPCLK left
-    fet n [expr {$edge + $gap}] $n_level 0.84 0.15 {CLKB VSS} CLK right
+    fet n [expr {$edge + $clock_gap}] $n_level 0.84 0.15 {VSS CLKB} CLK right
 
     # PMOS
     fet p -1.2 $p_top 1.0 0.15 {VDD TAIL2 VDD TAIL2 VDD} CLKB both
@@ -274,11 +280,11 @@ proc place_devices {} {
     set edge [fet_pair p [expr {$edge + $gap}] $p_top 0.84 0.15 {VDD DIP} CLK CLK]
     set edge [fet_pair p [expr {$edge + $gap}] $p_top 0.84 0.15 {VDD OPB} OP ON]
     set edge [fet_pair p [expr {$edge + $gap}] $p_top 0.84 0.15 {VDD OUT VDD} OPB ONB]
-    set x [expr {-$edge - $gap - [fet_length 4 0.15]}]
+    set x [expr {-$edge - $clock_gap - [fet_length 4 0.15]}]
     fet p $x $p_top 0.84 0.15 {VDD CLK VDD CLK VDD} CLK_B left
     set x [expr {$x - $gap - [fet_length 2 0.15]}]
     fet p $x $p_top 0.84 0.15 {VDD CLK_B VDD} COMPCLK left
-    fet p [expr {$edge + $gap}] $p_top 0.84 0.15 {VDD CLKB VDD} CLK right
+    fet p [expr {$edge + $clock_gap}] $p_top 0.84 0.15 {VDD CLKB VDD} CLK right
 }
 
 proc hull {xs} {
@@ -292,13 +298,22 @@ proc overlaps {a b} {
 }
 
 # Each group of nets takes tracks of its own, in order from the bottom. Nets of a
-# group share a track where their spans leave room.
+# group share a track where their spans leave room, unless the group is marked apart.
 proc assign_tracks {groups spans first} {
     set tracks {}
     set next $first
     foreach group $groups {
         set used {}
+        set apart [expr {[lindex $group 0] eq "apart"}]
+        if {$apart} {
+            set group [lrange $group 1 end]
+        }
         foreach net $group {
+            if {$apart} {
+                dict set tracks $net [expr {$next + [llength $used]}]
+                lappend used [list [dict get $spans $net]]
+                continue
+            }
             set span [dict get $spans $net]
             set index 0
             while {$index < [llength $used]} {
@@ -323,7 +338,9 @@ proc assign_tracks {groups spans first} {
 
 set pairs {{OP ON} {DIP DIN} {OPB ONB} {OUT ONBB}}
 set n_groups {VSS {DIP DIN} VSS {OP ON} VSS {OPB ONB} {OUT ONBB} CLK CLKB {CLK_B COMPCLK}}
-set p_groups {{CLK_B COMPCLK} CLKB CLK {OUT ONBB} {OPB ONB} {DIP DIN} VDD {OP ON} VDD}
+# DIP and DIN take two tracks on the PMOS side as well, so that their jumpers
+# come out equally long.
+set p_groups {{CLK_B COMPCLK} CLKB CLK {OUT ONBB} {OPB ONB} {apart DIP DIN} VDD {OP ON} VDD}
 
 draw_block latch {
     # first pass: terminals only
@@ -437,7 +454,7 @@ draw_block latch {
                 lappend shields [list $shield [expr {$channel + $index * $pitch}]]
                 incr index
             } else {
-                set tracks [lmap net $group {dict get [set ${side}_track] $net}]
+                set tracks [lmap net [lsearch -all -inline -not $group apart] {dict get [set ${side}_track] $net}]
                 set index [expr {[tcl::mathfunc::max {*}$tracks] + 1}]
             }
         }
@@ -503,7 +520,8 @@ draw_block latch {
         }
     }
 
-    # verticals from each terminal
+    # Verticals from each terminal. Those of a pair all run to the farther of
+    # the pair's two tracks, so that both nets carry the same first metal.
     foreach t $terminals {
         lassign $t net x y side
         switch $net {
@@ -525,7 +543,12 @@ draw_block latch {
             }
             default {
                 set ty [track_y $side $net]
-                m1_column $x $y [expr {$side eq "n" ? $ty + 0.17 : $ty - 0.17}]
+                set end $ty
+                if {[dict exists $mates $net]} {
+                    set other [track_y $side [dict get $mates $net]]
+                    set end [expr {$side eq "n" ? max($ty, $other) : min($ty, $other)}]
+                }
+                m1_column $x $y [expr {$side eq "n" ? $end + 0.17 : $end - 0.17}]
                 via1_at $x $ty
             }
         }

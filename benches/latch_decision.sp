@@ -16,7 +16,6 @@ VCLK clk_src 0 PWL(0 0 31.25n 0 31.45n {vddd} 62.5n {vddd} 62.7n 0 93.75n 0 93.9
 + {vddd} 125.2n 0)
 RCLK clk_src compclk 100
 
-.option num_threads=1
 .tran 10p 140n
 .control
 set num_threads=1

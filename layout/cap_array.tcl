@@ -30,11 +30,13 @@ set plan {
     {P/BS   P/BS   -      -      -       -      -      P/BS   P/BS  }
 }
 
-# escapes: m2 tracks under each column, then m1 buses below the array
+# escapes: m2 tracks under each column, then m1 buses below the array. BS alone
+# escapes upwards to its own bus above the array, so that no BR track or bus
+# ever crosses it.
 set track_x0 0.1
 set track_w 0.32
 set track_pitch 0.48
-set buses {BS VREFN BR DP2 DP1 DN2 DN1}
+set buses {BR VREFN DP2 DP1 DN2 DN1}
 set bus_top -1.0
 set bus_pitch 0.65
 set bus_w 0.36
@@ -312,6 +314,7 @@ proc draw_escapes {} {
             incr index
         }
         set highest {}
+        set lowest_via {}
         foreach via $vias {
             lassign $via net row vy
             set tx [dict get $slot $net]
@@ -320,10 +323,19 @@ proc draw_escapes {} {
             if {![dict exists $highest $net] || [dict get $highest $net] < $vy} {
                 dict set highest $net $vy
             }
+            if {![dict exists $lowest_via $net] || [dict get $lowest_via $net] > $vy} {
+                dict set lowest_via $net $vy
+            }
         }
         foreach net $order {
             set tx [dict get $slot $net]
             set top [expr {[dict get $highest $net] + 0.36}]
+            if {$net eq "BS"} {
+                set lowest [dict get $lowest_via $net]
+                via1_at [expr {$tx + 0.03}] [expr {$::bs_bus + 0.05}]
+                rect m2 $tx [expr {$lowest - 0.1}] [expr {$tx + $::track_w}] [expr {$::bs_bus + 0.46}]
+                continue
+            }
             if {[lsearch $::buses $net] >= 0} {
                 set by [bus_y $net]
                 via1_at [expr {$tx + 0.03}] [expr {$by + 0.05}]
@@ -341,17 +353,19 @@ proc draw_escapes {} {
         }
     }
 
-    # buses, BS and BR run on to the left edge with VREFN between them
+    # buses, BS and BR run on to the left edge
     set right [expr {[site_x [expr {$::columns + 1}]] + 3.45}]
     foreach net $::buses {
         set by [bus_y $net]
-        if {$net eq "BS" || $net eq "BR"} {
+        if {$net eq "BR"} {
             rect m1 $::edge_left $by $right [expr {$by + $::bus_w}]
-            pin $net m1 $::edge_left $by [expr {$::edge_left + 0.3}] [expr {$by + $::bus_w}]
+            pin BR m1 $::edge_left $by [expr {$::edge_left + 0.3}] [expr {$by + $::bus_w}]
         } else {
             rect m1 -0.6 $by $right [expr {$by + $::bus_w}]
         }
     }
+    rect m1 $::edge_left $::bs_bus [expr {[site_x $::columns] + 3.0}] [expr {$::bs_bus + $::bus_w}]
+    pin BS m1 $::edge_left $::bs_bus [expr {$::edge_left + 0.3}] [expr {$::bs_bus + $::bus_w}]
     dict for {net tx} $::pins_bottom {
         pin $net m2 $tx $::edge_bottom [expr {$tx + $::track_w}] [expr {$::edge_bottom + 0.3}]
     }
@@ -582,7 +596,8 @@ proc draw_switches {} {
 
 # Layout
 set edge_left -13.4
-set edge_top [expr {[site_y [expr {$rows + 1}]] + 3.65}]
+set bs_bus [expr {[site_y [expr {$rows + 1}]] + 4.0}]
+set edge_top [expr {$bs_bus + 0.8}]
 set p_stack -2.2
 set n_stack [expr {[site_x [expr {$columns + 1}]] + $unit + 2.2}]
 set right_block [expr {[site_x [expr {$columns + 1}]] + $unit + 5.5}]

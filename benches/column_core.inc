@@ -41,8 +41,6 @@ xrow vdd_row 0 sel_in rst_in sel_b rst_b row_driver
 ccol col 0 0.6p
 cwire_p xcol.p 0 20f
 cwire_n xcol.n 0 20f
-cwire_xp xcol.xarray.xp 0 4f
-cwire_xn xcol.xarray.xn 0 4f
 cwire_bs xcol.bs 0 15f
 cwire_br xcol.br 0 15f
 cwire_dp2 xcol.dp2 0 3f

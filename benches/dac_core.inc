@@ -40,8 +40,6 @@ xdt7 vdd 0 vrefp vrefn t7 tn7 tp7 dac_driver
 * wire loads
 cwp p 0 20f
 cwn n 0 20f
-cwxp xarray.xp 0 4f
-cwxn xarray.xn 0 4f
 cwbs bs 0 15f
 cwbr br 0 15f
 cwdp2 dp2 0 3f

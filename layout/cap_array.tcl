@@ -6,17 +6,17 @@ source layout/common.tcl
 set pitch_x 4.8
 set pitch_y 4.5
 set unit 3.0
-set bridge_w 3.09
+set bridge_w 3.075
 set columns 9
 set rows 10
 
-# Unit plan, one entry per site as top/bottom, row 10 at the top and column 1 on
-# the left. "-" is a dummy with both plates on VREFN. The ring of dummies around
-# it (columns 0 and 10, rows 0 and 11) is drawn on its own.
-# Cs sits in columns 1, 2, 8 and 9 of the P rows and Cr in columns 3, 4, 6 and 7
-# of the N rows, so no Cs unit has a Cr unit beside it and their escapes never
-# share a column. Every P and N group is point-symmetric about the centre, except
-# the single units (MSB 1 and termination), which sit in column 5.
+# Unit plan: top/bottom net of each site, row 10 on top and column 1 on the left.
+# "-" is a dummy with both plates on VREFN, P/XP and N/XN are the bridges, and the
+# ring of dummies (columns 0 and 10, rows 0 and 11) is drawn apart.
+# Cs holds columns 1, 2, 8 and 9 of the P rows and Cr columns 3, 4, 6 and 7 of the
+# N rows, so no Cs unit faces a Cr unit and their tracks never share a column.
+# Every group is point-symmetric about the centre except MSB 1 and the termination,
+# single units that sit in column 5.
 set plan {
     {P/BS   P/BS   -      -      -       -      -      P/BS   P/BS  }
     {-      -      N/BR   N/BR   -       N/BR   N/BR   -      -     }
@@ -44,7 +44,7 @@ set edge_bottom -6.3
 # one track of each bused driver net runs on to the bottom edge as its pin
 set bus_pins {DP2 4 DP1 3 DN2 2 DN1 1 VREFN 5}
 
-# rows of the X block and the row gaps that carry the cross-array m1 lines
+# rows of the X block
 set xrow_low 5
 set xrow_high 6
 
@@ -139,6 +139,7 @@ proc via3_at {x y} {
 }
 
 proc via4_at {x y} {
+    set x [expr {[um $x] / 200.0}]
     rect via4 $x $y [expr {$x + 1.18}] [expr {$y + 1.18}]
 }
 
@@ -553,9 +554,11 @@ proc draw_switches {} {
     rect m1 $left $::vss_y -4.2 [expr {$::vss_y + 0.4}]
     rect m1 $left $::vss_y [expr {$left + 0.3}] [expr {$vss_line + 0.36}]
     rect m1 -12.0 $::vdd_y -6.4 [expr {$::vdd_y + 0.4}]
-    rect m1 -12.0 $::vdd_y -11.7 [expr {$vdd_line + 0.36}]
+    rect m1 -12.05 $::vdd_y -11.7 [expr {$vdd_line + 0.36}]
+    via1_at -12.0 [expr {$::vdd_y + 0.07}]
+    rect m2 $left $::vdd_y -11.7 [expr {$::vdd_y + 0.4}]
     pin VSS m1 $left $::vss_y [expr {$left + 0.3}] [expr {$::vss_y + 0.4}]
-    pin VDD m1 -12.0 $::vdd_y -11.7 [expr {$::vdd_y + 0.4}]
+    pin VDD m2 $left $::vdd_y [expr {$left + 0.3}] [expr {$::vdd_y + 0.4}]
     foreach x {-11.5 -9.5 -7.0 -5.5} { tap p $x [expr {$::vss_y + 0.2}] }
     foreach x {-9.5 -7.0} { tap n $x [expr {$::vdd_y + 0.2}] }
     rect nwell -11.6 21.9 -4.6 25.1

@@ -6,7 +6,7 @@ source layout/common.tcl
 set pitch_x 4.8
 set pitch_y 4.5
 set unit 3.0
-set bridge_w 3.075
+set bridge_w 3.065
 set columns 9
 set rows 10
 
@@ -16,14 +16,15 @@ set rows 10
 # Cs holds columns 1, 2, 8 and 9 of the P rows and Cr columns 3, 4, 6 and 7 of the
 # N rows, so no Cs unit faces a Cr unit and their tracks never share a column.
 # Every group is point-symmetric about the centre except MSB 1 and the termination,
-# single units that sit in column 5.
+# single units that sit in column 5. The shift block mirrors left to right instead,
+# so that both bridges sit in its top row with nothing but dummies and BS above.
 set plan {
     {P/BS   P/BS   -      -      -       -      -      P/BS   P/BS  }
     {-      -      N/BR   N/BR   -       N/BR   N/BR   -      -     }
     {P/BS   P/BS   -      P/DP2  P/VREFP P/DP2  P/DP1  P/BS   P/BS  }
     {-      N/DN2  N/BR   N/BR   N/DN0   N/BR   N/BR   N/DN2  N/DN1 }
-    {XP/TP1 XP/TP3 XP/TP5 XP/TP7 XN/TN6  XN/TN4 XN/TN2 XN/TN0 N/XN  }
-    {P/XP   XP/TP0 XP/TP2 XP/TP4 XP/TP6  XN/TN7 XN/TN5 XN/TN3 XN/TN1}
+    {P/XP   XP/TP1 XP/TP6 XP/TP3 XN/TN4  XN/TN3 XN/TN6 XN/TN1 N/XN  }
+    {XP/TP0 XP/TP5 XP/TP2 XP/TP7 XP/TP4  XN/TN7 XN/TN2 XN/TN5 XN/TN0}
     {N/DN1  N/DN2  N/BR   N/BR   N/VREFN N/BR   N/BR   N/DN2  -     }
     {P/BS   P/BS   P/DP1  P/DP2  P/DP0   P/DP2  -      P/BS   P/BS  }
     {-      -      N/BR   N/BR   -       N/BR   N/BR   -      -     }
@@ -42,11 +43,15 @@ set bus_pitch 0.65
 set bus_w 0.36
 set edge_bottom -6.3
 # one track of each bused driver net runs on to the bottom edge as its pin
+# Tracks that would pass under a bridge run in the gap beside its column instead,
+# so that X sees no BS or driver track below its bottom plate.
+set gap_tracks {1 BS 9 {BS DN1}}
 set bus_pins {DP2 4 DP1 3 DN2 2 DN1 1 VREFN 5}
 
-# rows of the X block
+# rows of the X block and of the bridges
 set xrow_low 5
 set xrow_high 6
+set bridge_row 6
 
 proc site_x {column} { return [expr {$column * $::pitch_x}] }
 proc site_y {row} { return [expr {$row * $::pitch_y}] }
@@ -279,14 +284,17 @@ proc draw_array {} {
 }
 
 # met4 joins between neighbouring units of the same X net
+# The joins are narrow and keep off the tabs, because met4 over a neighbour's
+# bottom plate adds to that shift unit, and units at the edge of the block have
+# fewer joins than the others.
 proc x_connectors {column row net} {
     set x [site_x $column]
     set y [site_y $row]
     if {$column < $::columns && [entry_top [site_entry [expr {$column + 1}] $row]] eq $net} {
-        rect m4 [expr {$x + 2.7}] [expr {$y + 0.295}] [expr {$x + $::pitch_x + 0.3}] [expr {$y + 2.705}]
+        rect m4 [expr {$x + 2.7}] [expr {$y + 2.405}] [expr {$x + $::pitch_x + 0.3}] [expr {$y + 2.705}]
     }
     if {$row < $::rows && [entry_top [site_entry $column [expr {$row + 1}]]] eq $net} {
-        rect m4 [expr {$x + 0.295}] [expr {$y + 2.7}] [expr {$x + 2.705}] [expr {$y + $::pitch_y + 0.3}]
+        rect m4 [expr {$x + 2.405}] [expr {$y + 2.7}] [expr {$x + 2.705}] [expr {$y + $::pitch_y + 0.3}]
     }
 }
 
@@ -310,7 +318,19 @@ proc draw_escapes {} {
         }
         set slot {}
         set index 0
+        set gap_index 0
+        set gap [expr {[dict exists $::gap_tracks $column] ? [dict get $::gap_tracks $column] : {}}]
         foreach net $order {
+            if {[lsearch $gap $net] >= 0} {
+                set side [expr {$column == 1 ? -1 : 1}]
+                if {$side < 0} {
+                    dict set slot $net [expr {$x - 1.5 + $gap_index * $::track_pitch}]
+                } else {
+                    dict set slot $net [expr {$x + 3.6 + $gap_index * $::track_pitch}]
+                }
+                incr gap_index
+                continue
+            }
             dict set slot $net [expr {$x + $::track_x0 + $index * $::track_pitch}]
             incr index
         }
@@ -319,7 +339,11 @@ proc draw_escapes {} {
         foreach via $vias {
             lassign $via net row vy
             set tx [dict get $slot $net]
-            rect m1 [expr {$tx}] [expr {$vy - 0.06}] [expr {$x + 3.44}] [expr {$vy + 0.32}]
+            if {$tx < $x + 3.0} {
+                rect m1 $tx [expr {$vy - 0.06}] [expr {$x + 3.44}] [expr {$vy + 0.32}]
+            } else {
+                rect m1 [expr {$x + 3.06}] [expr {$vy - 0.06}] [expr {$tx + 0.32}] [expr {$vy + 0.32}]
+            }
             via1_at [expr {$tx + 0.03}] $vy
             if {![dict exists $highest $net] || [dict get $highest $net] < $vy} {
                 dict set highest $net $vy
@@ -365,7 +389,7 @@ proc draw_escapes {} {
             rect m1 -0.6 $by $right [expr {$by + $::bus_w}]
         }
     }
-    rect m1 $::edge_left $::bs_bus [expr {[site_x $::columns] + 3.0}] [expr {$::bs_bus + $::bus_w}]
+    rect m1 $::edge_left $::bs_bus [expr {[site_x $::columns] + 4.6}] [expr {$::bs_bus + $::bus_w}]
     pin BS m1 $::edge_left $::bs_bus [expr {$::edge_left + 0.3}] [expr {$::bs_bus + $::bus_w}]
     dict for {net tx} $::pins_bottom {
         pin $net m2 $tx $::edge_bottom [expr {$tx + $::track_w}] [expr {$::edge_bottom + 0.3}]
@@ -416,12 +440,12 @@ proc draw_straps {} {
             if {$top eq "N" && $n_left eq ""} { set n_left [expr {$centre - 0.8}] }
         }
         if {$p_right ne ""} {
-            set left [expr {$row == $::xrow_low ? $::p_stack - 0.8 : $p_comb + 0.7}]
+            set left [expr {$row == $::bridge_row ? $::p_stack - 0.8 : $p_comb + 0.7}]
             rect m5 $left [expr {$y + 0.7}] $p_right [expr {$y + 2.3}]
             if {$p_low eq ""} { set p_low $y }
         }
         if {$n_left ne ""} {
-            set right [expr {$row == $::xrow_high ? $::n_stack + 0.8 : $n_comb + 2.3}]
+            set right [expr {$row == $::bridge_row ? $::n_stack + 0.8 : $n_comb + 2.3}]
             rect m5 $n_left [expr {$y + 0.7}] $right [expr {$y + 2.3}]
             if {$n_low eq ""} { set n_low $y }
         }
@@ -537,7 +561,7 @@ proc draw_switches {} {
     pin AZ m2 $left 21.3 [expr {$left + 0.3}] 21.7
 
     # XP tie
-    tie XTP $xt $yn $yp [expr {[site_y $::xrow_low] + 2.27}]
+    tie XTP $xt $yn $yp 25.2
     rect m1 [expr {$xb + 0.5}] [expr {$yn - 0.7}] -3.6 [expr {$yn - 0.4}]
     rect m1 -3.9 [expr {$yn - 0.7}] -3.6 [expr {$azon_y + 0.36}]
     via1_at [expr {$xa + 0.52}] [expr {$yp + 0.9}]
@@ -545,10 +569,13 @@ proc draw_switches {} {
     rect m2 -3.6 [expr {$azb_y - 0.05}] -3.2 [expr {$yp + 1.25}]
     via1_at -3.53 [expr {$azb_y + 0.05}]
     rect m2 [expr {$xt - 1.05}] [expr {$yn - 0.1}] [expr {$::p_stack + 0.3}] [expr {$yn + 0.3}]
-    rect m2 [expr {$::p_stack - 0.3}] [expr {$yn - 0.1}] [expr {$::p_stack + 0.3}] [expr {[site_y $::xrow_low] + 0.6}]
-    stack $::p_stack [expr {[site_y $::xrow_low] + 1.5}]
+    rect m2 [expr {$::p_stack - 0.3}] [expr {$yn - 0.1}] [expr {$::p_stack + 0.3}] [expr {[site_y $::bridge_row] + 0.6}]
+    stack $::p_stack [expr {[site_y $::bridge_row] + 1.5}]
     lassign [dict get $::bridge_pad XP] vx vy
     rect m1 [expr {$xt + 0.7}] [expr {$vy - 0.06}] [expr {$vx + 0.32}] [expr {$vy + 0.32}]
+    via1_at [expr {$xt + 0.75}] $vy
+    rect m2 [expr {$xt + 0.7}] 24.8 [expr {$xt + 1.1}] [expr {$vy + 0.36}]
+    via1_at [expr {$xt + 0.75}] 24.87
 
     # supplies and taps on the left
     rect m1 $left $::vss_y -4.2 [expr {$::vss_y + 0.4}]
@@ -577,7 +604,7 @@ proc draw_switches {} {
     via1_at [expr {$xr - 1.68}] [expr {$azb_y + 0.05}]
     rect m2 [expr {$xr - 1.75}] [expr {$azb_y - 0.05}] [expr {$xr + 0.2}] [expr {$azb_y + 0.4}]
     rect m2 [expr {$xr - 0.2}] [expr {$azb_y - 0.05}] [expr {$xr + 0.2}] [expr {$yp + 1.25}]
-    set ny [expr {[site_y $::xrow_high] + 1.5}]
+    set ny [expr {[site_y $::bridge_row] + 1.5}]
     stack $::n_stack $ny
     rect m2 [expr {$::n_stack - 0.3}] [expr {$yn - 0.1}] [expr {$::n_stack + 0.3}] [expr {$ny - 0.4}]
     rect m2 [expr {$::n_stack - 0.3}] [expr {$yn - 0.1}] [expr {$xr - 0.7}] [expr {$yn + 0.3}]

@@ -6,7 +6,7 @@ source layout/common.tcl
 set pitch_x 4.8
 set pitch_y 4.5
 set unit 3.0
-set bridge_w 3.065
+set bridge_w 3.06
 set columns 9
 set rows 10
 
@@ -44,8 +44,9 @@ set bus_w 0.36
 set edge_bottom -6.3
 # one track of each bused driver net runs on to the bottom edge as its pin
 # Tracks that would pass under a bridge run in the gap beside its column instead,
-# so that X sees no BS or driver track below its bottom plate.
-set gap_tracks {1 BS 9 {BS DN1}}
+# so that X sees no BS or driver track below its bottom plate. VREFN runs between
+# BS and DN1 there.
+set gap_tracks {1 BS 9 {DN1 VREFN BS}}
 set bus_pins {DP2 4 DP1 3 DN2 2 DN1 1 VREFN 5}
 
 # rows of the X block and of the bridges
@@ -318,17 +319,15 @@ proc draw_escapes {} {
         }
         set slot {}
         set index 0
-        set gap_index 0
         set gap [expr {[dict exists $::gap_tracks $column] ? [dict get $::gap_tracks $column] : {}}]
         foreach net $order {
-            if {[lsearch $gap $net] >= 0} {
-                set side [expr {$column == 1 ? -1 : 1}]
-                if {$side < 0} {
+            set gap_index [lsearch $gap $net]
+            if {$gap_index >= 0} {
+                if {$column == 1} {
                     dict set slot $net [expr {$x - 1.5 + $gap_index * $::track_pitch}]
                 } else {
                     dict set slot $net [expr {$x + 3.6 + $gap_index * $::track_pitch}]
                 }
-                incr gap_index
                 continue
             }
             dict set slot $net [expr {$x + $::track_x0 + $index * $::track_pitch}]
@@ -389,7 +388,7 @@ proc draw_escapes {} {
             rect m1 -0.6 $by $right [expr {$by + $::bus_w}]
         }
     }
-    rect m1 $::edge_left $::bs_bus [expr {[site_x $::columns] + 4.6}] [expr {$::bs_bus + $::bus_w}]
+    rect m1 $::edge_left $::bs_bus [expr {[site_x $::columns] + 5.0}] [expr {$::bs_bus + $::bus_w}]
     pin BS m1 $::edge_left $::bs_bus [expr {$::edge_left + 0.3}] [expr {$::bs_bus + $::bus_w}]
     dict for {net tx} $::pins_bottom {
         pin $net m2 $tx $::edge_bottom [expr {$tx + $::track_w}] [expr {$::edge_bottom + 0.3}]

@@ -39,7 +39,7 @@ XTERMP P VREFP sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * The bridge is wider than a unit by about C_X/8, which makes a shift unit weigh 1/9
 * of an MSB unit. The width comes from the level-8 error of the dac bench on the
 * extracted array (about 0.34 LSBm per fF of bridge), so it changes with the layout.
-XBRIDGEP P XP sky130_fd_pr__cap_mim_m3_1 w=3.065 l=3
+XBRIDGEP P XP sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3
 XSP0 XP TP0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XSP1 XP TP1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XSP2 XP TP2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -78,7 +78,7 @@ XMN0A N DN0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XTERMN N VREFN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * N bridge and shift units
-XBRIDGEN N XN sky130_fd_pr__cap_mim_m3_1 w=3.065 l=3
+XBRIDGEN N XN sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3
 XSN0 XN TN0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XSN1 XN TN1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XSN2 XN TN2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3

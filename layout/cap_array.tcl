@@ -170,7 +170,7 @@ proc tab_edge {x0 width side} {
     return $x0
 }
 
-# via3 on the tab, with met4 from the top plate over it (dummies) or a stub
+# via3 on the tab
 proc tab_via3 {edge y0 side} {
     if {$side > 0} {
         via3_at [expr {$edge + 0.08}] [expr {$y0 + 1.9}]
@@ -179,6 +179,7 @@ proc tab_via3 {edge y0 side} {
     }
 }
 
+# dummy: top plate shorted to the bottom plate through its tab
 proc tab_short {edge y0 side} {
     tab_via3 $edge $y0 $side
     if {$side > 0} {
@@ -284,10 +285,9 @@ proc draw_array {} {
     }
 }
 
-# met4 joins between neighbouring units of the same X net
-# The joins are narrow and keep off the tabs, because met4 over a neighbour's
-# bottom plate adds to that shift unit, and units at the edge of the block have
-# fewer joins than the others.
+# Met4 joins between neighbouring units of the same X net. They are narrow and keep
+# off the tabs, because met4 over a bottom plate adds to that shift unit, and the
+# units at the edge of the block have fewer joins than the others.
 proc x_connectors {column row net} {
     set x [site_x $column]
     set y [site_y $row]
@@ -473,7 +473,8 @@ proc device {name type x y width length} {
     dict set params l $length
     dict set params guard 0
 
-    # the generator places the device's bounding box from the box corner
+    # The generator puts the device's lower left corner, well included, at the box,
+    # so the box is moved by half the device.
     set half [dict get {nfet_01v8 {0.365 0.65} pfet_01v8 {0.545 0.92}
         nfet_01v8_lvt {0.365 0.65} pfet_01v8_lvt {0.645 0.71}} $type]
     set x0 [um [expr {$x - [lindex $half 0]}]]
@@ -482,6 +483,7 @@ proc device {name type x y width length} {
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
 }
 
+# substrate or well tap under a supply rail
 proc tap {type x y} {
     if {$type eq "p"} {
         set diff psd

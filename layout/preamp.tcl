@@ -1,0 +1,493 @@
+# comparator preamplifier, drawn from spice/preamp.spice
+source layout/common.tcl
+
+# The cell is mirrored about x = 0: the INP half (OUTN loads) on the left, the
+# INN half (OUTP loads) on the right. Inputs and controls leave at the bottom
+# edge towards the array, the outputs at the top edge towards the latch.
+#
+# Every device is a single-finger generator cell in a row. Gates are reached
+# from the channel above their row, sources and drains from the channel below.
+# Each channel holds horizontal metal2 tracks over a tap strip, and metal3
+# trunks join the tracks of one net across channels.
+
+# device: name model w l nf centre-x, the nets of its diffusions from the left,
+# and its gate net. A gate of =L or =R is tied to that end's diffusion, and a
+# diffusion of = to the gate, with no stub of its own.
+set rows {
+    {p up {
+        {REFD  pfet_01v8_lvt 0.42 5.6  1 -12.71  {VREF VDD}        =L}
+        {CMTP  pfet_01v8_lvt 0.6  4    2 -4.685  {VDD CMSP VDD}    VBP}
+        {CMTN  pfet_01v8_lvt 0.6  4    2  4.685  {VDD CMSN VDD}    VBP}
+    }}
+    {p up {
+        {AZ1P  pfet_01v8     0.84 0.15 1 -7.085  {AZ_B VDD}        AZ}
+        {AZ2P  pfet_01v8     0.84 0.15 1 -5.855  {AZ_BUF VDD}      AZ_B}
+        {DUMPL pfet_01v8_lvt 4    0.5  1 -3.95   {= =}             VDD}
+        {CMIP  pfet_01v8_lvt 4    0.5  1 -2.37   {TAIL CMSP}       INP}
+        {CMRP  pfet_01v8_lvt 4    0.5  1 -0.79   {CMG CMSP}        VREF}
+        {CMRN  pfet_01v8_lvt 4    0.5  1  0.79   {CMSN CMG}        VREF}
+        {CMIN  pfet_01v8_lvt 4    0.5  1  2.37   {CMSN TAIL}       INN}
+        {DUMPR pfet_01v8_lvt 4    0.5  1  3.95   {= =}             VDD}
+        {EQ2P  pfet_01v8     0.84 0.15 1  5.855  {VDD PEQ_BUF}     PEQ_B}
+        {EQ1P  pfet_01v8     0.84 0.15 1  7.085  {VDD PEQ_B}       PEQ}
+    }}
+    {n up {
+        {AZ1N  nfet_01v8     0.42 0.15 1 -13.965 {AZ_B VSS}        AZ}
+        {AZ2N  nfet_01v8     0.42 0.15 1 -12.735 {AZ_BUF VSS}      AZ_B}
+        {REFS  nfet_01v8     0.42 8    1 -7.08   {VSS VREF}        IBIAS}
+        {TAIL  nfet_01v8     2    4    1  0      {VSS TAIL}        IBIAS}
+        {CMM   nfet_01v8     2    1    1  3.58   {TAIL VSS}        CMG}
+        {CMD   nfet_01v8     0.5  1    1  5.66   {CMG VSS}         =L}
+        {EQ2N  nfet_01v8     0.42 0.15 1  7.815  {VSS PEQ_BUF}     PEQ_B}
+        {EQ1N  nfet_01v8     0.42 0.15 1  9.045  {VSS PEQ_B}       PEQ}
+    }}
+    {n down {
+        {AZPN  nfet_01v8_lvt 1    0.15 1 -5.97   {INP OUTN}        AZ_BUF}
+        {DUML  nfet_01v8_lvt 3    0.5  1 -4.565  {= =}             VSS}
+        {INPA  nfet_01v8_lvt 3    0.5  1 -2.985  {OUTN TAIL}       INP}
+        {INNA  nfet_01v8_lvt 3    0.5  1 -1.405  {TAIL OUTP}       INN}
+        {EQN   nfet_01v8_lvt 0.42 0.15 1  0      {OUTP OUTN}       PEQ_BUF}
+        {INNB  nfet_01v8_lvt 3    0.5  1  1.405  {OUTP TAIL}       INN}
+        {INPB  nfet_01v8_lvt 3    0.5  1  2.985  {TAIL OUTN}       INP}
+        {DUMR  nfet_01v8_lvt 3    0.5  1  4.565  {= =}             VSS}
+        {AZNN  nfet_01v8_lvt 1    0.15 1  5.97   {OUTP INN}        AZ_BUF}
+    }}
+    {p up {
+        {SRCN  pfet_01v8_lvt 3.3  4    1 -9.565  {VDD OUTN}        VBP}
+        {DION  pfet_01v8_lvt 0.42 2.8  1 -5.085  {VDD OUTN}        =R}
+        {AZPP  pfet_01v8     1    0.35 1 -1.93   {INP OUTN}        AZ_B}
+        {EQP   pfet_01v8_lvt 0.42 0.35 1  0      {OUTN OUTP}       PEQ_B}
+        {AZNP  pfet_01v8     1    0.35 1  1.93   {OUTP INN}        AZ_B}
+        {DIOP  pfet_01v8_lvt 0.42 2.8  1  5.085  {OUTP VDD}        =L}
+        {SRCP  pfet_01v8_lvt 3.3  4    1  9.565  {OUTP VDD}        VBP}
+    }}
+}
+
+# metal3 trunks: net and x positions
+set trunks {
+    VSS     {-19.6 19.6}
+    VDD     {-18.8 18.8}
+    AZ_BUF  {-14.4}
+    AZ_B    {-13.6}
+    AZ      {-12.8}
+    IBIAS   {-10.5}
+    VREF    {-8.0}
+    VBP     {-7.2 7.2}
+    INP     {-6.2}
+    CMSP    {-4.0}
+    OUTN    {-2.0}
+    TAIL    {0}
+    CMG     {1.0}
+    OUTP    {2.0}
+    CMSN    {4.0}
+    INN     {6.2}
+    PEQ     {12.8}
+    PEQ_B   {13.6}
+    PEQ_BUF {14.4}
+}
+
+# ports at the edges: net, edge
+set ports {
+    VDD top OUTP top OUTN top
+    VSS bottom INP bottom INN bottom AZ bottom PEQ bottom IBIAS bottom VBP bottom
+}
+
+set half_width 20.0
+set tap_half 17.6
+set track_pitch 0.6
+
+# The outputs' channel is spread out, and the outputs take the tracks next to
+# the devices. The equalizers' two stubs run side by side, so any length there
+# adds to the coupling between OUTP and OUTN, which the differential mode sees twice.
+set wide_pitch {}
+set near_nets {OUTN OUTP}
+
+# Nets that both rows of a channel reach on one track. Their stubs pass the
+# other side's tracks, so the script checks every pair of stubs for a clash.
+set shared_nets {}
+set track_half 0.14
+set stub_half 0.07
+
+# generator cell geometry, from the diffusion's lower left corner
+proc finger_pitch {l} {
+    return [expr {$l + 0.29}]
+}
+
+proc diffusion_width {l nf} {
+    return [expr {$nf * [finger_pitch $l] + 0.29}]
+}
+
+proc strip_x {left l i} {
+    return [expr {$left + 0.145 + $i * [finger_pitch $l]}]
+}
+
+proc gate_x {left l i} {
+    return [expr {$left + 0.29 + $l / 2.0 + $i * [finger_pitch $l]}]
+}
+
+# gap between diffusion and gate pad
+proc pad_gap {type} {
+    return [expr {$type eq "n" ? 0.16 : 0.205}]
+}
+
+proc place_device {name model w l nf left base flip} {
+    if {[string match nfet* $model]} {
+        set ox 0.0
+        set oy [expr {$flip eq "down" ? 0.44 : 0.13}]
+    } else {
+        set ox 0.18
+        set oy 0.31
+    }
+    set topc [expr {$flip eq "up"}]
+    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [list w $w l $l nf $nf guard 0 topc $topc botc [expr {!$topc}]]]
+    box values [um [expr {$left - $ox}]] [um [expr {$base - $oy}]] \
+        [um [expr {$left - $ox}]] [um [expr {$base - $oy}]]
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$params
+}
+
+# tap strip of the well type below it, from x0 to x1 with its bottom at y0
+proc tap_strip {type x0 x1 y0} {
+    if {$type eq "n"} {
+        set diff psubdiff
+        set contact psubdiffcont
+    } else {
+        set diff nsubdiff
+        set contact nsubdiffcont
+    }
+    set yc [expr {$y0 + 0.225}]
+    rect $diff $x0 $y0 $x1 [expr {$y0 + 0.45}]
+    rect $contact [expr {$x0 + 0.2}] [expr {$yc - 0.085}] [expr {$x1 - 0.2}] [expr {$yc + 0.085}]
+    rect locali [expr {$x0 + 0.1}] [expr {$yc - 0.165}] [expr {$x1 - 0.1}] [expr {$yc + 0.165}]
+    return $yc
+}
+
+# Stubs are narrower than the via, so each via gets its own landing on both
+# metals, long enough for the one-sided enclosure. Tracks are as wide as the
+# landings to leave no notch between two vias on one track.
+proc via1_at {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
+    rect metal2 [expr {$x - 0.17}] [expr {$y - 0.13}] [expr {$x + 0.17}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2_at {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc m1_stub {x ya yb} {
+    global stub_half
+    if {$ya > $yb} {lassign [list $ya $yb] yb ya}
+    rect metal1 [expr {$x - $stub_half}] $ya [expr {$x + $stub_half}] $yb
+}
+
+# left-edge packing of net intervals onto tracks
+proc pack_tracks {intervals} {
+    global near_nets
+    set first {}
+    set rest {}
+    foreach item [lsort -real -index 1 $intervals] {
+        if {[lindex $item 0] in $near_nets} {
+            lappend first $item
+        } else {
+            lappend rest $item
+        }
+    }
+    set ends {}
+    set result {}
+    set floor 0
+    foreach item [concat $first $rest] {
+        lassign $item net lo hi
+        if {$item eq [lindex $rest 0]} {set floor [llength $ends]}
+        set slot -1
+        for {set i $floor} {$i < [llength $ends]} {incr i} {
+            if {[lindex $ends $i] + 0.45 <= $lo} {
+                set slot $i
+                break
+            }
+        }
+        if {$slot < 0} {
+            set slot [llength $ends]
+            lappend ends $hi
+        } else {
+            lset ends $slot $hi
+        }
+        lappend result [list $net $lo $hi $slot]
+    }
+    return [list [llength $ends] $result]
+}
+
+draw_block preamp {
+    set row_count [llength $rows]
+
+    # A row whose diffusions face up has them level at the bottom, a row facing
+    # down has them level at the top, so every stub to the channel is short.
+    set row_w {}
+    foreach row $rows {
+        set max_w 0.0
+        foreach device [lindex $row 2] {
+            set max_w [expr {max($max_w, [lindex $device 2])}]
+        }
+        lappend row_w $max_w
+    }
+
+    # terminals: channel, side, net, x, kind, row, width
+    # Channel k lies below row k. A stub from the row under a channel lands on
+    # its lower tracks, one from the row over it on its upper tracks, and a
+    # shared net on its middle tracks.
+    set terminals {}
+    for {set r 0} {$r < $row_count} {incr r} {
+        lassign [lindex $rows $r] type flip devices
+        if {$flip eq "up"} {
+            set gate_side [list [expr {$r + 1}] lower]
+            set diff_side [list $r upper]
+        } else {
+            set gate_side [list $r upper]
+            set diff_side [list [expr {$r + 1}] lower]
+        }
+        foreach device $devices {
+            lassign $device name model w l nf cx nets gate
+            set left [expr {$cx - [diffusion_width $l $nf] / 2.0}]
+            for {set i 0} {$i <= $nf} {incr i} {
+                if {[lindex $nets $i] eq "="} continue
+                lappend terminals [list {*}$diff_side [lindex $nets $i] [strip_x $left $l $i] sd $r $w]
+            }
+            if {![string match =* $gate]} {
+                for {set i 0} {$i < $nf} {incr i} {
+                    lappend terminals [list {*}$gate_side $gate [gate_x $left $l $i] gate $r $w]
+                }
+            }
+        }
+    }
+
+    # tap strips in every channel between rows of one kind, and at both ends
+    set channel_tap {}
+    for {set c 0} {$c <= $row_count} {incr c} {
+        set below [lindex $rows [expr {max($c - 1, 0)}] 0]
+        set above [lindex $rows [expr {min($c, $row_count - 1)}] 0]
+        if {$below ne $above} {
+            lappend channel_tap {}
+            continue
+        }
+        lappend channel_tap $below
+        set rail [expr {$below eq "n" ? "VSS" : "VDD"}]
+        foreach x [list [expr {-$tap_half + 0.4}] [expr {$tap_half - 0.4}]] {
+            lappend terminals [list $c lower $rail $x tap {} {}]
+        }
+    }
+
+    set sided {}
+    foreach term $terminals {
+        lassign $term c side net
+        if {[dict exists $shared_nets $c] && $net in [dict get $shared_nets $c]} {
+            lset term 1 shared
+        }
+        lappend sided [list {*}$term [expr {$side eq "lower" ? "below" : "above"}]]
+    }
+    set terminals $sided
+
+    # span of each net on each channel side, stretched to its trunks
+    set spans [dict create]
+    foreach term $terminals {
+        lassign $term c side net x
+        set key $c,$side,$net
+        if {[dict exists $spans $key]} {
+            lassign [dict get $spans $key] lo hi
+            dict set spans $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        } else {
+            dict set spans $key [list $x $x]
+        }
+    }
+    set seen [dict create]
+    foreach key [dict keys $spans] {
+        dict lappend seen [lindex [split $key ,] 2] $key
+    }
+    foreach net [dict keys $seen] {
+        if {![dict exists $trunks $net]} {
+            if {[llength [dict get $seen $net]] > 1 || [dict exists $ports $net]} {
+                error "net $net needs a trunk"
+            }
+            continue
+        }
+        foreach key [dict get $seen $net] {
+            lassign [dict get $spans $key] lo hi
+            foreach x [dict get $trunks $net] {
+                set lo [expr {min($lo, $x)}]
+                set hi [expr {max($hi, $x)}]
+            }
+            dict set spans $key [list $lo $hi]
+        }
+    }
+
+    # channels and rows from the bottom up
+    set track_y [dict create]
+    set y 0.0
+    set row_base {}
+    set tap_y {}
+    for {set c 0} {$c <= $row_count} {incr c} {
+        set tap [lindex $channel_tap $c]
+        if {$tap ne ""} {
+            lappend tap_y [tap_strip $tap -$tap_half $tap_half [expr {$y + 0.35}]]
+            set y [expr {$y + 1.25}]
+        } else {
+            lappend tap_y {}
+            set y [expr {$y + 0.35}]
+        }
+        foreach side {lower shared upper} {
+            set intervals {}
+            dict for {key span} $spans {
+                lassign [split $key ,] kc kside net
+                if {$kc == $c && $kside eq $side} {
+                    lappend intervals [list $net [expr {[lindex $span 0] - 0.25}] [expr {[lindex $span 1] + 0.25}]]
+                }
+            }
+            lassign [pack_tracks $intervals] count packed
+            set pitch $track_pitch
+            if {[dict exists $wide_pitch $c]} {set pitch [dict get $wide_pitch $c]}
+            foreach item $packed {
+                lassign $item net lo hi slot
+                if {$side eq "upper"} {set slot [expr {$count - 1 - $slot}]}
+                set ty [expr {$y + $track_half + $slot * $pitch}]
+                dict set track_y $c,$side,$net $ty
+                rect metal2 $lo [expr {$ty - $track_half}] $hi [expr {$ty + $track_half}]
+                if {$net eq "TAIL"} {
+                    netlabel TAIL metal2 $lo [expr {$ty - $track_half}] $hi [expr {$ty + $track_half}]
+                }
+            }
+            set y [expr {$y + $count * $pitch}]
+        }
+        if {$c == $row_count} {
+            set y [expr {$y + 0.4}]
+            break
+        }
+        set max_w [lindex $row_w $c]
+        if {[lindex $rows $c 1] eq "up"} {
+            set base [expr {$y + 0.45}]
+            set y [expr {$base + $max_w + 0.45}]
+        } else {
+            set base [expr {$y + 0.9}]
+            set y [expr {$base + $max_w + 0.15}]
+        }
+        lappend row_base $base
+    }
+    set top_edge $y
+
+    # devices, and diodes tied at the gate pad
+    set well_spans {}
+    for {set r 0} {$r < $row_count} {incr r} {
+        lassign [lindex $rows $r] type flip devices
+        set max_w [lindex $row_w $r]
+        foreach device $devices {
+            lassign $device name model w l nf cx nets gate
+            set width [diffusion_width $l $nf]
+            set left [expr {$cx - $width / 2.0}]
+            set base [lindex $row_base $r]
+            if {$flip eq "down"} {set base [expr {$base + $max_w - $w}]}
+            place_device $name $model $w $l $nf $left $base $flip
+            set ties {}
+            if {$gate eq "=L" || [lindex $nets 0] eq "="} {lappend ties [expr {$left + 0.03}]}
+            if {$gate eq "=R" || [lindex $nets end] eq "="} {lappend ties [expr {$left + $width - 0.6}]}
+            if {$flip eq "up"} {
+                set y0 [expr {$base + $w - 0.2}]
+                set y1 [expr {$base + $w + [pad_gap $type] + 0.23}]
+            } else {
+                set y0 [expr {$base - [pad_gap $type] - 0.23}]
+                set y1 [expr {$base + 0.2}]
+            }
+            foreach x $ties {
+                rect metal1 $x $y0 [expr {$x + 0.57}] $y1
+            }
+        }
+        if {$type eq "p"} {
+            set base [lindex $row_base $r]
+            lappend well_spans [list [expr {$base - 0.5}] [expr {$base + $max_w + 0.5}]]
+        }
+    }
+
+    # stubs and vias
+    set stubs {}
+    foreach term $terminals {
+        lassign $term c side net x kind r w from
+        set ty [dict get $track_y $c,$side,$net]
+        if {$kind eq "tap"} {
+            set yc [lindex $tap_y $c]
+            rect metal1 [expr {$x - 0.115}] [expr {$yc - 0.145}] [expr {$x + 0.115}] [expr {$yc + 0.145}]
+            rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+            m1_stub $x [expr {$yc - 0.2}] [expr {$ty + 0.18}]
+            via1_at $x $ty
+            lappend stubs [list $net $x [expr {$yc - 0.2}] [expr {$ty + 0.18}]]
+            continue
+        }
+        lassign [lindex $rows $r] type flip
+        set base [lindex $row_base $r]
+        if {$flip eq "down"} {set base [expr {$base + [lindex $row_w $r] - $w}]}
+        set end [expr {$from eq "below" ? $ty + 0.18 : $ty - 0.18}]
+        if {$kind eq "gate" && $flip eq "up"} {
+            set start [expr {$base + $w + [pad_gap $type] + 0.05}]
+        } elseif {$kind eq "gate"} {
+            set start [expr {$base - [pad_gap $type] - 0.05}]
+        } elseif {$flip eq "up"} {
+            set start [expr {$base + 0.3}]
+        } else {
+            set start [expr {$base + $w - 0.3}]
+        }
+        m1_stub $x $start $end
+        via1_at $x $ty
+        lappend stubs [list $net $x [expr {min($start, $end)}] [expr {max($start, $end)}]]
+    }
+    foreach a $stubs {
+        foreach b $stubs {
+            lassign $a net_a xa ya0 ya1
+            lassign $b net_b xb yb0 yb1
+            if {$net_a ne $net_b && abs($xa - $xb) < 0.42 && $ya0 < $yb1 + 0.14 && $yb0 < $ya1 + 0.14} {
+                error "stubs of $net_a and $net_b clash at x = $xa"
+            }
+        }
+    }
+
+    # trunks, and the ports at their ends
+    dict for {net xs} $trunks {
+        set ys {}
+        dict for {key ty} $track_y {
+            if {[lindex [split $key ,] 2] eq $net} {lappend ys $ty}
+        }
+        if {$ys eq ""} {error "trunk $net has no tracks"}
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
+        set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+        set edge ""
+        if {[dict exists $ports $net]} {set edge [dict get $ports $net]}
+        if {$edge eq "top"} {set y1 $top_edge}
+        if {$edge eq "bottom"} {set y0 0.0}
+        foreach x $xs {
+            rect metal3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+            foreach ty $ys {via2_at $x $ty}
+        }
+        set x [lindex $xs 0]
+        if {$edge eq "top"} {
+            pin $net metal3 [expr {$x - 0.2}] [expr {$top_edge - 0.4}] [expr {$x + 0.2}] $top_edge
+        } elseif {$edge eq "bottom"} {
+            pin $net metal3 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.4
+        }
+    }
+
+    # wells over each run of pfet rows, reaching the edge where a tap strip lies outside
+    set well_x [expr {$tap_half + 0.4}]
+    set r 0
+    while {$r < $row_count} {
+        if {[lindex $rows $r 0] ne "p"} {
+            incr r
+            continue
+        }
+        set first $r
+        while {$r + 1 < $row_count && [lindex $rows [expr {$r + 1}] 0] eq "p"} {incr r}
+        set y0 [expr {$first == 0 ? 0.0 : [lindex $row_base $first] - 0.5}]
+        set y1 [expr {$r == $row_count - 1 ? $top_edge : [lindex $well_spans end 1]}]
+        foreach span $well_spans {
+            if {abs([lindex $span 0] - [lindex $row_base $r] + 0.5) < 1e-6} {set y1 [lindex $span 1]}
+        }
+        if {$r == $row_count - 1} {set y1 $top_edge}
+        rect nwell -$well_x $y0 $well_x $y1
+        incr r
+    }
+}

@@ -20,26 +20,26 @@ set rows {
         {CMTN  pfet_01v8_lvt 0.6  4    2  4.685  {VDD CMSN VDD}    VBP}
     }}
     {p up {
-        {AZ1P  pfet_01v8     0.84 0.15 1 -7.085  {AZ_B VDD}        AZ}
-        {AZ2P  pfet_01v8     0.84 0.15 1 -5.855  {AZ_BUF VDD}      AZ_B}
+        {AZ1P  pfet_01v8     0.84 0.15 1 -11.83  {AZ_B VDD}        AZ}
+        {AZ2P  pfet_01v8     0.84 0.15 1 -10.6   {AZ_BUF VDD}      AZ_B}
         {DUMPL pfet_01v8_lvt 4    0.5  1 -3.95   {= =}             VDD}
         {CMIP  pfet_01v8_lvt 4    0.5  1 -2.37   {TAIL CMSP}       INP}
         {CMRP  pfet_01v8_lvt 4    0.5  1 -0.79   {CMG CMSP}        VREF}
         {CMRN  pfet_01v8_lvt 4    0.5  1  0.79   {CMSN CMG}        VREF}
         {CMIN  pfet_01v8_lvt 4    0.5  1  2.37   {CMSN TAIL}       INN}
         {DUMPR pfet_01v8_lvt 4    0.5  1  3.95   {= =}             VDD}
-        {EQ2P  pfet_01v8     0.84 0.15 1  5.855  {VDD PEQ_BUF}     PEQ_B}
-        {EQ1P  pfet_01v8     0.84 0.15 1  7.085  {VDD PEQ_B}       PEQ}
+        {EQ2P  pfet_01v8     0.84 0.15 1  10.6   {VDD PEQ_BUF}     PEQ_B}
+        {EQ1P  pfet_01v8     0.84 0.15 1  11.83  {VDD PEQ_B}       PEQ}
     }}
     {n up {
-        {AZ1N  nfet_01v8     0.42 0.15 1 -13.965 {AZ_B VSS}        AZ}
-        {AZ2N  nfet_01v8     0.42 0.15 1 -12.735 {AZ_BUF VSS}      AZ_B}
-        {REFS  nfet_01v8     0.42 8    1 -7.08   {VSS VREF}        IBIAS}
+        {AZ1N  nfet_01v8     0.42 0.15 1 -16.045 {AZ_B VSS}        AZ}
+        {AZ2N  nfet_01v8     0.42 0.15 1 -14.815 {AZ_BUF VSS}      AZ_B}
+        {REFS  nfet_01v8     0.42 8    1 -9.16   {VSS VREF}        IBIAS}
+        {CMD   nfet_01v8     0.5  1    1 -3.58   {VSS CMG}         =R}
         {TAIL  nfet_01v8     2    4    1  0      {VSS TAIL}        IBIAS}
         {CMM   nfet_01v8     2    1    1  3.58   {TAIL VSS}        CMG}
-        {CMD   nfet_01v8     0.5  1    1  5.66   {CMG VSS}         =L}
-        {EQ2N  nfet_01v8     0.42 0.15 1  7.815  {VSS PEQ_BUF}     PEQ_B}
-        {EQ1N  nfet_01v8     0.42 0.15 1  9.045  {VSS PEQ_B}       PEQ}
+        {EQ2N  nfet_01v8     0.42 0.15 1  14.815 {VSS PEQ_BUF}     PEQ_B}
+        {EQ1N  nfet_01v8     0.42 0.15 1  16.045 {VSS PEQ_B}       PEQ}
     }}
     {n down {
         {AZPN  nfet_01v8_lvt 1    0.15 1 -5.97   {INP OUTN}        AZ_BUF}
@@ -70,17 +70,17 @@ set trunks {
     AZ_BUF  {-14.4}
     AZ_B    {-13.6}
     AZ      {-12.8}
-    IBIAS   {-10.5}
-    VREF    {-8.0}
-    VBP     {-7.2 7.2}
-    INP     {-6.2}
+    IBIAS   {-10.5 10.5}
+    VREF    {-8.0 8.0}
+    VBP     {-9.565 9.565}
+    INP     {-6.6}
     CMSP    {-4.0}
     OUTN    {-2.0}
     TAIL    {0}
-    CMG     {1.0}
+    CMG     {-1.0 1.0}
     OUTP    {2.0}
     CMSN    {4.0}
-    INN     {6.2}
+    INN     {6.6}
     PEQ     {12.8}
     PEQ_B   {13.6}
     PEQ_BUF {14.4}
@@ -100,7 +100,12 @@ set track_pitch 0.6
 # the devices. The equalizers' two stubs run side by side, so any length there
 # adds to the coupling between OUTP and OUTN, which the differential mode sees twice.
 set wide_pitch {}
-set near_nets {OUTN OUTP}
+set near_nets {OUTN OUTP INP INN}
+
+# Control tracks reach as far right as left. A track that crossed the INP
+# trunk but not the INN one put 2 mV of offset into the comparator, from the
+# edge of AZ_BUF at the end of cancellation.
+set symmetric_nets {AZ AZ_B AZ_BUF PEQ PEQ_B PEQ_BUF}
 
 # Nets that both rows of a channel reach on one track. Their stubs pass the
 # other side's tracks, so the script checks every pair of stubs for a clash.
@@ -315,6 +320,10 @@ draw_block preamp {
             foreach x [dict get $trunks $net] {
                 set lo [expr {min($lo, $x)}]
                 set hi [expr {max($hi, $x)}]
+            }
+            if {$net in $symmetric_nets} {
+                set hi [expr {max(abs($lo), abs($hi))}]
+                set lo [expr {-$hi}]
             }
             dict set spans $key [list $lo $hi]
         }

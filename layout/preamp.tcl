@@ -54,11 +54,11 @@ set rows {
     }}
     {p up {
         {SRCN  pfet_01v8_lvt 3.3  4    1 -9.565  {VDD OUTN}        VBP}
-        {DION  pfet_01v8_lvt 0.42 2.8  1 -5.085  {VDD OUTN}        =R}
-        {AZPP  pfet_01v8     1    0.35 1 -1.93   {INP OUTN}        AZ_B}
+        {AZPP  pfet_01v8     1    0.35 1 -5.81   {OUTN INP}        AZ_B}
+        {DION  pfet_01v8_lvt 0.42 2.8  1 -2.655  {VDD OUTN}        =R}
         {EQP   pfet_01v8_lvt 0.42 0.35 1  0      {OUTN OUTP}       PEQ_B}
-        {AZNP  pfet_01v8     1    0.35 1  1.93   {OUTP INN}        AZ_B}
-        {DIOP  pfet_01v8_lvt 0.42 2.8  1  5.085  {OUTP VDD}        =L}
+        {DIOP  pfet_01v8_lvt 0.42 2.8  1  2.655  {OUTP VDD}        =L}
+        {AZNP  pfet_01v8     1    0.35 1  5.81   {INN OUTP}        AZ_B}
         {SRCP  pfet_01v8_lvt 3.3  4    1  9.565  {OUTP VDD}        VBP}
     }}
 }
@@ -100,7 +100,7 @@ set track_pitch 0.6
 # the devices. The equalizers' two stubs run side by side, so any length there
 # adds to the coupling between OUTP and OUTN, which the differential mode sees twice.
 set wide_pitch {}
-set near_nets {OUTN OUTP INP INN}
+set near_nets {{OUTN OUTP} {INP INN}}
 
 # Control tracks reach as far right as left. A track that crossed the INP
 # trunk but not the INN one put 2 mV of offset into the comparator, from the
@@ -190,35 +190,42 @@ proc m1_stub {x ya yb} {
 # left-edge packing of net intervals onto tracks
 proc pack_tracks {intervals} {
     global near_nets
-    set first {}
+    set groups {}
+    foreach nets $near_nets {
+        set group {}
+        foreach item [lsort -real -index 1 $intervals] {
+            if {[lindex $item 0] in $nets} {lappend group $item}
+        }
+        lappend groups $group
+    }
     set rest {}
     foreach item [lsort -real -index 1 $intervals] {
-        if {[lindex $item 0] in $near_nets} {
-            lappend first $item
-        } else {
-            lappend rest $item
-        }
+        if {[lindex $item 0] ni [concat {*}$near_nets]} {lappend rest $item}
     }
+    lappend groups $rest
+
+    # each group starts above the tracks of the groups before it
     set ends {}
     set result {}
-    set floor 0
-    foreach item [concat $first $rest] {
-        lassign $item net lo hi
-        if {$item eq [lindex $rest 0]} {set floor [llength $ends]}
-        set slot -1
-        for {set i $floor} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 0.45 <= $lo} {
-                set slot $i
-                break
+    foreach group $groups {
+        set floor [llength $ends]
+        foreach item $group {
+            lassign $item net lo hi
+            set slot -1
+            for {set i $floor} {$i < [llength $ends]} {incr i} {
+                if {[lindex $ends $i] + 0.45 <= $lo} {
+                    set slot $i
+                    break
+                }
             }
+            if {$slot < 0} {
+                set slot [llength $ends]
+                lappend ends $hi
+            } else {
+                lset ends $slot $hi
+            }
+            lappend result [list $net $lo $hi $slot]
         }
-        if {$slot < 0} {
-            set slot [llength $ends]
-            lappend ends $hi
-        } else {
-            lset ends $slot $hi
-        }
-        lappend result [list $net $lo $hi $slot]
     }
     return [list [llength $ends] $result]
 }

@@ -1,15 +1,15 @@
-# comparator preamplifier, drawn from spice/preamp.spice
+# comparator preamplifier
 source layout/common.tcl
 
-# The cell is mirrored about x = 0: the INP half (OUTN loads) on the left, the
-# INN half (OUTP loads) on the right. Inputs and controls leave at the bottom
-# edge towards the array, the outputs at the top edge towards the latch.
+# Rows run from the array side (bottom) to the latch side (top), mirrored about
+# x = 0 with the INP half on the left. A row facing up has its gates on top. The
+# input quad faces down, which brings every output connection into the one
+# channel between it and the loads.
 #
-# Every device is a single-finger generator cell in a row. Gates are reached
-# from the channel above their row, sources and drains from the channel below.
-# Each channel holds horizontal metal2 tracks over a tap strip, and metal3
-# trunks join the tracks of one net across channels.
-
+# The tail source and the feedback mirror stay single devices. Drawn as two
+# w = 1 halves they carried a different current, which raised the gain by about
+# 7 % and the output time constant by about 0.5 ns.
+#
 # device: name model w l nf centre-x, the nets of its diffusions from the left,
 # and its gate net. A gate of =L or =R is tied to that end's diffusion, and a
 # diffusion of = to the gate, with no stub of its own.
@@ -92,26 +92,20 @@ set ports {
     VSS bottom INP bottom INN bottom AZ bottom PEQ bottom IBIAS bottom VBP bottom
 }
 
-set half_width 20.0
 set tap_half 17.6
 set track_pitch 0.6
+set track_half 0.14
+set stub_half 0.07
 
-# The outputs' channel is spread out, and the outputs take the tracks next to
-# the devices. The equalizers' two stubs run side by side, so any length there
-# adds to the coupling between OUTP and OUTN, which the differential mode sees twice.
-set wide_pitch {}
+# The outputs take the tracks next to the devices, and the inputs the ones after
+# them. Each femtofarad on an output adds about 0.35 ns to the output time
+# constant, and the stubs of the equalizers and offset ties run side by side.
 set near_nets {{OUTN OUTP} {INP INN}}
 
 # Control tracks reach as far right as left. A track that crossed the INP
 # trunk but not the INN one put 2 mV of offset into the comparator, from the
 # edge of AZ_BUF at the end of cancellation.
 set symmetric_nets {AZ AZ_B AZ_BUF PEQ PEQ_B PEQ_BUF}
-
-# Nets that both rows of a channel reach on one track. Their stubs pass the
-# other side's tracks, so the script checks every pair of stubs for a clash.
-set shared_nets {}
-set track_half 0.14
-set stub_half 0.07
 
 # generator cell geometry, from the diffusion's lower left corner
 proc finger_pitch {l} {
@@ -246,8 +240,7 @@ draw_block preamp {
 
     # terminals: channel, side, net, x, kind, row, width
     # Channel k lies below row k. A stub from the row under a channel lands on
-    # its lower tracks, one from the row over it on its upper tracks, and a
-    # shared net on its middle tracks.
+    # its lower tracks, one from the row over it on its upper tracks.
     set terminals {}
     for {set r 0} {$r < $row_count} {incr r} {
         lassign [lindex $rows $r] type flip devices
@@ -288,16 +281,6 @@ draw_block preamp {
             lappend terminals [list $c lower $rail $x tap {} {}]
         }
     }
-
-    set sided {}
-    foreach term $terminals {
-        lassign $term c side net
-        if {[dict exists $shared_nets $c] && $net in [dict get $shared_nets $c]} {
-            lset term 1 shared
-        }
-        lappend sided [list {*}$term [expr {$side eq "lower" ? "below" : "above"}]]
-    }
-    set terminals $sided
 
     # span of each net on each channel side, stretched to its trunks
     set spans [dict create]
@@ -350,7 +333,7 @@ draw_block preamp {
             lappend tap_y {}
             set y [expr {$y + 0.35}]
         }
-        foreach side {lower shared upper} {
+        foreach side {lower upper} {
             set intervals {}
             dict for {key span} $spans {
                 lassign [split $key ,] kc kside net
@@ -359,19 +342,17 @@ draw_block preamp {
                 }
             }
             lassign [pack_tracks $intervals] count packed
-            set pitch $track_pitch
-            if {[dict exists $wide_pitch $c]} {set pitch [dict get $wide_pitch $c]}
             foreach item $packed {
                 lassign $item net lo hi slot
                 if {$side eq "upper"} {set slot [expr {$count - 1 - $slot}]}
-                set ty [expr {$y + $track_half + $slot * $pitch}]
+                set ty [expr {$y + $track_half + $slot * $track_pitch}]
                 dict set track_y $c,$side,$net $ty
                 rect metal2 $lo [expr {$ty - $track_half}] $hi [expr {$ty + $track_half}]
                 if {$net eq "TAIL"} {
                     netlabel TAIL metal2 $lo [expr {$ty - $track_half}] $hi [expr {$ty + $track_half}]
                 }
             }
-            set y [expr {$y + $count * $pitch}]
+            set y [expr {$y + $count * $track_pitch}]
         }
         if {$c == $row_count} {
             set y [expr {$y + 0.4}]
@@ -389,8 +370,7 @@ draw_block preamp {
     }
     set top_edge $y
 
-    # devices, and diodes tied at the gate pad
-    set well_spans {}
+    # devices, and the ties between gate pad and diffusion
     for {set r 0} {$r < $row_count} {incr r} {
         lassign [lindex $rows $r] type flip devices
         set max_w [lindex $row_w $r]
@@ -415,16 +395,12 @@ draw_block preamp {
                 rect metal1 $x $y0 [expr {$x + 0.57}] $y1
             }
         }
-        if {$type eq "p"} {
-            set base [lindex $row_base $r]
-            lappend well_spans [list [expr {$base - 0.5}] [expr {$base + $max_w + 0.5}]]
-        }
     }
 
     # stubs and vias
     set stubs {}
     foreach term $terminals {
-        lassign $term c side net x kind r w from
+        lassign $term c side net x kind r w
         set ty [dict get $track_y $c,$side,$net]
         if {$kind eq "tap"} {
             set yc [lindex $tap_y $c]
@@ -438,7 +414,7 @@ draw_block preamp {
         lassign [lindex $rows $r] type flip
         set base [lindex $row_base $r]
         if {$flip eq "down"} {set base [expr {$base + [lindex $row_w $r] - $w}]}
-        set end [expr {$from eq "below" ? $ty + 0.18 : $ty - 0.18}]
+        set end [expr {$side eq "lower" ? $ty + 0.18 : $ty - 0.18}]
         if {$kind eq "gate" && $flip eq "up"} {
             set start [expr {$base + $w + [pad_gap $type] + 0.05}]
         } elseif {$kind eq "gate"} {
@@ -452,6 +428,8 @@ draw_block preamp {
         via1_at $x $ty
         lappend stubs [list $net $x [expr {min($start, $end)}] [expr {max($start, $end)}]]
     }
+
+    # no two nets' stubs may come near each other
     foreach a $stubs {
         foreach b $stubs {
             lassign $a net_a xa ya0 ya1
@@ -487,7 +465,7 @@ draw_block preamp {
         }
     }
 
-    # wells over each run of pfet rows, reaching the edge where a tap strip lies outside
+    # wells over each run of pfet rows, and over the tap strip past its end
     set well_x [expr {$tap_half + 0.4}]
     set r 0
     while {$r < $row_count} {
@@ -498,10 +476,7 @@ draw_block preamp {
         set first $r
         while {$r + 1 < $row_count && [lindex $rows [expr {$r + 1}] 0] eq "p"} {incr r}
         set y0 [expr {$first == 0 ? 0.0 : [lindex $row_base $first] - 0.5}]
-        set y1 [expr {$r == $row_count - 1 ? $top_edge : [lindex $well_spans end 1]}]
-        foreach span $well_spans {
-            if {abs([lindex $span 0] - [lindex $row_base $r] + 0.5) < 1e-6} {set y1 [lindex $span 1]}
-        }
+        set y1 [expr {[lindex $row_base $r] + [lindex $row_w $r] + 0.5}]
         if {$r == $row_count - 1} {set y1 $top_edge}
         rect nwell -$well_x $y0 $well_x $y1
         incr r

@@ -6,6 +6,10 @@ source layout/common.tcl
 # input quad faces down, which brings every output connection into the one
 # channel between it and the loads.
 #
+# Each half of the input quad is two 1.5 um fingers around one drain, which
+# halves the drain junction on the outputs. The narrower fingers raise the gain
+# by about 2 %.
+#
 # The tail source and the feedback mirror stay single devices. Drawn as two
 # w = 1 halves they carried a different current, which raised the gain by about
 # 7 % and the output time constant by about 0.5 ns.
@@ -42,15 +46,15 @@ set rows {
         {EQ1N  nfet_01v8     0.42 0.15 1  16.045 {VSS PEQ_B}       PEQ}
     }}
     {n down {
-        {AZPN  nfet_01v8_lvt 1    0.15 1 -5.97   {INP OUTN}        AZ_BUF}
-        {DUML  nfet_01v8_lvt 3    0.5  1 -4.565  {= =}             VSS}
-        {INPA  nfet_01v8_lvt 3    0.5  1 -2.985  {OUTN TAIL}       INP}
-        {INNA  nfet_01v8_lvt 3    0.5  1 -1.405  {TAIL OUTP}       INN}
+        {AZPN  nfet_01v8_lvt 1    0.15 1 -7.55   {INP OUTN}        AZ_BUF}
+        {DUML  nfet_01v8_lvt 1.5  0.5  1 -6.145  {= =}             VSS}
+        {INNA  nfet_01v8_lvt 1.5  0.5  2 -4.17   {TAIL OUTP TAIL}  INN}
+        {INPA  nfet_01v8_lvt 1.5  0.5  2 -1.8    {TAIL OUTN TAIL}  INP}
         {EQN   nfet_01v8_lvt 0.42 0.15 1  0      {OUTP OUTN}       PEQ_BUF}
-        {INNB  nfet_01v8_lvt 3    0.5  1  1.405  {OUTP TAIL}       INN}
-        {INPB  nfet_01v8_lvt 3    0.5  1  2.985  {TAIL OUTN}       INP}
-        {DUMR  nfet_01v8_lvt 3    0.5  1  4.565  {= =}             VSS}
-        {AZNN  nfet_01v8_lvt 1    0.15 1  5.97   {OUTP INN}        AZ_BUF}
+        {INPB  nfet_01v8_lvt 1.5  0.5  2  1.8    {TAIL OUTN TAIL}  INP}
+        {INNB  nfet_01v8_lvt 1.5  0.5  2  4.17   {TAIL OUTP TAIL}  INN}
+        {DUMR  nfet_01v8_lvt 1.5  0.5  1  6.145  {= =}             VSS}
+        {AZNN  nfet_01v8_lvt 1    0.15 1  7.55   {OUTP INN}        AZ_BUF}
     }}
     {p up {
         {SRCN  pfet_01v8_lvt 3.3  4    1 -9.565  {VDD OUTN}        VBP}
@@ -75,10 +79,10 @@ set trunks {
     VBP     {-9.565 9.565}
     INP     {-6.6}
     CMSP    {-4.0}
-    OUTN    {-2.0}
+    OUTN    {-2.6}
     TAIL    {0}
     CMG     {-1.0 1.0}
-    OUTP    {2.0}
+    OUTP    {2.6}
     CMSN    {4.0}
     INN     {6.6}
     PEQ     {12.8}
@@ -92,6 +96,10 @@ set ports {
     VSS bottom INP bottom INN bottom AZ bottom PEQ bottom IBIAS bottom VBP bottom
 }
 
+# These nets keep metal1 only at the channel end of their diffusion strips,
+# so the locali alone runs along the strip.
+set short_nets {OUTP OUTN TAIL}
+
 set tap_half 17.6
 set track_pitch 0.6
 set track_half 0.14
@@ -101,6 +109,27 @@ set stub_half 0.07
 # them. Each femtofarad on an output adds about 0.35 ns to the output time
 # constant, and the stubs of the equalizers and offset ties run side by side.
 set near_nets {{OUTN OUTP} {INP INN}}
+
+# Output channel. TAIL runs between the two lower output tracks, which took
+# about 0.5 fF off the OUTP to OUTN coupling, and that coupling counts twice in
+# the differential time constant. Above, the outputs share the track next to
+# the loads, as they meet only at the equalizer.
+set channel_order {
+    4,lower {{OUTN} {TAIL INP INN} {OUTP}}
+    4,upper {{OUTN OUTP} {INP INN} {VDD}}
+}
+
+# output tracks end at their via landings
+set shared_nets {OUTN OUTP}
+
+# The outer pair of the quad and the offset tie on the far side make OUTP's
+# lower track longer than OUTN's. OUTN's is drawn longer by this much to keep
+# the two outputs' wiring equal.
+set track_trim {4,lower,OUTN 1.2}
+
+# The load sources take VDD from the channel above their row, which keeps the
+# VDD track out of the output channel.
+set raised_sources {SRCN SRCP DION DIOP}
 
 # Control tracks reach as far right as left. A track that crossed the INP
 # trunk but not the INN one put 2 mV of offset into the comparator, from the
@@ -129,7 +158,8 @@ proc pad_gap {type} {
     return [expr {$type eq "n" ? 0.16 : 0.205}]
 }
 
-proc place_device {name model w l nf left base flip} {
+proc place_device {name model w l nf left base flip nets gate} {
+    global short_nets raised_sources
     if {[string match nfet* $model]} {
         set ox 0.0
         set oy [expr {$flip eq "down" ? 0.44 : 0.13}]
@@ -140,6 +170,20 @@ proc place_device {name model w l nf left base flip} {
     set topc [expr {$flip eq "up"}]
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
         [list w $w l $l nf $nf guard 0 topc $topc botc [expr {!$topc}]]]
+    set anchor [expr {$flip eq "up" ? "+" : "-"}]
+    foreach key {viadrn viasrc} first {0 1} {
+        set short 1
+        for {set i $first} {$i <= $nf} {incr i 2} {
+            if {[lindex $nets $i] ni $short_nets} {set short 0}
+        }
+        if {$short} {dict set params $key ${anchor}1}
+    }
+    if {[string match =* $gate]} {dict set params viagate 0}
+
+    # gate metal kept clear of the VDD stub that passes it
+    if {$name in $raised_sources && ![string match =* $gate]} {
+        dict set params viagate [expr {[lindex $nets 0] eq "VDD" ? "-60" : "+60"}]
+    }
     box values [um [expr {$left - $ox}]] [um [expr {$base - $oy}]] \
         [um [expr {$left - $ox}]] [um [expr {$base - $oy}]]
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$params
@@ -182,10 +226,12 @@ proc m1_stub {x ya yb} {
 }
 
 # left-edge packing of net intervals onto tracks
-proc pack_tracks {intervals} {
-    global near_nets
+proc pack_tracks {intervals key} {
+    global near_nets channel_order shared_nets
+    set order $near_nets
+    if {[dict exists $channel_order $key]} {set order [dict get $channel_order $key]}
     set groups {}
-    foreach nets $near_nets {
+    foreach nets $order {
         set group {}
         foreach item [lsort -real -index 1 $intervals] {
             if {[lindex $item 0] in $nets} {lappend group $item}
@@ -194,12 +240,13 @@ proc pack_tracks {intervals} {
     }
     set rest {}
     foreach item [lsort -real -index 1 $intervals] {
-        if {[lindex $item 0] ni [concat {*}$near_nets]} {lappend rest $item}
+        if {[lindex $item 0] ni [concat {*}$order]} {lappend rest $item}
     }
     lappend groups $rest
 
     # each group starts above the tracks of the groups before it
     set ends {}
+    set last {}
     set result {}
     foreach group $groups {
         set floor [llength $ends]
@@ -207,7 +254,9 @@ proc pack_tracks {intervals} {
             lassign $item net lo hi
             set slot -1
             for {set i $floor} {$i < [llength $ends]} {incr i} {
-                if {[lindex $ends $i] + 0.45 <= $lo} {
+                set margin 0.45
+                if {$net in $shared_nets && [lindex $last $i] in $shared_nets} {set margin 0.2}
+                if {[lindex $ends $i] + $margin <= $lo} {
                     set slot $i
                     break
                 }
@@ -215,8 +264,10 @@ proc pack_tracks {intervals} {
             if {$slot < 0} {
                 set slot [llength $ends]
                 lappend ends $hi
+                lappend last $net
             } else {
                 lset ends $slot $hi
+                lset last $slot $net
             }
             lappend result [list $net $lo $hi $slot]
         }
@@ -256,7 +307,9 @@ draw_block preamp {
             set left [expr {$cx - [diffusion_width $l $nf] / 2.0}]
             for {set i 0} {$i <= $nf} {incr i} {
                 if {[lindex $nets $i] eq "="} continue
-                lappend terminals [list {*}$diff_side [lindex $nets $i] [strip_x $left $l $i] sd $r $w]
+                set side $diff_side
+                if {$name in $raised_sources && [lindex $nets $i] eq "VDD"} {set side $gate_side}
+                lappend terminals [list {*}$side [lindex $nets $i] [strip_x $left $l $i] sd $r $w]
             }
             if {![string match =* $gate]} {
                 for {set i 0} {$i < $nf} {incr i} {
@@ -338,10 +391,13 @@ draw_block preamp {
             dict for {key span} $spans {
                 lassign [split $key ,] kc kside net
                 if {$kc == $c && $kside eq $side} {
-                    lappend intervals [list $net [expr {[lindex $span 0] - 0.25}] [expr {[lindex $span 1] + 0.25}]]
+                    set extension [expr {$net in $shared_nets ? 0.19 : 0.25}]
+                    set trim 0.0
+                    if {[dict exists $track_trim $key]} {set trim [dict get $track_trim $key]}
+                    lappend intervals [list $net [expr {[lindex $span 0] - $extension - $trim}] [expr {[lindex $span 1] + $extension}]]
                 }
             }
-            lassign [pack_tracks $intervals] count packed
+            lassign [pack_tracks $intervals $c,$side] count packed
             foreach item $packed {
                 lassign $item net lo hi slot
                 if {$side eq "upper"} {set slot [expr {$count - 1 - $slot}]}
@@ -380,7 +436,7 @@ draw_block preamp {
             set left [expr {$cx - $width / 2.0}]
             set base [lindex $row_base $r]
             if {$flip eq "down"} {set base [expr {$base + $max_w - $w}]}
-            place_device $name $model $w $l $nf $left $base $flip
+            place_device $name $model $w $l $nf $left $base $flip $nets $gate
             set ties {}
             if {$gate eq "=L" || [lindex $nets 0] eq "="} {lappend ties [expr {$left + 0.03}]}
             if {$gate eq "=R" || [lindex $nets end] eq "="} {lappend ties [expr {$left + $width - 0.6}]}
@@ -391,8 +447,10 @@ draw_block preamp {
                 set y0 [expr {$base - [pad_gap $type] - 0.23}]
                 set y1 [expr {$base + 0.2}]
             }
+            # a diode's gate has no metal1, so its tie is locali
+            set layer [expr {[string match =* $gate] ? "locali" : "metal1"}]
             foreach x $ties {
-                rect metal1 $x $y0 [expr {$x + 0.57}] $y1
+                rect $layer $x $y0 [expr {$x + 0.57}] $y1
             }
         }
     }

@@ -19,7 +19,7 @@ source layout/common.tcl
 # diffusion of = to the gate, with no stub of its own.
 set rows {
     {p up {
-        {REFD  pfet_01v8_lvt 0.42 5.6  1 -12.71  {VREF VDD}        =L}
+        {REFD  pfet_01v8_lvt 0.42 4.0  1 -12.71  {VREF VDD}        =L}
         {CMTP  pfet_01v8_lvt 0.6  4    2 -4.685  {VDD CMSP VDD}    VBP}
         {CMTN  pfet_01v8_lvt 0.6  4    2  4.685  {VDD CMSN VDD}    VBP}
     }}
@@ -59,9 +59,9 @@ set rows {
     {p up {
         {SRCN  pfet_01v8_lvt 3.3  4    1 -9.565  {VDD OUTN}        VBP}
         {AZPP  pfet_01v8     1    0.35 1 -5.81   {OUTN INP}        AZ_B}
-        {DION  pfet_01v8_lvt 0.42 2.8  1 -2.655  {VDD OUTN}        =R}
+        {DION  pfet_01v8_lvt 0.42 2.0  1 -2.655  {VDD OUTN}        =R}
         {EQP   pfet_01v8_lvt 0.42 0.35 1  0      {OUTN OUTP}       PEQ_B}
-        {DIOP  pfet_01v8_lvt 0.42 2.8  1  2.655  {OUTP VDD}        =L}
+        {DIOP  pfet_01v8_lvt 0.42 2.0  1  2.655  {OUTP VDD}        =L}
         {AZNP  pfet_01v8     1    0.35 1  5.81   {INN OUTP}        AZ_B}
         {SRCP  pfet_01v8_lvt 3.3  4    1  9.565  {OUTP VDD}        VBP}
     }}

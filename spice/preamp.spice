@@ -28,14 +28,15 @@ XMTAIL TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 * 1.5 uA sources, so the diode carries about 0.5 uA, a quarter of the branch
 XMSRCP OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.957 as=0.957 pd=7.18 ps=7.18
 XMSRCN OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.957 as=0.957 pd=7.18 ps=7.18
-* W/L = 0.15 gives about 0.4 V of overdrive and a gain near 13, on the smallest gate area
-XMDIOP OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDION OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W/L = 0.21 gives a gain near 12.4. With the drawn outputs and latch inputs on the
+* node, L = 2.8 (gain 13.8) left an output time constant of 11.6 ns at ss_hot.
+XMDIOP OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDION OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * common-mode reference
 * A load diode at the diode's own current marks where the outputs should sit. It has
 * the load diodes' current density at half their current, 0.22 uA.
-XMREFD VREF VREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMREFD VREF VREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMREFS VREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * common-mode feedback into the tail

@@ -9,7 +9,7 @@ PYTHON := build/bin/python3
 
 .PHONY: all setup test column signoff plots pending clean
 
-all: setup cosim
+all: setup cosim layout
 
 include mk/logic.mk
 include mk/crossings.mk

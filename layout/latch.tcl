@@ -4,11 +4,13 @@ source layout/common.tcl
 # geometry
 set sd 0.36
 set rail 0.48
-set quad_bottom 2.1
-set tail1_y 6.6
-set local_rail 10.1
-set n_level 11.0
-set channel 13.0
+set quad_bottom 1.2
+set quad_gap 1.7
+set quad_top [expr {$quad_bottom + 8.0 + $quad_gap}]
+set tail1_y [expr {$quad_top + 0.65}]
+set channel [expr {$quad_top + 1.2}]
+set n_level [expr {$channel - 2.0}]
+set local_rail [expr {$n_level - 0.9}]
 set pitch 0.5
 
 set terminals {}
@@ -27,6 +29,12 @@ proc via1_at {x y} {
     r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# via1 on a narrow second-metal line, with the pad that the enclosure rules ask for
+proc via1_pad {x y} {
+    via1_at $x $y
+    r m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc via2_at {x y} {
     r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     r m2 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
@@ -41,8 +49,8 @@ proc m3_column {x y0 y1} {
     r m3 [expr {$x - 0.2}] [expr {min($y0, $y1)}] [expr {$x + 0.2}] [expr {max($y0, $y1)}]
 }
 
-proc m2_track {x0 x1 y} {
-    r m2 [expr {min($x0, $x1) - 0.2}] [expr {$y - 0.17}] [expr {max($x0, $x1) + 0.2}] [expr {$y + 0.17}]
+proc m2_track {x0 x1 y {half 0.17}} {
+    r m2 [expr {min($x0, $x1) - 0.2}] [expr {$y - $half}] [expr {max($x0, $x1) + 0.2}] [expr {$y + $half}]
 }
 
 proc terminal {net x y side} {
@@ -161,13 +169,12 @@ proc fet_pair {type inner base w l strips gate_left gate_right} {
 # DIP A TAIL1 B DIN and the upper row DIN B TAIL1 A DIP, so the quad is its own
 # mirror image with OP and ON sides exchanged. A dummy gate closes each row end.
 proc input_quad {} {
-    global quad_bottom sd tail1_y rail
+    global quad_bottom quad_gap sd tail1_y rail high1
     set l 0.5
     set low0 $quad_bottom
     set low1 [expr {$low0 + 4.0}]
-    set high0 [expr {$low1 + 1.0}]
+    set high0 [expr {$low1 + $quad_gap}]
     set high1 [expr {$high0 + 4.0}]
-    set column 3.0
 
     foreach y0 [list $low0 $high0] {
         set y1 [expr {$y0 + 4.0}]
@@ -177,55 +184,73 @@ proc input_quad {} {
         }
     }
 
-    # gates, lower row contacted below and upper row above
+    # gates, lower row contacted below and upper row in the gap
+    set low_y [expr {$low0 - 0.335}]
+    set high_y [expr {$high0 - 0.335}]
     foreach x {-0.43 0.43} {
         r poly [expr {$x - 0.25}] [expr {$low0 - 0.47}] [expr {$x + 0.25}] [expr {$low1 + 0.13}]
-        gate_contact $x [expr {$low0 - 0.335}]
-        r poly [expr {$x - 0.25}] [expr {$high0 - 0.13}] [expr {$x + 0.25}] [expr {$high1 + 0.47}]
-        gate_contact $x [expr {$high1 + 0.335}]
+        gate_contact $x $low_y
+        r poly [expr {$x - 0.25}] [expr {$high0 - 0.47}] [expr {$x + 0.25}] [expr {$high1 + 0.13}]
+        gate_contact $x $high_y
     }
 
-    # inputs from the lower edge on equal columns
-    set low_y [expr {$low0 - 0.335}]
-    set top [expr {$high1 + 1.55}]
-    foreach side {-1 1} net {INP INN} high_y [list [expr {$high1 + 0.85}] [expr {$high1 + 1.35}]] {
-        set x [expr {$side * $column}]
-        r li [expr {min($x, $side * 0.43)}] [expr {$low_y - 0.085}] [expr {max($x, $side * 0.43)}] [expr {$low_y + 0.085}]
-        li_stack $x $low_y
-        set pad [expr {-$side * 0.43}]
-        m1_column $pad [expr {$high1 + 0.335}] [expr {$high1 + 1.52}]
-        via1_at $pad $high_y
-        m2_track $pad $x $high_y
-        via2_at $x $high_y
-        m3_column $x 0 $top
-        if {!$::dry} {
-            pin $net m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.4
-        }
+    # Each input climbs over its own lower finger on second metal and crosses
+    # to its upper gate in the gap. INN crosses under INP on first metal, so
+    # the two overlap only where they cross.
+    set inn_y [expr {$high_y - 0.5}]
+    set inp_y [expr {$high_y - 0.12}]
+    r m2 -0.5 0 -0.36 [expr {$inp_y + 0.07}]
+    r m2 -0.5 [expr {$inp_y - 0.07}] 0.5 [expr {$inp_y + 0.07}]
+    r m2 0.36 [expr {$inp_y - 0.07}] 0.5 [expr {$high_y + 0.16}]
+    via1_pad -0.43 $low_y
+    via1_pad 0.43 $high_y
+    r m2 0.36 0 0.5 $inn_y
+    via1_pad 0.43 $low_y
+    via1_pad 0.43 $inn_y
+    r m1 -0.5 [expr {$inn_y - 0.13}] 0.59 [expr {$inn_y + 0.13}]
+    r m1 -0.5 [expr {$inn_y - 0.13}] -0.36 $high_y
+    if {!$::dry} {
+        pin INP m2 -0.5 0 -0.36 0.4
+        pin INN m2 0.36 0 0.5 0.4
     }
 
-    # tail through both rows to the tail track
-    m1_column 0 $low0 $high1
+    # The tail strips join on local interconnect under the input crossing,
+    # and the upper one rises to the tail track above the quad.
+    r li -0.085 $low1 0.085 $high0
+    m1_column 0 $high0 [expr {$tail1_y + 0.17}]
     via1_at 0 $tail1_y
     terminal TAIL1 0 $tail1_y q
 
-    # Drains cross between the rows, each on its own second-metal bar and
-    # third-metal riser. The DIP bar runs above the DIN bar because the other
-    # order left DIP about 0.05 fF heavier than DIN.
-    foreach side {-1 1} y {4.6 3.6} {
+    # tap strip between the rows, tied to the dummy columns
+    set tap_y [expr {$low1 + 0.49}]
+    r psd -2.56 [expr {$tap_y - 0.19}] 2.56 [expr {$tap_y + 0.19}]
+    foreach side {-1 1} {
+        set x0 [expr {$side * 0.4}]
+        set x1 [expr {$side * 2.56}]
+        r psc [expr {min($x0, $x1) + 0.2}] [expr {$tap_y - 0.085}] [expr {max($x0, $x1) - 0.2}] [expr {$tap_y + 0.085}]
+        r li [expr {min($x0, $x1)}] [expr {$tap_y - 0.17}] [expr {max($x0, $x1)}] [expr {$tap_y + 0.17}]
+    }
+    foreach x {-2.38 -1.52 1.52 2.38} {
+        r mcon [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
+    }
+
+    # Each lower drain rises on third metal just outside the quad, on its own
+    # side, straight to the channel. The upper drains leave from their top ends.
+    foreach side {-1 1} net {DIP DIN} {
         set near [expr {$side * 0.86}]
+        set y [expr {$low1 - 0.3}]
         via1_at $near $y
-        m2_track $near [expr {-$near}] $y
-        via2_at [expr {-$near}] $y
-        set land [expr {$y + 6.0}]
-        m3_column [expr {-$near}] $y $land
-        via2_at [expr {-$near}] $land
-        via1_at [expr {-$near}] $land
+        via2_at $near $y
+        set x [expr {$side * 1.19}]
+        r m3 [expr {min($near, $x) - 0.2}] [expr {$y - 0.2}] [expr {max($near, $x) + 0.2}] [expr {$y + 0.2}]
+        terminal $net $x $y r
     }
     terminal DIP 0.86 $high1 n
     terminal DIN -0.86 $high1 n
     if {!$::dry} {
-        netlabel DIP m1 0.73 10.6 0.99 10.9
-        netlabel DIN m1 -0.99 10.6 -0.73 10.9
+        set label_y [expr {$high1 - 0.5}]
+        netlabel DIP m1 0.73 $label_y 0.99 [expr {$label_y + 0.3}]
+        netlabel DIN m1 -0.99 $label_y -0.73 [expr {$label_y + 0.3}]
     }
 
     # dummies, gate, source and drain on VSS
@@ -234,23 +259,21 @@ proc input_quad {} {
         set d1 [expr {$d0 + 1.22}]
         set gx [expr {$d0 + $sd + $l / 2.0}]
         set strips [list [expr {$d0 + 0.18}] [expr {$d1 - 0.18}]]
-        foreach y0 [list $low0 $high0] {
+        foreach y0 [list $low0 $high0] py [list $low_y [expr {$high1 + 0.335}]] {
             set y1 [expr {$y0 + 4.0}]
-            set py [expr {$y1 + 0.335}]
             r ndiff $d0 $y0 $d1 $y1
-            r poly [expr {$gx - 0.25}] [expr {$y0 - 0.13}] [expr {$gx + 0.25}] [expr {$y1 + 0.47}]
+            r poly [expr {$gx - 0.25}] [expr {min($py - 0.135, $y0 - 0.13)}] [expr {$gx + 0.25}] [expr {max($py + 0.135, $y1 + 0.13)}]
             r pc [expr {$gx - 0.085}] [expr {$py - 0.085}] [expr {$gx + 0.085}] [expr {$py + 0.085}]
             r li [expr {$d0 + 0.095}] [expr {$py - 0.085}] [expr {$d1 - 0.095}] [expr {$py + 0.085}]
             foreach cx $strips {
                 strip n $cx $y0 $y1
-                r li [expr {$cx - 0.085}] $y1 [expr {$cx + 0.085}] [expr {$py + 0.085}]
+                r li [expr {$cx - 0.085}] [expr {min($py - 0.085, $y1)}] [expr {$cx + 0.085}] [expr {max($py + 0.085, $y0)}]
             }
         }
         foreach cx $strips {
             m1_column $cx [expr {$rail / 2}] $high1
         }
     }
-    return [expr {$column + 0.2}]
 }
 
 proc place_devices {} {
@@ -263,7 +286,7 @@ proc place_devices {} {
 
     # NMOS: quad and tail beside it, the rest above the local rails
     input_quad
-    fet_pair n 3.6 $quad_bottom 1.0 0.15 {VSS TAIL1} CLK CLK
+    fet_pair n 3.6 $n_level 1.0 0.15 {VSS TAIL1} CLK CLK
     set edge [fet_pair n 5.85 $n_level 1.0 0.3 {VSS OP VSS} DIP DIN]
     set edge [fet_pair n [expr {$edge + $gap}] $n_level 1.0 0.3 {VSS OP} ON OP]
     set edge [fet_pair n [expr {$edge + $gap}] $n_level 0.42 0.15 {VSS OPB} OP ON]
@@ -340,7 +363,7 @@ set pairs {{OP ON} {DIP DIN} {OPB ONB} {OUT ONBB}}
 set n_groups {VSS {DIP DIN} VSS {OP ON} VSS {OPB ONB} {OUT ONBB} CLK CLKB {CLK_B COMPCLK}}
 # DIP and DIN take two tracks on the PMOS side as well, so that their jumpers
 # come out equally long.
-set p_groups {{CLK_B COMPCLK} CLKB CLK {OUT ONBB} {OPB ONB} {apart DIP DIN} VDD {OP ON} VDD}
+set p_groups {{CLK_B COMPCLK} CLKB CLK {OUT ONBB} {OPB ONB} VDD {apart DIP DIN} VDD {OP ON} VDD}
 
 draw_block latch {
     # first pass: terminals only
@@ -357,7 +380,7 @@ draw_block latch {
     foreach t $terminals {
         lassign $t net x y side
         if {$net in {VSS VDD TAIL1 TAIL2}} continue
-        dict lappend [expr {$side eq "n" ? "n_xs" : "p_xs"}] $net $x
+        dict lappend [expr {$side in {n r} ? "n_xs" : "p_xs"}] $net $x
     }
     dict lappend n_xs COMPCLK [expr {$left + 0.2}]
 
@@ -365,7 +388,7 @@ draw_block latch {
     # columns, and one jumper per net between its two tracks (mirrored for the
     # pairs, and doubled about the axis for CLK and CLKB).
     set out_x [tcl::mathfunc::min {*}[dict get $p_xs OUT]]
-    set risers [list [list $out_x OUT] [list [expr {-$out_x}] ONBB] {-3.0 INP} {3.0 INN}]
+    set risers [list [list $out_x OUT] [list [expr {-$out_x}] ONBB] {-1.19 DIP} {1.19 DIN}]
     set jumpers {}
     set mates {}
     foreach pair $pairs {
@@ -467,7 +490,7 @@ draw_block latch {
     foreach side {n p} {
         dict for {net span} [set ${side}_spans] {
             if {$net in {VSS VDD}} continue
-            m2_track {*}$span [track_y $side $net]
+            m2_track {*}$span [track_y $side $net] 0.1
         }
     }
     foreach jumper $jumpers {
@@ -486,7 +509,7 @@ draw_block latch {
     rect m1 $left $vdd_y $right [expr {$vdd_y + $rail}]
     set local_mid [expr {$local_rail + $rail / 2}]
     foreach side {-1 1} {
-        set inner [expr {$side * 5.2}]
+        set inner [expr {$side * 4.1}]
         set outer [expr {$side < 0 ? $left : $right}]
         rect m1 [expr {min($inner, $outer)}] $local_rail [expr {max($inner, $outer)}] [expr {$local_rail + $rail}]
         rect m1 [expr {min($inner, $inner + $side * 0.3)}] [expr {$rail / 2}] [expr {max($inner, $inner + $side * 0.3)}] $local_mid
@@ -509,9 +532,9 @@ draw_block latch {
     # shields, tied at both cell edges
     foreach shield $shields {
         lassign $shield net y
-        m2_track [expr {$left + 0.3}] [expr {$right - 0.3}] $y
+        m2_track [expr {$left + 0.3}] [expr {$right - 0.3}] $y 0.1
         foreach x [list [expr {$left + 0.3}] [expr {$right - 0.3}]] {
-            via1_at $x $y
+            via1_pad $x $y
             if {$net eq "VSS"} {
                 m1_column $x $local_mid [expr {$y + 0.17}]
             } else {
@@ -542,14 +565,20 @@ draw_block latch {
                 via1_at $x $tail2_y
             }
             default {
-                set ty [track_y $side $net]
+                set channel_side [expr {$side eq "p" ? "p" : "n"}]
+                set ty [track_y $channel_side $net]
                 set end $ty
                 if {[dict exists $mates $net]} {
-                    set other [track_y $side [dict get $mates $net]]
-                    set end [expr {$side eq "n" ? max($ty, $other) : min($ty, $other)}]
+                    set other [track_y $channel_side [dict get $mates $net]]
+                    set end [expr {$side eq "p" ? min($ty, $other) : max($ty, $other)}]
+                }
+                if {$side eq "r"} {
+                    rect m3 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$end + 0.2}]
+                    via2_at $x $ty
+                    continue
                 }
                 m1_column $x $y [expr {$side eq "n" ? $end + 0.17 : $end - 0.17}]
-                via1_at $x $ty
+                via1_pad $x $ty
             }
         }
     }

@@ -277,8 +277,9 @@ proc input_quad {} {
 }
 
 proc place_devices {} {
-    global quad_bottom n_level p_top
+    global quad_bottom n_level p_top clock_shields
     set gap 0.75
+    set clock_shields {}
 
     # The clock buffers stand further off, and face the output buffers with a
     # supply strip on both sides, to keep clock coupling on OPB and ONB alike.
@@ -296,6 +297,8 @@ proc place_devices {} {
     set x [expr {$x - $gap - [fet_length 1 0.15]}]
     fet n $x $n_level 0.84 0.15 {VSS CLK_B} COMPCLK left
     fet n [expr {$edge + $clock_gap}] $n_level 0.84 0.15 {VSS CLKB} CLK right
+    set reach [expr {$edge + $clock_gap + 0.18}]
+    lappend clock_shields [list n [expr {-$reach}]] [list n $reach]
 
     # PMOS
     fet p -1.2 $p_top 1.0 0.15 {VDD TAIL2 VDD TAIL2 VDD} CLKB both
@@ -308,6 +311,8 @@ proc place_devices {} {
     set x [expr {$x - $gap - [fet_length 2 0.15]}]
     fet p $x $p_top 0.84 0.15 {VDD CLK_B VDD} COMPCLK left
     fet p [expr {$edge + $clock_gap}] $p_top 0.84 0.15 {VDD CLKB VDD} CLK right
+    set reach [expr {$edge + $clock_gap + 0.18}]
+    lappend clock_shields [list p [expr {-$reach}]] [list p $reach]
 }
 
 proc hull {xs} {
@@ -360,10 +365,10 @@ proc assign_tracks {groups spans first} {
 }
 
 set pairs {{OP ON} {DIP DIN} {OPB ONB} {OUT ONBB}}
-set n_groups {VSS {DIP DIN} VSS {OP ON} VSS {OPB ONB} {OUT ONBB} CLK CLKB {CLK_B COMPCLK}}
+set n_groups {VSS {DIP DIN} VSS OP VSS ON VSS {OPB ONB} {OUT ONBB} CLK CLKB {CLK_B COMPCLK}}
 # DIP and DIN take two tracks on the PMOS side as well, so that their jumpers
 # come out equally long.
-set p_groups {{CLK_B COMPCLK} CLKB CLK {OUT ONBB} {OPB ONB} VDD {apart DIP DIN} VDD {OP ON} VDD}
+set p_groups {{CLK_B COMPCLK} CLKB CLK {OUT ONBB} {OPB ONB} VDD {apart DIP DIN} VDD OP VDD ON VDD}
 
 draw_block latch {
     # first pass: terminals only
@@ -493,12 +498,19 @@ draw_block latch {
             m2_track {*}$span [track_y $side $net] 0.1
         }
     }
+    # A pair's two jumpers both span from the lower of its first tracks to the
+    # higher of its last, so that each passes the same neighbours.
     foreach jumper $jumpers {
         lassign $jumper net x
         set y0 [track_y n $net]
         set y1 [track_y p $net]
         via2_at $x $y0
         via2_at $x $y1
+        if {[dict exists $mates $net]} {
+            set mate [dict get $mates $net]
+            set y0 [expr {min($y0, [track_y n $mate])}]
+            set y1 [expr {max($y1, [track_y p $mate])}]
+        }
         m3_column $x $y0 $y1
     }
 
@@ -541,6 +553,21 @@ draw_block latch {
                 m1_column $x [expr {$vdd_y + $rail / 2}] [expr {$y - 0.17}]
             }
         }
+    }
+
+    # The supply strips that face the output buffers rise to the shield beside
+    # OPB and ONB. Without them the OPB gate column ran next to CLK, the ONB one
+    # next to CLKB, and the two took opposite kicks at the strobe.
+    foreach shield $clock_shields {
+        lassign $shield side x
+        if {$side eq "n"} {
+            set y [expr {[track_y n OPB] - $pitch}]
+            m1_column $x [expr {$n_level + 0.84}] [expr {$y + 0.17}]
+        } else {
+            set y [expr {[track_y p OPB] + $pitch}]
+            m1_column $x [expr {$p_top - 0.84}] [expr {$y - 0.17}]
+        }
+        via1_pad $x $y
     }
 
     # Verticals from each terminal. Those of a pair all run to the farther of

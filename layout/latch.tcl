@@ -5,7 +5,7 @@ source layout/common.tcl
 set sd 0.36
 set rail 0.48
 set quad_bottom 1.2
-set quad_gap 1.7
+set quad_gap 1.325
 set quad_top [expr {$quad_bottom + 8.0 + $quad_gap}]
 set tail1_y [expr {$quad_top + 0.65}]
 set channel [expr {$quad_top + 1.2}]
@@ -207,8 +207,9 @@ proc input_quad {} {
     r m2 0.36 0 0.5 $inn_y
     via1_pad 0.43 $low_y
     via1_pad 0.43 $inn_y
-    r m1 -0.5 [expr {$inn_y - 0.13}] 0.59 [expr {$inn_y + 0.13}]
-    r m1 -0.5 [expr {$inn_y - 0.13}] -0.36 $high_y
+    r m1 -0.5 [expr {$inn_y - 0.07}] 0.43 [expr {$inn_y + 0.07}]
+    r m1 0.27 [expr {$inn_y - 0.16}] 0.59 [expr {$inn_y + 0.16}]
+    r m1 -0.5 [expr {$inn_y - 0.07}] -0.36 $high_y
     if {!$::dry} {
         pin INP m2 -0.5 0 -0.36 0.4
         pin INN m2 0.36 0 0.5 0.4
@@ -221,14 +222,15 @@ proc input_quad {} {
     via1_at 0 $tail1_y
     terminal TAIL1 0 $tail1_y q
 
-    # tap strip between the rows, tied to the dummy columns
-    set tap_y [expr {$low1 + 0.49}]
-    r psd -2.56 [expr {$tap_y - 0.19}] 2.56 [expr {$tap_y + 0.19}]
+    # Tap strips between the rows, tied to the dummy columns. They stop short
+    # of the input crossing, which shares their height.
+    set tap_y $inn_y
     foreach side {-1 1} {
-        set x0 [expr {$side * 0.4}]
+        set x0 [expr {$side * 0.7}]
         set x1 [expr {$side * 2.56}]
-        r psc [expr {min($x0, $x1) + 0.2}] [expr {$tap_y - 0.085}] [expr {max($x0, $x1) - 0.2}] [expr {$tap_y + 0.085}]
-        r li [expr {min($x0, $x1)}] [expr {$tap_y - 0.17}] [expr {max($x0, $x1)}] [expr {$tap_y + 0.17}]
+        r psd [expr {min($x0, $x1)}] [expr {$tap_y - 0.19}] [expr {max($x0, $x1)}] [expr {$tap_y + 0.19}]
+        r psc [expr {min($x0, $x1) + 0.3}] [expr {$tap_y - 0.085}] [expr {max($x0, $x1) - 0.2}] [expr {$tap_y + 0.085}]
+        r li [expr {min($x0, $x1) + 0.1}] [expr {$tap_y - 0.17}] [expr {max($x0, $x1)}] [expr {$tap_y + 0.17}]
     }
     foreach x {-2.38 -1.52 1.52 2.38} {
         r mcon [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]

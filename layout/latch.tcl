@@ -195,8 +195,8 @@ proc input_quad {} {
     }
 
     # Each input climbs over its own lower finger on second metal and crosses
-    # to its upper gate in the gap. INN crosses under INP on first metal, so
-    # the two overlap only where they cross.
+    # to its upper gate in the gap. INN crosses under INP and the tail strap on
+    # local interconnect, so the inputs overlap only where they cross.
     set inn_y [expr {$high_y - 0.5}]
     set inp_y [expr {$high_y - 0.12}]
     r m2 -0.5 0 -0.36 [expr {$inp_y + 0.07}]
@@ -207,18 +207,17 @@ proc input_quad {} {
     r m2 0.36 0 0.5 $inn_y
     via1_pad 0.43 $low_y
     via1_pad 0.43 $inn_y
-    r m1 -0.5 [expr {$inn_y - 0.07}] 0.43 [expr {$inn_y + 0.07}]
     r m1 0.27 [expr {$inn_y - 0.16}] 0.59 [expr {$inn_y + 0.16}]
-    r m1 -0.5 [expr {$inn_y - 0.07}] -0.36 $high_y
+    r mcon 0.345 [expr {$inn_y - 0.085}] 0.515 [expr {$inn_y + 0.085}]
+    r li -0.515 [expr {$inn_y - 0.085}] 0.6 [expr {$inn_y + 0.085}]
+    r li -0.515 [expr {$inn_y - 0.085}] -0.345 $high_y
     if {!$::dry} {
         pin INP m2 -0.5 0 -0.36 0.4
         pin INN m2 0.36 0 0.5 0.4
     }
 
-    # The tail strips join on local interconnect under the input crossing,
-    # and the upper one rises to the tail track above the quad.
-    r li -0.085 $low1 0.085 $high0
-    m1_column 0 $high0 [expr {$tail1_y + 0.17}]
+    # tail strap through both rows to the tail track above the quad
+    m1_column 0 $low0 [expr {$tail1_y + 0.17}]
     via1_at 0 $tail1_y
     terminal TAIL1 0 $tail1_y q
 
@@ -226,11 +225,11 @@ proc input_quad {} {
     # of the input crossing, which shares their height.
     set tap_y $inn_y
     foreach side {-1 1} {
-        set x0 [expr {$side * 0.7}]
+        set x0 [expr {$side * 1.0}]
         set x1 [expr {$side * 2.56}]
         r psd [expr {min($x0, $x1)}] [expr {$tap_y - 0.19}] [expr {max($x0, $x1)}] [expr {$tap_y + 0.19}]
-        r psc [expr {min($x0, $x1) + 0.3}] [expr {$tap_y - 0.085}] [expr {max($x0, $x1) - 0.2}] [expr {$tap_y + 0.085}]
-        r li [expr {min($x0, $x1) + 0.1}] [expr {$tap_y - 0.17}] [expr {max($x0, $x1)}] [expr {$tap_y + 0.17}]
+        r psc [expr {min($x0, $x1) + 0.2}] [expr {$tap_y - 0.085}] [expr {max($x0, $x1) - 0.2}] [expr {$tap_y + 0.085}]
+        r li [expr {min($x0, $x1)}] [expr {$tap_y - 0.17}] [expr {max($x0, $x1)}] [expr {$tap_y + 0.17}]
     }
     foreach x {-2.38 -1.52 1.52 2.38} {
         r mcon [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]

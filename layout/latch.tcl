@@ -496,7 +496,7 @@ draw_block latch {
     foreach side {n p} {
         dict for {net span} [set ${side}_spans] {
             if {$net in {VSS VDD}} continue
-            m2_track {*}$span [track_y $side $net] 0.1
+            m2_track {*}$span [track_y $side $net] 0.07
         }
     }
     # A pair's two jumpers both span from the lower of its first tracks to the
@@ -545,7 +545,7 @@ draw_block latch {
     # shields, tied at both cell edges
     foreach shield $shields {
         lassign $shield net y
-        m2_track [expr {$left + 0.3}] [expr {$right - 0.3}] $y 0.1
+        m2_track [expr {$left + 0.3}] [expr {$right - 0.3}] $y 0.07
         foreach x [list [expr {$left + 0.3}] [expr {$right - 0.3}]] {
             via1_pad $x $y
             if {$net eq "VSS"} {

@@ -75,15 +75,6 @@ proc gate_contact {x y} {
     r m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
-# li to first metal and up to the third
-proc li_stack {x y} {
-    r li [expr {$x - 0.17}] [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
-    r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    r m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    via1_at $x $y
-    via2_at $x $y
-}
-
 proc fet_length {nf l} {
     global sd
     return [expr {$nf * $l + ($nf + 1) * $sd}]
@@ -169,7 +160,7 @@ proc fet_pair {type inner base w l strips gate_left gate_right} {
 # DIP A TAIL1 B DIN and the upper row DIN B TAIL1 A DIP, so the quad is its own
 # mirror image with OP and ON sides exchanged. A dummy gate closes each row end.
 proc input_quad {} {
-    global quad_bottom quad_gap sd tail1_y rail high1
+    global quad_bottom quad_gap sd tail1_y rail
     set l 0.5
     set low0 $quad_bottom
     set low1 [expr {$low0 + 4.0}]
@@ -286,7 +277,7 @@ proc place_devices {} {
     # supply strip on both sides, to keep clock coupling on OPB and ONB alike.
     set clock_gap 1.5
 
-    # NMOS: quad and tail beside it, the rest above the local rails
+    # NMOS: quad, then the tail and the rest above the local rails
     input_quad
     fet_pair n 3.6 $n_level 1.0 0.15 {VSS TAIL1} CLK CLK
     set edge [fet_pair n 5.85 $n_level 1.0 0.3 {VSS OP VSS} DIP DIN]
@@ -366,6 +357,8 @@ proc assign_tracks {groups spans first} {
 }
 
 set pairs {{OP ON} {DIP DIN} {OPB ONB} {OUT ONBB}}
+# OP and ON take tracks of their own between shields. On neighbouring tracks
+# they coupled about 3.5 fF across the regenerative pair, which counts twice.
 set n_groups {VSS {DIP DIN} VSS OP VSS ON VSS {OPB ONB} {OUT ONBB} CLK CLKB {CLK_B COMPCLK}}
 # DIP and DIN take two tracks on the PMOS side as well, so that their jumpers
 # come out equally long.
@@ -390,8 +383,8 @@ draw_block latch {
     }
     dict lappend n_xs COMPCLK [expr {$left + 0.2}]
 
-    # Third-metal columns: the OUT riser, a copy of it on ONBB, the input
-    # columns, and one jumper per net between its two tracks (mirrored for the
+    # Third-metal columns: the OUT riser, a copy of it on ONBB, the quad's drain
+    # risers, and one jumper per net between its two tracks (mirrored for the
     # pairs, and doubled about the axis for CLK and CLKB).
     set out_x [tcl::mathfunc::min {*}[dict get $p_xs OUT]]
     set risers [list [list $out_x OUT] [list [expr {-$out_x}] ONBB] {-1.19 DIP} {1.19 DIN}]
@@ -601,6 +594,7 @@ draw_block latch {
                     set end [expr {$side eq "p" ? min($ty, $other) : max($ty, $other)}]
                 }
                 if {$side eq "r"} {
+                    # drain riser from the quad
                     rect m3 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$end + 0.2}]
                     via2_at $x $ty
                     continue

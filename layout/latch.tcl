@@ -185,26 +185,30 @@ proc input_quad {} {
         gate_contact $x $high_y
     }
 
-    # Each input climbs over its own lower finger on second metal and crosses
-    # to its upper gate in the gap. INN crosses under INP and the tail strap on
-    # local interconnect, so the inputs overlap only where they cross.
+    # Each input climbs over the outer half of its own lower finger on second
+    # metal and crosses to its upper gate in the gap. INN crosses under INP and
+    # the tail strap on local interconnect, so the inputs overlap only where
+    # they cross.
+    set col 0.62
     set inn_y [expr {$high_y - 0.5}]
     set inp_y [expr {$high_y - 0.12}]
-    r m2 -0.5 0 -0.36 [expr {$inp_y + 0.07}]
-    r m2 -0.5 [expr {$inp_y - 0.07}] 0.5 [expr {$inp_y + 0.07}]
+    r m2 [expr {-$col - 0.07}] 0 [expr {-$col + 0.07}] [expr {$inp_y + 0.07}]
+    r m2 [expr {-$col - 0.07}] [expr {$inp_y - 0.07}] 0.5 [expr {$inp_y + 0.07}]
     r m2 0.36 [expr {$inp_y - 0.07}] 0.5 [expr {$high_y + 0.16}]
-    via1_pad -0.43 $low_y
+    via1_pad -$col $low_y
+    r m1 [expr {-$col - 0.13}] [expr {$low_y - 0.16}] -0.43 [expr {$low_y + 0.16}]
     via1_pad 0.43 $high_y
-    r m2 0.36 0 0.5 $inn_y
-    via1_pad 0.43 $low_y
-    via1_pad 0.43 $inn_y
-    r m1 0.27 [expr {$inn_y - 0.16}] 0.59 [expr {$inn_y + 0.16}]
-    r mcon 0.345 [expr {$inn_y - 0.085}] 0.515 [expr {$inn_y + 0.085}]
-    r li -0.515 [expr {$inn_y - 0.085}] 0.6 [expr {$inn_y + 0.085}]
+    r m2 [expr {$col - 0.07}] 0 [expr {$col + 0.07}] $inn_y
+    via1_pad $col $low_y
+    r m1 0.43 [expr {$low_y - 0.16}] [expr {$col + 0.13}] [expr {$low_y + 0.16}]
+    via1_pad $col $inn_y
+    r m1 [expr {$col - 0.16}] [expr {$inn_y - 0.16}] [expr {$col + 0.16}] [expr {$inn_y + 0.16}]
+    r mcon [expr {$col - 0.085}] [expr {$inn_y - 0.085}] [expr {$col + 0.085}] [expr {$inn_y + 0.085}]
+    r li -0.515 [expr {$inn_y - 0.085}] [expr {$col + 0.17}] [expr {$inn_y + 0.085}]
     r li -0.515 [expr {$inn_y - 0.085}] -0.345 $high_y
     if {!$::dry} {
-        pin INP m2 -0.5 0 -0.36 0.4
-        pin INN m2 0.36 0 0.5 0.4
+        pin INP m2 [expr {-$col - 0.07}] 0 [expr {-$col + 0.07}] 0.4
+        pin INN m2 [expr {$col - 0.07}] 0 [expr {$col + 0.07}] 0.4
     }
 
     # tail strap through both rows to the tail track above the quad
@@ -216,25 +220,26 @@ proc input_quad {} {
     # of the input crossing, which shares their height.
     set tap_y $inn_y
     foreach side {-1 1} {
-        set x0 [expr {$side * 1.0}]
-        set x1 [expr {$side * 2.56}]
+        set x0 [expr {$side * 1.15}]
+        set x1 [expr {$side * 2.71}]
         r psd [expr {min($x0, $x1)}] [expr {$tap_y - 0.19}] [expr {max($x0, $x1)}] [expr {$tap_y + 0.19}]
         r psc [expr {min($x0, $x1) + 0.2}] [expr {$tap_y - 0.085}] [expr {max($x0, $x1) - 0.2}] [expr {$tap_y + 0.085}]
         r li [expr {min($x0, $x1)}] [expr {$tap_y - 0.17}] [expr {max($x0, $x1)}] [expr {$tap_y + 0.17}]
     }
-    foreach x {-2.38 -1.52 1.52 2.38} {
+    foreach x {-2.53 -1.67 1.67 2.53} {
         r mcon [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
     }
 
-    # Each lower drain rises on third metal just outside the quad, on its own
-    # side, straight to the channel. The upper drains leave from their top ends.
+    # Each lower drain steps out of the quad on first metal and rises on third
+    # metal, on its own side, straight to the channel. The upper drains leave
+    # from their top ends.
     foreach side {-1 1} net {DIP DIN} {
         set near [expr {$side * 0.86}]
-        set y [expr {$low1 - 0.3}]
-        via1_at $near $y
-        via2_at $near $y
         set x [expr {$side * 1.19}]
-        r m3 [expr {min($near, $x) - 0.2}] [expr {$y - 0.2}] [expr {max($near, $x) + 0.2}] [expr {$y + 0.2}]
+        set y [expr {$low1 - 0.3}]
+        r m1 [expr {min($near, $x) - 0.13}] [expr {$y - 0.16}] [expr {max($near, $x) + 0.13}] [expr {$y + 0.16}]
+        via1_at $x $y
+        via2_at $x $y
         terminal $net $x $y r
     }
     terminal DIP 0.86 $high1 n
@@ -247,7 +252,7 @@ proc input_quad {} {
 
     # dummies, gate, source and drain on VSS
     foreach side {-1 1} {
-        set d0 [expr {$side < 0 ? -2.56 : 1.34}]
+        set d0 [expr {$side < 0 ? -2.71 : 1.49}]
         set d1 [expr {$d0 + 1.22}]
         set gx [expr {$d0 + $sd + $l / 2.0}]
         set strips [list [expr {$d0 + 0.18}] [expr {$d1 - 0.18}]]

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand.
 A second review of the plan added three cases (S1 to S3), and a review of the revised plan (power target, layout, reconstruction) added five more (R1 to R5).
 The table keeps each finding with its failing case, its severity, the fix and the run that now covers it.
-Figures come from schematic simulations (``signoff run signoff/column.toml``, or ``signoff sim`` of the bench named), since no block is drawn yet.
+The array, the preamp and the latch are drawn, and figures come from ``signoff run signoff/column.toml`` in ``.ci/run`` on a clean clone of 5a9156d, with those three leaves extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +33,8 @@ Figures come from schematic simulations (``signoff run signoff/column.toml``, or
    * - 4
      - A split load with gain 25 leaves the diode 4 % of the branch; load mismatch starves it and the latch offset is no longer divided.
      - serious
-     - Diode a quarter of the branch (gain about 13), latch input pair of 4 µm².
-     - comparator_offset, 20 samples at every corner.
+     - Diode a quarter of the branch (gain about 13, 12.4 since the diodes were shortened for the drawn outputs), latch input pair of 4 µm².
+     - comparator_offset, 20 samples at every corner (at most 1.52 mV, ff_hot).
    * - 5
      - Latch fired one cycle after each DAC update while a clipped preamp output recovers in about 170 ns. At x = 225 mV, k = 5 the last decision reads the stale sign.
      - blocker
@@ -54,12 +54,12 @@ Figures come from schematic simulations (``signoff run signoff/column.toml``, or
      - The offset budget was at P − N while the column rows are judged at x; with alpha about 0.45 a passing 1.3 mV offset is 2.8 mV at x.
      - serious
      - C_S = 16 units; the error budget is kept at x in the README.
-     - alpha is printed by the ``comparator``, ``dac`` and ``noise`` benches (0.56 to 0.59); column_corners at every corner.
+     - alpha is printed by the ``comparator``, ``dac`` and ``noise`` benches (0.52 to 0.56 with the drawn array); column_corners at every corner. The budget at x is not met: the worst comparator sample is 2.87 mV at x (listed in ``signoff/pending``).
    * - 9
      - C_X of 3 to 5 fF crosses the 0.25 LSBm row near 4.4 fF, and a compensating C_X/8 cannot be a MIM.
      - serious
-     - The bridge is one MIM larger than a unit (20.41 fF against 19.85 fF), to be resized from the extracted C_X.
-     - shift_levels with an estimated 4 fF on each X node, 20 samples at every corner. Not yet on an extracted array (listed in ``signoff/pending``).
+     - The bridge is one MIM larger than a unit, resized from the level-8 error on the extracted array to w = 3.06 µm (20.22 fF against 19.85 fF). The X ties sit beside the shift block.
+     - shift_levels on the extracted array, 20 samples at every corner (at most 0.138 LSBm); own row array_level8 of ``signoff/cap_array.toml`` (at most 0.018 LSBm); the planted fault bridge_plain_unit fails array_level8 at all four corners.
    * - 10
      - Nine 3-bit codes sum to at most 63, so a tile cannot give 72 levels over 0.4 V.
      - serious
@@ -83,13 +83,13 @@ Figures come from schematic simulations (``signoff run signoff/column.toml``, or
    * - 14
      - The CPU estimate left out planted faults, the column runs, the model and the layout checks.
      - minor
-     - Each offset search is one transient; the only fault so far aims at the logic bench.
-     - CI wall time in the README.
+     - Each offset search is one transient; the planted faults aim at the logic bench and at the array's own rows and LVS, which run without samples.
+     - CI wall time in the README (632 s on 8 cores with extraction and the extracted 20-sample rows).
    * - S1
      - The column rows run without mismatch, while the plan's own worst comparator sample, referred to x, plus sampling charge, shift error and gain error reaches about 4 mV against a 2.78 mV margin.
      - serious
-     - The README keeps the error budget at x. Its linear worst case (3.5 mV) is still above the margin, so the column bench also runs with fixed-seed mismatch in its own row.
-     - Row column_mismatch of ``signoff/column.toml``, two samples at each of the four corners: 18 of 18 in all eight.
+     - The README keeps the error budget at x. Its linear worst case (3.5 mV on the schematic) is still above the margin, so the column bench also runs with fixed-seed mismatch in its own row.
+     - Row column_mismatch of ``signoff/column.toml``, two samples at each of the four corners: 18 of 18 in all eight. The linear worst case is now 5.0 mV (listed in ``signoff/pending``).
    * - S2
      - With AZ on and a fixed tail only the load diodes restore the common mode (tau about 120 ns), so P at cycle 8 minus N at cycle 20 freezes up to 12 mV at x.
      - serious
@@ -103,18 +103,18 @@ Figures come from schematic simulations (``signoff run signoff/column.toml``, or
    * - R1
      - With P-side and N-side shift units in a checkerboard, X couples about 2.7 fF to the other X and 0.9 fF to the other side's plates, and level 8 lands near −0.45 LSBm. The unit mismatch is 0.93 % (the kit's MIM card), not the 0.15 % that the budget assumed, and takes about 0.15 LSBm of the row alone.
      - serious
-     - The mismatch comment and the README's error budget now use 0.93 %. The combined models that the benches load draw only 0.15 % a unit, so an own deck (dac_card) adds the difference group by group. The shift block's halves, guards and the bridge resize belong to the drawn array.
-     - Row shift_levels_card_mismatch, 20 samples at every corner. The coupling part is not covered until the array is drawn (listed in ``signoff/pending``).
+     - The P-side shift units and bridge fill the left half of the centre rows and the N-side ones the right half, fenced by metal 4 guards on VREFN, and the bridge was resized from the extracted level-8 error. The mismatch comment and the README's error budget use 0.93 %, and an own deck (dac_card) adds the part of it that the combined models leave out.
+     - ``tools/array_couplings.py`` on the extracted array: XP 0.17 fF to the other side's plates and none to XN, XN none to either. dac bench on the extracted array at tt without mismatch: level 8 at +0.035 LSBm before the resize. Rows shift_levels (0.138 LSBm) and shift_levels_card_mismatch (0.177 LSBm), 20 samples at every corner.
    * - R2
      - Cs units beside Cr units couple BR's swing into the floating BS and move Vs by 1.1 mV to 2.3 mV at x after every bright pixel.
      - serious
-     - No Cs unit next to a Cr unit, separate BS and BR escapes, c(BS, BR) under 0.3 fF.
-     - Not covered yet, since the array is not drawn (listed in ``signoff/pending``).
+     - Cs and Cr hold different rows and columns of the array, so no Cs unit faces a Cr unit. BS escapes upwards to its own bus, BR downwards, with VREFN tracks beside BS.
+     - Own row array_bs_br_coupling of ``signoff/cap_array.toml``: 0.284 fF (at most 0.3). Own row column_after_bright: the column converts 62.5 LSBm nine times and then 0.5 LSBm, 18 of 18 at every corner.
    * - R3
      - At a 4.5 µm pitch capm.11 leaves no room to wire a bottom plate out between units.
      - serious
-     - Bottom plates escape on metal 2 through one via2 tab a unit, pitch about 4.75 × 4.5 µm.
-     - Not covered yet, since the array is not drawn (listed in ``signoff/pending``).
+     - Bottom plates escape on metal 2 through one via2 tab a unit, on a 4.8 × 4.5 µm pitch.
+     - DRC of ``signoff/cap_array.toml`` (the kit's KLayout deck and Magic's full rules): 0 errors. The planted fault shift_unit_on_msb_track fails its LVS.
    * - R4
      - The reconstruction placed a window sum of 63 at 352.8 mV and ended the c = 7 interval at 8Δ − kΔ/9, which gives 27.7 dB on a full-range sinusoid.
      - minor

@@ -13,50 +13,79 @@ Note that nine 3-bit codes sum to at most 63. A tile resolves LSBm steps from 0 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice 45 with the SKY130 models at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, −20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). The run that made them is `signoff run signoff/column.toml` in `.ci/run` on a clean clone of commit 80a0533. The logic rows come from Icarus and the stock OpenROAD flow.
+The capacitor array and the comparator's two leaves (preamp and latch) are drawn in Magic, and every bench of the sign-off simulates their extracted netlists (capacitance only) at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, −20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). The pixel, row driver, column load, bias, sampler and DAC drivers are still schematics with estimated wires. The extracted column comes from `signoff run signoff/column.toml` in `.ci/run` on a clean clone of commit 5a9156d. The schematic column comes from `signoff sim signoff/column.toml dac dac_card comparator preamp_loop column column_2msps noise --schematic` on commit ef78f75, whose schematics and benches are the same as those of 5a9156d. The logic rows come from Icarus and the stock OpenROAD flow. signoff words every analog row "met on the schematic", because each bench also holds undrawn cells.
 
-| Row (limit) | Worst figure | Where | Status |
-|---|---|---|---|
-| Shift levels within 0.25 LSBm of k/9 of the coarse step (20 mismatch samples) | 0.101 LSBm | ss_hot, sample 8 of 20 | met on the schematic |
-| Own row: the same with the MIM card's unit mismatch of 0.93 % (20 samples) | 0.130 LSBm | ff_hot, sample 3 of 20 | met on the schematic |
-| Comparator offset after cancellation ≤ 2 mV (20 mismatch samples) | 0.84 mV | ff_hot, sample 8 of 20 | met on the schematic |
-| Offset-cancellation loop phase margin ≥ 60° | 93.8° | ff_hot | met on the schematic |
-| Own row: common-mode feedback loop phase margin ≥ 60° | 97.2° | ss_hot | met on the schematic |
-| 18 conversions at 1 MS/s correct, tt | 18 of 18 | tt | met on the schematic |
-| 18 conversions at 1 MS/s correct, every corner | 18 of 18 | all four corners | met on the schematic |
-| Own row: 18 conversions correct with fixed-seed mismatch, two samples a corner | 18 of 18 | all eight samples | met on the schematic |
-| Input-referred noise ≤ 1.5 mV rms (estimate from .noise) | 0.53 mV | ss_hot (0.50 mV at tt) | met on the schematic |
-| Analog power ≤ 30 µW at 1 MS/s, tt | 18.1 µW | tt | met on the schematic |
-| Own stretch row: analog power ≤ 21 µW at tt | 18.1 µW | tt | met on the schematic |
-| 72 thresholds within 0.5 LSBm (model) | not measured | | open: no model yet |
-| Model shift levels within 0.1 LSBm of the transistors' | not measured | | open: no model yet |
-| Controller bench failures = 0 | 0 | Icarus | met |
-| Controller outputs unknown after reset = 0 | 0 | Icarus | met |
-| Setup slack ≥ 0 at slow and fast corners, 5 % derate | 4.61 ns | sky130hd, ss 100 C 1.60 V | met |
-| Hold slack ≥ 0 at slow and fast corners, 5 % derate | 0.104 ns | sky130hd, ff −40 C 1.95 V | met |
-| Detailed-route violations = 0 | 0 | sky130hd | met |
-| Stretch: PSNR ≥ 30 dB | not measured | | no reconstruction yet |
-| Stretch: 18 conversions at 2 MS/s correct, tt | 18 of 18 | tt | met on the schematic |
+| Row (limit) | Schematic | Extracted | Where (extracted) | Status |
+|---|---|---|---|---|
+| Shift levels within 0.25 LSBm of k/9 of the coarse step (20 mismatch samples) | 0.138 LSBm | 0.138 LSBm | ss_cold, sample 8 of 20 | met |
+| Own row: the same with the MIM card's unit mismatch of 0.93 % (20 samples) | 0.257 LSBm | 0.177 LSBm | ss_cold, sample 8 of 20 | met |
+| Comparator offset after cancellation ≤ 2 mV (20 mismatch samples) | 1.91 mV | 1.52 mV | ff_hot, sample 12 of 20 | met |
+| Offset-cancellation loop phase margin ≥ 60° | 93.8° | 92.8° | tt | met |
+| Own row: common-mode feedback loop phase margin ≥ 60° | 98.8° | 95.9° | ss_hot | met |
+| Own row: preamp output time constant ≤ 10 ns, latch as load | 5.99 ns | 9.19 ns | ss_hot | met |
+| 18 conversions at 1 MS/s correct, tt | 18 of 18 | 18 of 18 | tt | met |
+| 18 conversions at 1 MS/s correct, every corner | 18 of 18 | 18 of 18 | all four corners | met |
+| Own row: 18 conversions correct with fixed-seed mismatch, two samples a corner | 18 of 18 | 18 of 18 | all eight samples | met |
+| Own row: 18 conversions correct, brightest fine cell nine times and then the darkest | 18 of 18 | 18 of 18 | all four corners | met |
+| Input-referred noise ≤ 1.5 mV rms (estimate from .noise) | 0.56 mV | 0.54 mV | ss_hot (0.51 mV at tt) | met |
+| Analog power ≤ 30 µW at 1 MS/s, tt | 18.1 µW | 20.4 µW | tt | met |
+| Own stretch row: analog power ≤ 21 µW at tt | 18.1 µW | 20.4 µW | tt | met |
+| 72 thresholds within 0.5 LSBm (model) | not measured | not measured | | open: no model yet |
+| Model shift levels within 0.1 LSBm of the transistors' | not measured | not measured | | open: no model yet |
+| Controller bench failures = 0 | | 0 | Icarus | met |
+| Controller outputs unknown after reset = 0 | | 0 | Icarus | met |
+| Setup slack ≥ 0 at slow and fast corners, 5 % derate | | 4.61 ns | sky130hd, ss 100 C 1.60 V | met |
+| Hold slack ≥ 0 at slow and fast corners, 5 % derate | | 0.104 ns | sky130hd, ff −40 C 1.95 V | met |
+| Detailed-route violations = 0 | | 0 | sky130hd | met |
+| Stretch: PSNR ≥ 30 dB | not measured | not measured | | no reconstruction yet |
+| Stretch: 18 conversions at 2 MS/s correct, tt | 18 of 18 | 17 of 18 | tt | missed (listed in `signoff/pending`) |
 
-In the same run the column bench placed every judged input within 0.031 LSBm of its fine-cell centre (tt, sample 1), so the smallest distance of any input from a threshold was 0.47 LSBm. The sampler on-resistance over 0.45 V to 1.35 V was at most 20.1 kΩ at tt, 49.9 kΩ at ss_cold, 34.8 kΩ at ss_hot and 13.2 kΩ at ff_hot. The release error P(cycle 8) − N(cycle 20) of the comparator bench was at most 0.031 mV at tt, 0.068 mV at ss_cold, 0.18 mV at ss_hot and 0.017 mV at ff_hot over 20 samples, and 0.015 mV at ss_cold without mismatch (`signoff sim signoff/column.toml comparator --corner ss_cold --samples 0`).
+The schematic column of the two shift-level rows is not a design figure. The bridge is sized for the drawn array, whose X nodes carry extracted parasitics that the schematic no longer estimates, so the schematic's shift units weigh slightly too much. The comparator offset on the schematic is worst at ff_hot, where the preamp holds P and N near 1.32 V (see the design notes). On the extracted netlists its signed spread over 20 samples is 0.50 mV to 0.52 mV (one sigma) at tt, ss_cold and ss_hot and 0.74 mV at ff_hot, so the 2 mV row holds its 20 samples with 24 % margin but a 3-sigma offset at ff_hot would not.
+
+In the CI run the column bench placed every judged input within 0.030 LSBm of its fine-cell centre (ss_cold, sample 2), so the smallest distance of any input from a threshold was 0.47 LSBm. The sampler on-resistance over 0.45 V to 1.35 V was at most 20.3 kΩ at tt, 50.8 kΩ at ss_cold, 35.2 kΩ at ss_hot and 13.2 kΩ at ff_hot. The release error P(cycle 8) − N(cycle 20) of the comparator bench was at most 0.006 mV at tt, 0.033 mV at ss_cold, 0.032 mV at ss_hot and 0.005 mV at ff_hot over 20 samples. The column takes 19.2 µW at ss_cold, 19.0 µW at ss_hot and 23.6 µW at ff_hot, but the power row is stated at tt alone. The drawn blocks add about 2.3 µW of switching power at tt.
+
+At 2 MS/s the drawn comparator gives 17 of 18 at tt (conversion 14, k = 5, returns 4 for 5), where the schematic gave 18. The preamp's output time constant of 7.6 ns to 9.2 ns is more than half a 64 MHz cycle (15.6 ns), so the stretch row is missed and listed.
 
 The mismatch samples of the sign-off draw the combined models' MIM mismatch, 0.15 % a unit, while the kit's MIM card gives 0.93 %. The own row on the dac_card deck adds the difference, and the column_mismatch row has no such stand-in yet (listed in `signoff/pending`).
 
-`make column-sweep` ran the column bench for six pairs of fine-cell centres from 0.5 LSBm to 62.5 LSBm at tt and ss_cold, nominal and with two mismatch samples each, on commit ca71ffc. All 36 runs gave 18 correct codes, and the worst input landed 0.030 LSBm from its centre (`doc/column_sweep.md`).
+`make column-sweep` ran the column bench for six pairs of fine-cell centres from 0.5 LSBm to 62.5 LSBm at tt and ss_cold, nominal and with two mismatch samples each, on the schematic of commit ca71ffc. All 36 runs gave 18 correct codes, and the worst input landed 0.030 LSBm from its centre (`doc/column_sweep.md`). It has not been rerun on the drawn blocks.
 
-`make crossings` ran the short bench of every block at five crossings of the supply and temperature ranges on commit 80a0533 (slow and cold with nominal passives, fast and hot at 1.7 V, and slow transistors with low passives or fast ones with high passives). All 25 runs held their rows and the benches' own bounds (`doc/crossings.md`). The tightest figures there are the preamp tail's 196 mV at the cold crossings (bound 150 mV) and the column's 21.2 µW with fast transistors and high passives at 1.9 V, where no power row applies.
+`make crossings` ran the short bench of every block at five crossings of the supply and temperature ranges on the schematic of commit 80a0533 (slow and cold with nominal passives, fast and hot at 1.7 V, and slow transistors with low passives or fast ones with high passives). All 25 runs held their rows and the benches' own bounds (`doc/crossings.md`). It has not been rerun on the drawn blocks or the shorter load diodes.
 
-At 2 MS/s the column gives 18 of 18 at tt, which the stretch row asks for, but 17 of 18 at ss_cold and 16 of 18 at ss_hot (listed in `signoff/pending`).
-
-The datasheet curves are made by `tools/plot_datasheet.py` from the logs of that run and labelled with it.
+The datasheet curves are made by `tools/plot_datasheet.py` from the logs of the CI run on 5a9156d and labelled with it.
 
 ![Column codes against the ideal quantizer](doc/column_codes.png)
 ![Shift levels](doc/shift_levels.png)
 ![Noise estimate](doc/noise_estimate.png)
 
+## Layout
+
+Three leaves are drawn, each by one Magic script in `layout/` that places the kit's devices (or paints them) and draws their wires. `make layout` writes them to `build/layout/`, and `make layout-png` redraws the pictures below. Each leaf has a configuration of kind analog in `signoff/` that runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), extraction and its own short rows at the four corners, and in `signoff/column.toml` each has its layout key. The benches dropped the estimated 4 fF on each X node, which the array now holds, and keep the estimates of the wires between cells (20 fF on P and N, 15 fF on BS and BR, 3 fF on each driver net).
+
+| block | size | DRC, LVS | own rows (worst of four corners, extracted) |
+|---|---|---|---|
+| cap_array | 72.1 × 60.6 µm (the array with its dummy ring 51.9 × 52.8 µm) | 0 errors, match | level 8 with ideal drivers 0.018 LSBm at ff_hot (≤ 0.1), c(BS, BR) 0.284 fF (≤ 0.3) |
+| preamp | 39.7 × 52.8 µm | 0 errors, match | gain 12.1 at ff_hot (≥ 10), output time constant 8.2 ns at ss_hot with the schematic latch as load (≤ 10 ns) |
+| latch | 35.0 × 27.8 µm | 0 errors, match | decision for ±1 mV 3.36 ns at ss_cold (≤ 5 ns), both signs right at every corner |
+
+The array holds its 66 MIMs on a 4.8 × 4.5 µm grid of 9 × 10 sites inside a ring of dummies, whose plates are shorted to VREFN. The P and N groups of Cs, Cr and the four-unit and two-unit MSB groups have their centroids at the centre. The one-unit MSB group and the termination are single units in the middle column, so they cannot: on the P side they sit 2.5 rows above and below the centre, on the N side 1.5 rows. Cs and Cr sit in different columns and rows, so no Cs unit faces a Cr unit. The two centre rows hold the shift block, the P-side units and bridge in its left half and the N-side ones in its right half, fenced by metal 4 guards on VREFN. Top plates are on metal 4 and the P and N straps and combs on metal 5. Every bottom plate escapes on metal 2 through a via2 tab, and BS alone leaves upwards to its own bus so that no BR track crosses it. The X ties and the AZ buffer sit beside the shift block. The bridge is w = 3.06 µm, resized once from the level-8 error of the dac bench on the extracted array at tt without mismatch (+0.035 LSBm at w = 3.09). `tools/array_couplings.py` reads the extracted netlist and gives, in the CI run:
+
+| node | to ground | to its own plate | to the other side's plates | to the other X | to the guard |
+|---|---|---|---|---|---|
+| XP | 2.65 fF | 1.50 fF | 0.17 fF | 0 | 4.30 fF |
+| XN | 3.12 fF | 1.55 fF | 0 | 0 | 3.73 fF |
+
+The coupling to its own plate lies beside the bridge and is taken up by its size. BS couples about 8.6 fF to driver nets that pass under Cs units (DN2 2.5 fF, DN1 1.5 fF, the rest under 1 fF each). The drivers move only while BS and BR are shorted, so this charge lands on both plates alike. One DN1 track runs alone under three N straps, on metal 2 about 4 µm below the metal 5 strap.
+
+The preamp's input pair is an ABBA quad of 1.5 µm fingers that share their drains, with dummies at both ends, and its loads, sources and common-mode pairs are placed in mirrored pairs about the cell's axis. OUTP and OUTN carry 7.1 fF and 7.0 fF of wiring. The latch's input pair is a cross-coupled 2 × 2 quad with dummies and a substrate tap between its rows, and every other device sits in a mirrored pair, the output buffer's dummy copy included. Its inputs carry 2.3 fF and 2.4 fF, OP and ON 13.5 fF each.
+
+![Capacitor array](doc/layout_cap_array.png)
+![Preamplifier](doc/layout_preamp.png)
+![Latch](doc/layout_latch.png)
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench at each corner, and with fixed-seed mismatch where a row asks for samples, and holds each figure to the locked limits in `signoff/column.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not built yet. That list is the one place where an unmet row or a missing part is written down, and CI prints it.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench at each corner, and with fixed-seed mismatch where a row asks for samples, and holds each figure to the locked limits in `signoff/column.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. `signoff/column.toml` holds the specification's rows and ends SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not built yet. The three drawn leaves have configurations of their own (`signoff/cap_array.toml`, `signoff/preamp.toml`, `signoff/latch.toml`), which end SIGNOFF PASS; the array's also plants two faults, a bridge drawn as a plain unit (caught by its level-8 row at all four corners) and a shift unit wired to the neighbouring MSB 2 track (caught by LVS). That list is the one place where an unmet row or a missing part is written down, and CI prints it.
 
 ## Getting started
 
@@ -65,12 +94,14 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 | command | what it does |
 |---|---|
 | `make column` | the main job: builds the controller library, runs the whole column at tt and prints the 18 codes against the ideal ones |
-| `make test` | builds everything from source and runs the tests (pytest, the logic bench and the co-simulation smoke test) |
+| `make test` | builds everything from source, the three layouts included, and runs the tests (pytest, the logic bench and the co-simulation smoke test) |
+| `make layout` | draws cap_array, preamp and latch in Magic under `build/layout/` |
+| `make layout-png` | redraws the layout pictures in `doc/` |
 | `make crossings` | runs the short bench of every block at the crossing corners of `sweeps/crossings.toml`, outside CI, and writes `doc/crossings.md` (about 12 minutes on 3 cores) |
 | `make column-sweep` | runs the column bench for six pairs of inputs at tt and ss_cold, outside CI, and writes `doc/column_sweep.md` (about 45 minutes on 3 cores) |
 | `make plots LABEL="..."` | redraws the datasheet curves in `doc/` from the logs of the last `make signoff` (or `PLOT_RUN=folder`), labelled with the run that made them |
 
-`make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. A clean CI run (`.ci/run` on a clean clone of commit 80a0533 with an empty HOME) took 384 s on 8 cores, most of it in sign-off. The corner for `make column` can be changed with `CORNER=ss_cold`.
+`make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. A clean CI run (`.ci/run` on a clean clone of commit 5a9156d with an empty HOME and nothing beside the clone) took 632 s on 8 cores, most of it in the column's sign-off with its extracted netlists. The corner for `make column` can be changed with `CORNER=ss_cold`.
 
 `make column-sweep` runs the column bench for six pairs of inputs at tt and ss_cold, nominal and with two mismatch samples each, three simulations at a time. It is not part of CI. Its table goes to `build/column_sweep/table.csv` and its page to `doc/column_sweep.md`, and it fails when a run leaves no result.
 
@@ -78,9 +109,9 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 
 ### Signal chain
 
-The pixel is a 3T cell. A pfet_01v8 resets the photodiode to VDD, an nfet_01v8_lvt source follower drives the column line, and a pfet_01v8 select sits on the follower's drain. The column load is a 2 µA nfet mirror of the 1 µA bench reference. The sampler puts Vs on the bottom plate of Cs (BS) and Vr on the bottom plate of Cr (BR) through lvt transmission gates, and a third gate shorts BS to BR for the conversion. Each side of the capacitor DAC holds Cs (16 units), MSB groups of 4, 2 and 1 units, a termination unit and a bridge to a floating node with eight shift units. The bridge is one MIM of Cu + C_X/8 (20.41 fF against a 19.85 fF unit), so each shift unit weighs one ninth of an MSB unit. Δ = 2·Cu·(VREFP − VREFN)/C_S = 50 mV with VREFP − VREFN = 0.4 V.
+The pixel is a 3T cell. A pfet_01v8 resets the photodiode to VDD, an nfet_01v8_lvt source follower drives the column line, and a pfet_01v8 select sits on the follower's drain. The column load is a 2 µA nfet mirror of the 1 µA bench reference. The sampler puts Vs on the bottom plate of Cs (BS) and Vr on the bottom plate of Cr (BR) through lvt transmission gates, and a third gate shorts BS to BR for the conversion. Each side of the capacitor DAC holds Cs (16 units), MSB groups of 4, 2 and 1 units, a termination unit and a bridge to a floating node with eight shift units. The bridge is one MIM of about Cu + C_X/8 (w = 3.06 µm, 20.22 fF against a 19.85 fF unit), so each shift unit weighs one ninth of an MSB unit. Its width comes from the extracted array. Δ = 2·Cu·(VREFP − VREFN)/C_S = 50 mV with VREFP − VREFN = 0.4 V.
 
-The comparator is a static preamplifier with input offset storage in front of a double-tail latch. While AZ is high each input gate is tied to its own drain, so the preamp offset is stored on the array. Always-on common-mode feedback from P and N into the preamp tail settles the common mode of both plates during sampling. Each of its two pfet pairs compares one plate with a reference diode. The plate-side halves return to the tail, and the reference-side halves feed an nfet diode that a 1:4 mirror copies into the tail, so 1.2 µA of feedback current gives the loop gain (14 dB, crossover near 4 MHz) that needed 6.4 µA when those halves went to ground. A switch (PEQ) shorts the preamp outputs while the DAC moves. Eleven dac_drivers switch the bottom plates between VREFN = 0.7 V and VREFP = 1.1 V with lvt inverters, and every switch gate is buffered on VDD.
+The comparator is a static preamplifier with input offset storage in front of a double-tail latch, each leaf with its own input buffers (AZ and PEQ in the preamp, the strobe in the latch). While AZ is high each input gate is tied to its own drain, so the preamp offset is stored on the array. Its loads are current sources with lvt diodes of W/L = 0.21 beside them, which give a gain near 12.4 and an output time constant under 10 ns with the drawn latch on the outputs, and hold the outputs at 0.82 V (ss_cold) to 1.32 V (ff_hot). Always-on common-mode feedback from P and N into the preamp tail settles the common mode of both plates during sampling. Each of its two pfet pairs compares one plate with a reference diode. The plate-side halves return to the tail, and the reference-side halves feed an nfet diode that a 1:4 mirror copies into the tail, so 1.2 µA of feedback current gives the loop gain (13 dB, crossover near 3.4 MHz at tt) that needed 6.4 µA when those halves went to ground. A switch (PEQ) shorts the preamp outputs while the DAC moves. Eleven dac_drivers switch the bottom plates between VREFN = 0.7 V and VREFP = 1.1 V with lvt inverters, and every switch gate is buffered on VDD.
 
 ### Ports of the column
 
@@ -127,43 +158,41 @@ While rst_n is low the controller holds RST_B low and every switch open. The fir
 
 ### Budgets
 
-Power at 1 MS/s, tt, 1.8 V. The total is measured by the column bench. The split is from the static currents of each block at its own operating point, and the rest is switching.
+Power at 1 MS/s, tt, 1.8 V, with the drawn blocks extracted. The total is measured by the column bench. The split is from the static currents of each block at its own operating point, and the rest is switching.
 
 | part | current or energy | power |
 |---|---|---|
 | preamp: input pair 2 × 2 µA, common-mode feedback 1.2 µA, common-mode reference 0.22 µA | 5.4 µA | 9.8 µW |
 | column load (follower bias) | 2.2 µA | 4.0 µW |
 | bias reference (1 µA) and VBP branch (0.26 µA) | 1.26 µA | 2.3 µW |
-| latch, drivers, switch buffers, DAC charge | about 1.5 pJ a conversion | 1.5 µW |
-| references, taken as drawn from VDD by their buffers | 0.18 µA each | 0.6 µW |
-| total measured by the column bench (specification 30 µW, own margin row 21 µW) | | 18.1 µW |
+| latch, drivers, switch buffers, DAC charge, with the drawn wiring | about 3.3 pJ a conversion | 3.3 µW |
+| references, taken as drawn from VDD by their buffers | 0.27 µA each | 1.0 µW |
+| total measured by the column bench (specification 30 µW, own margin row 21 µW) | | 20.4 µW |
 
-The first cut took 28.3 µW, 19.5 µW of it in the preamp, because its feedback pairs sent half of 6.4 µA to ground. At ff_hot the column takes 21.0 µW and at ss_cold 16.9 µW, but the power row is stated at tt alone.
+On the schematic the total was 18.1 µW. The drawn cells add wiring that switches with the strobes and the DAC: the latch carries 113 fF of wiring (20 fF of it on its clock), and the array's bottom-plate tracks and the reference nets inside it are now extracted. At ff_hot the column takes 23.6 µW and at ss_cold 19.2 µW, but the power row is stated at tt alone.
 
-Input-referred noise at x, estimated from .noise (ngspice has no periodic noise analysis). The follower and sampler spectrum is weighted by the correlated double sampling of two samples 12 cycles apart. The comparator parts are referred to x through alpha.
+Input-referred noise at x, estimated from .noise (ngspice has no periodic noise analysis) with the drawn blocks extracted. The follower and sampler spectrum is weighted by the correlated double sampling of two samples 12 cycles apart. The comparator parts are referred to x through alpha.
 
 | part | tt | ss_hot |
 |---|---|---|
 | follower, load and sampler, two samples | 0.22 mV | 0.23 mV |
-| top-plate release on P and N (offset storage loop) | 0.25 mV | 0.25 mV |
-| preamp at the decision | 0.37 mV | 0.40 mV |
-| latch (integration over 1 ns assumed) | 0.06 mV | 0.04 mV |
-| total (specification 1.5 mV) | 0.50 mV | 0.53 mV |
+| top-plate release on P and N (offset storage loop) | 0.26 mV | 0.26 mV |
+| preamp at the decision | 0.37 mV | 0.41 mV |
+| latch (integration over 1 ns assumed) | 0.10 mV | 0.06 mV |
+| total (specification 1.5 mV) | 0.51 mV | 0.54 mV |
 
-The first cut's estimate (0.58 mV and 0.73 mV) was pessimistic, because the bench's amplifying preamp sat off its operating point (see the design notes).
-
-The column rows judge codes at x with inputs 0.5 LSBm (2.78 mV) from a threshold and remove no offset. The error at x, stacked linearly at its worst:
+The column rows judge codes at x with inputs 0.5 LSBm (2.78 mV) from a threshold and remove no offset. The error at x, stacked linearly at its worst, from the CI run on 5a9156d:
 
 | part | error at x |
 |---|---|
-| comparator offset after cancellation, worst of 20 samples a corner (0.84 mV at P − N at ff_hot, alpha 0.56) | 1.51 mV |
-| common-mode release error P(cycle 8) − N(cycle 20), worst of 20 samples (0.18 mV at P − N at ss_hot, alpha 0.58) | 0.31 mV |
-| shift level, worst of 20 samples a corner with the MIM card's unit mismatch of 0.93 % (0.13 LSBm, row shift_levels_card_mismatch) | 0.72 mV |
+| comparator offset after cancellation, worst of 20 samples a corner (1.52 mV at P − N at ff_hot, alpha 0.53) | 2.87 mV |
+| common-mode release error P(cycle 8) − N(cycle 20), worst of 20 samples (0.033 mV at P − N at ss_cold, alpha 0.56) | 0.06 mV |
+| shift level, worst of 20 samples a corner with the MIM card's unit mismatch of 0.93 % (0.177 LSBm, row shift_levels_card_mismatch) | 0.98 mV |
 | level-dependent sampling charge (plan estimate, not yet measured apart) | 0.8 mV |
 | coarse-step gain and DAC settling (plan estimate) | 0.3 mV |
-| linear sum | 3.6 mV |
+| linear sum | 5.0 mV |
 
-The linear sum is above the 2.78 mV margin, although the parts are unlikely to line up. The column therefore also runs with fixed-seed mismatch at every corner (row column_mismatch), where all eight samples gave 18 correct codes. Note that those samples, like every mismatch sample of the sign-off, draw the combined models' MIM mismatch of 0.15 % a unit, a sixth of the card's (listed in `signoff/pending`).
+The linear sum is above the 2.78 mV margin, and the worst comparator sample at ff_hot is above it on its own, although it still meets its 2 mV row at P − N. On the schematic the same term was 1.51 mV at x. Three things moved it. The drawn array loads P and N with about 70 fF of its own (25 fF to the VREFN guards and dummies, 11 fF from P to N, 10 fF to VSS), so alpha fell from 0.56 to 0.53 at ff_hot. The shorter load diodes that keep the preamp's output time constant under 10 ns lower its gain from 13.8 to 12.4 and raise its output common mode to 1.32 V at ff_hot, where the comparator spreads most. And the extracted latch's samples spread more than the schematic's. The column itself runs with fixed-seed mismatch at every corner (row column_mismatch), where all eight samples gave 18 correct codes, but two samples a corner do not reach the tail of the comparator's spread. The budget is listed in `signoff/pending`. Note that every mismatch sample of the sign-off draws the combined models' MIM mismatch of 0.15 % a unit, a sixth of the card's (also listed there).
 
 ## Benches
 
@@ -176,6 +205,9 @@ The linear sum is above the 2.78 mV margin, although the parts are unlikely to l
 | column | `benches/column.sp` | pixel, column and co-simulated controller: a discarded dark conversion then 18 at 1 MS/s, codes, input placement, margins, power, sampler on-resistance |
 | column_2msps | `benches/column_2msps.sp` | the same at 64 MHz |
 | noise | `benches/noise.sp` | .noise of follower and sampler, preamp loop, preamp and latch, combined into an input-referred estimate, with a kT/C check on an RC |
+| array | `benches/array.sp` | the drawn array alone with ideal drivers: level 8 against 8/9 of the coarse step, and c(BS, BR) from an AC current (configuration `signoff/cap_array.toml`) |
+| preamp_gain | `benches/preamp_gain.sp` | the drawn preamp alone, open loop with the schematic latch as load: gain and output time constant (`signoff/preamp.toml`) |
+| latch_decision | `benches/latch_decision.sp` | the drawn latch alone at 1.0 V common mode: decision time and sign for +1 mV and −1 mV (`signoff/latch.toml`) |
 | logic | `make logic-bench` | self-checking controller bench and reset test in Icarus |
 | flow | `flow/run.sh` | the controller through the stock OpenROAD flow on sky130hd |
 
@@ -193,10 +225,11 @@ The replica misses the reset feedthrough and the bootstrapping of the floating P
 |---|---|
 | `spice/` | one subcircuit a block: pixel, row_driver, column_load, bias, sampler, cap_array, dac_driver, preamp, latch, comparator, column |
 | `rtl/` | controller and its d_cosim wrapper |
+| `layout/` | Magic scripts that draw cap_array, preamp and latch, and their shared helpers |
 | `benches/` | ngspice decks |
-| `tools/` | bench post-processing and the datasheet plots |
+| `tools/` | bench post-processing, the array's coupling report, the datasheet plots and the layout pictures |
 | `tests/` | pytest tests, the logic testbenches, the co-simulation smoke deck and planted faults |
 | `flow/` | OpenROAD flow configuration of the controller |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the column's and one for each drawn leaf), the locked limits and the pending list |
 | `sweeps/` | configurations that CI does not sign off, such as the crossing corners |
 | `doc/` | design review, design notes, datasheet plots |

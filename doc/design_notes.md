@@ -87,6 +87,32 @@ Each entry is a failure met while building the column, with what caused it and w
 
 Attempt 2 is the design. The column load keeps its 2.2 µA, because the cut above was enough and the follower's settling stays as it was.
 
+## Layout
+
+**The drawn outputs slowed the preamp.** The schematic's output node is about 16 fF with the latch's gates on it. The first drawing of the preamp added about 8 fF of wiring to each output, and the time constant rose from 6.1 ns to 9.0 ns at tt and 10.6 ns at ss_hot on the cell alone. With the drawn latch on the outputs it was 11.6 ns at ss_hot, against the 10 ns that the strobe timing allows. Each femtofarad to ground costs about 0.35 ns, and each femtofarad between the two outputs about 0.7 ns. The attempts, each run with `preamp_loop` on the drawn cells:
+
+| attempt | change | output time constant at ss_hot | what it cost |
+|---|---|---|---|
+| 1 | preamp redrawn: input fingers of 1.5 µm sharing one drain, metal 1 kept only at the stub end of the output strips, TAIL between the two output tracks, the loads' VDD from the row above | 9.9 ns on the cell, 11.6 ns with the drawn latch | nothing |
+| 2 | load diodes L = 2.8 to 2.0 and the reference diode L = 5.6 to 4.0, the same current density | 9.7 ns | gain 13.8 to 12.4, output common mode 1.32 V at ff_hot (1.23 V before) |
+| 3 | latch redrawn: inputs on narrow metal 2 over their own fingers, each drain on its own riser, OP and ON on shielded tracks of their own | 9.2 ns | nothing |
+
+The higher common mode of attempt 2 widened the comparator offset at ff_hot on the schematic (sigma 0.82 mV against 0.42 mV, worst 1.91 mV of 20 samples). A diode of L = 2.4 gave 1.25 V and sigma 0.51 mV, but 10.7 ns before attempt 3. On the extracted cells, with the first latch drawing, both lengths gave a worst offset of 1.2 mV over the same 20 samples at ff_hot, so the design keeps L = 2.0.
+
+**A control track crossed one input.** In the first preamp drawing the AZ and PEQ control tracks crossed the INP trunk but not INN. The AZ_BUF edge at the end of cancellation then put 2.2 mV of systematic offset into the comparator. The control tracks now cross both trunks alike. An imbalance of 0.7 fF between OUTP and OUTN gave 0.25 mV, and the outputs are now within 0.12 fF.
+
+**The first latch was three times slower at ss_cold.** With 15 fF on OP and ON and 4 fF of OP-to-ON coupling, the decision for ±1 mV took 4.3 ns at ss_cold against 1.5 ns on the schematic. OP and ON now run on their own tracks between shields, which brought the coupling to 1.3 fF and the decision to 3.4 ns. A difference of 0.01 fF between the DIP-to-OP and DIN-to-ON couplings moves the ±1 mV decision times apart by about 0.2 ns at ss_cold, so both pairs are routed with mirrored spans.
+
+**Driver tracks acted as pieces of units.** A TP1 track beside the P comb coupled 0.175 fF to P and made a 0.04 LSBm step at level 2. Parallel metal 2 tracks at minimum spacing coupled several femtofarads over 40 µm (BR to DP2 12.6 fF, BS to DN1 4.3 fF). A VREFN track now runs between BS and its neighbours, and BS escapes upwards to its own bus so that no BR track crosses it.
+
+**The bridge was sized for the estimated X load.** The schematic's bridge of w = 3.09 assumed 4.5 fF on X. On the extracted array level 8 came out +0.035 LSBm high at tt with mismatch off, and the sensitivity was 0.34 LSBm per fF of bridge, as planned. The bridge is now w = 3.06 in the schematic and the drawing. The schematic alone therefore has no X load beside a bridge sized for one, and its shift levels are no longer a design figure.
+
+**The shift levels bowed at ss_hot.** With the L = 2.8 load diodes, the extracted array without mismatch gave level errors that rose to 0.14 LSBm at k = 4 and fell to 0.09 LSBm at k = 8 at ss_hot, while at tt they stayed under 0.04 LSBm. The schematic showed the same bow. With the L = 2.0 diodes the preamp holds P and N at 0.95 V instead of 0.88 V at ss_hot, and the levels stay within 0.031 LSBm there (0.038 LSBm at ff_hot, the worst corner). The bow therefore followed the preamp's input operating point, most likely a capacitance on P and N that changes with the plate voltage, but we have not traced which device.
+
+**The comparator's worst sample no longer fits the margin at x.** On the extracted cells the comparator's signed offset spreads 0.50 mV to 0.52 mV (one sigma over 20 samples) at tt, ss_cold and ss_hot and 0.74 mV at ff_hot, against about 0.43 mV on the schematic before the diodes were shortened. The worst sample, 1.52 mV at P − N at ff_hot, still meets its 2 mV row, but the drawn array loads P and N with about 70 fF of its own (25 fF to the VREFN guards and dummies, 11 fF from P to N, 10 fF to VSS), so alpha fell to 0.53 there and the sample is 2.87 mV at x, above the column rows' 2.78 mV margin. This is not fixed. The diode length trades it against the output time constant: L = 2.8 gave 1.27 mV (sigma 0.62 mV) at ff_hot on the same drawn cells but 10.9 ns at ss_hot. More preamp current, which we have not tried, would cost the 21 µW margin row. The budget is listed in the pending list.
+
+**Magic traps.** `magic::gencell` places a device by its bounding box, not its gate, so each script offsets it (0.13 µm for an nfet, 0.44 µm with the gate contact below, 0.18 µm by 0.31 µm for a pfet). A pfet gate drawn over an n-tap extracted as a varactor, which ngspice rejected with "internal check of parse tree". A via4 whose centre sits on a half grid comes out 1.175 µm wide and fails via4.1, so its origin is snapped first. Tracks narrower than their via landings leave notches that fail met2.2 and met3.2, so tracks are as wide as the landings or end in pads. `signoff extract` writes no netlist when LVS fails, so trial edits were extracted with Magic directly.
+
 ## Benches
 
 **The noise bench held its amplifying preamp off the operating point.** The copy of the preamp that stands for the decision holds P and N through noiseless ties to the levels of the copy in offset storage. With 1 TΩ ties, 0.06 pA (tt) to 0.28 pA (ff, 85 C) of junction leakage from the open offset and X ties pulled P and N 63 mV to 283 mV low. The preamp gain then read 7.7 at tt and 4.0 at ss_hot instead of about 13, and at ff_hot the input pair was cut off and the estimate read several millivolts. The ties are now 1 GΩ, and alpha and the gain are taken at 100 kHz, above the 260 Hz pole that the ties make with the array. The gain is 13.5 to 14 at every corner, and the estimate fell from 0.58 mV to 0.50 mV at tt.

@@ -46,6 +46,8 @@ In the CI run the column bench placed every judged input within 0.030 LSBm of it
 
 At 2 MS/s the drawn comparator gives 17 of 18 at tt (conversion 14, k = 5, returns 4 for 5), where the schematic gave 18. The preamp's output time constant of 7.6 ns to 9.2 ns is more than half a 64 MHz cycle (15.6 ns), so the stretch row is missed and listed.
 
+The comparator and preamp_loop benches load P and N with a stand-in half array of their own (schematic MIMs and 20 fF of wiring a side), as before, and not with the drawn array, whose top plates carry about 70 fF more (see Budgets). Their comparator leaves are the extracted ones. The dac, dac_card, column and noise benches use the drawn array.
+
 The mismatch samples of the sign-off draw the combined models' MIM mismatch, 0.15 % a unit, while the kit's MIM card gives 0.93 %. The own row on the dac_card deck adds the difference, and the column_mismatch row has no such stand-in yet (listed in `signoff/pending`).
 
 `make column-sweep` ran the column bench for six pairs of fine-cell centres from 0.5 LSBm to 62.5 LSBm at tt and ss_cold, nominal and with two mismatch samples each, on the schematic of commit ca71ffc. All 36 runs gave 18 correct codes, and the worst input landed 0.030 LSBm from its centre (`doc/column_sweep.md`). It has not been rerun on the drawn blocks.

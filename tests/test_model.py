@@ -1,0 +1,245 @@
+"""Known answers for the column model against the closed-form quantizer."""
+
+import json
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from kedshift.model import (Converter, ParameterError, Unit, stamp, worst_after_offset,  # noqa: E402
+                            worst_difference, write_params)
+from kedshift.quantizer import COARSE_STEP, LSBM, ideal_code, ideal_thresholds  # noqa: E402
+
+UNIT = 20e-15
+
+
+def with_bridges(converter, farad):
+    units = tuple(replace(unit, farad=farad) if unit.name.startswith("BRIDGE") else unit
+                  for unit in converter.units)
+    return replace(converter, units=units)
+
+
+def with_x_load(converter, farad):
+    parasitic = converter.parasitic.copy()
+    index = converter.index()
+    for net in ("XP", "XN"):
+        parasitic[index[net], index[net]] += farad
+    return replace(converter, parasitic=parasitic)
+
+
+# ideal column
+def test_ideal_model_equals_closed_form_quantizer():
+    converter = Converter.ideal()
+    x = np.linspace(-0.02, 0.42, 8001) + 1.234e-7
+    for k in range(9):
+        assert np.array_equal(converter.convert(x, k), ideal_code(x, k)), f"k = {k}"
+
+
+def test_ideal_thresholds_are_n_steps_less_k_lsbm():
+    table = Converter.ideal().thresholds()
+    assert table.shape == (8, 9)
+    assert np.max(np.abs(table - ideal_thresholds())) < 1e-12
+    assert table[0, 0] == pytest.approx(0.05, abs=1e-12)
+    assert table[7, 8] == pytest.approx(0.4 - 8 * 0.05 / 9, abs=1e-12)
+
+
+def test_ideal_gain_from_x_to_p_minus_n():
+    gain, weights = Converter.ideal().responses()
+    # C_S over the plate's total, 16 + 8 + the bridge in series with 8 units
+    assert gain == pytest.approx(16 / (16 + 8 + 8 / 9), rel=1e-12)
+    assert weights["DP0"] == pytest.approx(-weights["DN0"], rel=1e-12)
+
+
+def test_ideal_shift_levels_have_no_error():
+    assert np.max(np.abs(Converter.ideal().shift_errors())) < 1e-12
+
+
+# one known answer for each non-ideality
+@pytest.mark.parametrize("bridge_units", [1.1, 0.9])
+def test_unbalanced_bridge_gives_closed_form_shift_error(bridge_units):
+    converter = with_bridges(Converter.ideal(), bridge_units * UNIT)
+    # a shift unit weighs Cb / (Cb + 8 Cu) of an MSB unit
+    expected = [9 * k * bridge_units / (bridge_units + 8) - k for k in range(1, 9)]
+    assert converter.shift_errors() == pytest.approx(expected, abs=1e-9)
+    assert np.sign(converter.shift_errors()[-1]) == np.sign(bridge_units - 1)
+
+
+def test_x_load_is_absorbed_by_a_larger_bridge():
+    load = 4e-15
+    converter = with_bridges(with_x_load(Converter.ideal(), load), UNIT + load / 8)
+    assert np.max(np.abs(converter.shift_errors())) < 1e-9
+    unbalanced = with_x_load(Converter.ideal(), load)
+    expected = 9 * 8 * UNIT / (UNIT + 8 * UNIT + load) - 8
+    assert unbalanced.shift_errors()[-1] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [1e-3, -2e-3])
+def test_offset_moves_every_threshold_by_itself(offset):
+    converter = Converter.ideal()
+    gain, _ = converter.responses()
+    moved = replace(converter, offset_pn=offset).thresholds() - converter.thresholds()
+    assert np.allclose(moved, offset / gain, rtol=0, atol=1e-12)
+    assert offset / gain == pytest.approx(offset * (16 + 8 + 8 / 9) / 16)
+
+
+@pytest.mark.parametrize("kind", ["sampled_noise", "decision_noise"])
+def test_noise_sigma_comes_back_from_many_draws(kind):
+    sigma = 1e-3
+    converter = replace(Converter.ideal(), **{kind: sigma})
+    draws = 40000
+    rng = np.random.default_rng(7)
+    # only the last decision is near its threshold, so P(code 1) = Phi(d / sigma)
+    distance = 0.5e-3
+    codes = converter.convert(np.full(draws, COARSE_STEP + distance), 0, rng)
+    assert set(np.unique(codes)) <= {0, 1}
+    fraction = np.mean(codes == 1)
+    expected = 0.5 * (1 + math.erf(distance / sigma / math.sqrt(2)))
+    bound = 4 * math.sqrt(expected * (1 - expected) / draws)
+    assert abs(fraction - expected) < bound
+    recovered = distance / (math.sqrt(2) * inverse_erf(2 * fraction - 1))
+    assert recovered == pytest.approx(sigma, rel=0.06)
+
+
+def test_noise_needs_a_generator():
+    converter = replace(Converter.ideal(), decision_noise=1e-3)
+    x = np.full(1000, COARSE_STEP + 1e-4)
+    assert np.all(converter.convert(x, 0) == 1)
+
+
+def inverse_erf(value):
+    low, high = -6.0, 6.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if math.erf(middle) < value else (low, middle)
+    return (low + high) / 2
+
+
+def test_termination_sets_only_the_full_scale_levels():
+    converter = Converter.ideal()
+    units = tuple(replace(unit, farad=1.09 * UNIT) if unit.name.startswith("TERM") else unit
+                  for unit in converter.units)
+    table = replace(converter, units=units).thresholds()
+    reference = converter.thresholds()
+    # a larger termination loads the plates alike, so it moves the full-scale levels alone
+    assert np.allclose(table[:7], reference[:7], atol=1e-12)
+    assert np.all(table[7] > reference[7] + 0.1 * LSBM)
+
+
+# mismatch
+def test_unit_sigma_is_the_kit_matching_over_root_area():
+    assert Unit("u", "P", "BS", 3.0, 3.0, UNIT).sigma == pytest.approx(0.028 / 3)
+    assert Unit("b", "P", "XP", 3.06, 3.0, UNIT).sigma == pytest.approx(0.028 / math.sqrt(9.18))
+
+
+def test_mismatch_draws_have_the_unit_sigma():
+    converter = Converter.ideal()
+    rng = np.random.default_rng(3)
+    draws = np.array([converter.mismatch_draw(rng) for _ in range(400)]) / UNIT - 1
+    assert np.std(draws) == pytest.approx(0.028 / 3, rel=0.05)
+    assert abs(np.mean(draws)) < 0.0005
+
+
+def test_threshold_errors_are_fixed_by_the_seed():
+    converter = Converter.ideal()
+    first = converter.threshold_errors(draws=5, seed=11)
+    assert np.array_equal(first, converter.threshold_errors(draws=5, seed=11))
+    assert not np.array_equal(first, converter.threshold_errors(draws=5, seed=12))
+    assert np.all(first > 0) and np.all(first < 1.0)
+
+
+def test_single_wide_shift_unit_gives_its_share_of_error():
+    converter = Converter.ideal()
+    farads = converter.nominal_farads()
+    names = [unit.name for unit in converter.units]
+    for side in "PN":
+        farads[names.index(f"S{side}0")] = 2 * UNIT
+    errors = (converter.thresholds(farads) - ideal_thresholds()) / LSBM
+    # X now holds nine units' worth, so a unit weighs a tenth: level k is 9 (k + 1) / 10 LSBm
+    assert np.all(np.abs(errors[:, 0]) < 1e-9)
+    for k in range(1, 9):
+        assert errors[:, k] == pytest.approx(np.full(8, k - 9 * (k + 1) / 10), abs=1e-9)
+
+
+# worst picks
+def test_worst_after_offset_in_both_orders_and_signs():
+    assert worst_after_offset([0, 0, 0, 4]) == pytest.approx(3)
+    assert worst_after_offset([4, 0, 0, 0]) == pytest.approx(3)
+    assert worst_after_offset([0, 0, 0, -4]) == pytest.approx(3)
+    assert worst_after_offset([1, 1, 1, 1]) == pytest.approx(0)
+
+
+def test_worst_difference_in_both_orders():
+    assert worst_difference([0.1, -0.2], [0.0, 0.1]) == pytest.approx(0.3)
+    assert worst_difference([0.0, 0.1], [0.1, -0.2]) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        worst_difference([0.1], [0.1, 0.2])
+
+
+# parameter files
+def written(tmp_path, **changes):
+    path = tmp_path / "params.json"
+    write_params(path, Converter.ideal())
+    params = json.loads(path.read_text())
+    params.update(changes)
+    path.write_text(json.dumps(params))
+    return path
+
+
+def test_parameter_file_round_trip(tmp_path):
+    converter = Converter.from_params(written(tmp_path))
+    assert np.max(np.abs(converter.thresholds() - ideal_thresholds())) < 1e-12
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParameterError, match="no such parameter file"):
+        Converter.from_params(tmp_path / "absent.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"format": "kedshift-column-parameters 1", "nets": [')
+    with pytest.raises(ParameterError, match="not a JSON parameter file"):
+        Converter.from_params(path)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"format": "other"}, "format"),
+    ({"parasitic_farad": [[0.0]]}, "parasitic_farad"),
+    ({"parasitic_farad": "none"}, "parasitic_farad"),
+    ({"noise": {"sampled_v": -1e-3, "decision_v": 0.0}}, "negative"),
+    ({"noise": {"sampled_v": "high", "decision_v": 0.0}}, "noise.sampled_v"),
+    ({"comparator": {}}, "comparator.offset_pn_v"),
+    ({"units": []}, "units"),
+    ({"nets": ["P", "N"]}, "lacks"),
+])
+def test_bad_parameter_fields_fail(tmp_path, changes, message):
+    with pytest.raises(ParameterError, match=message):
+        Converter.from_params(written(tmp_path, **changes))
+
+
+def test_parameter_without_a_key_fails(tmp_path):
+    path = written(tmp_path)
+    params = json.loads(path.read_text())
+    del params["units"]
+    path.write_text(json.dumps(params))
+    with pytest.raises(ParameterError, match="no 'units'"):
+        Converter.from_params(path)
+
+
+def test_unit_on_unknown_net_fails(tmp_path):
+    path = written(tmp_path)
+    params = json.loads(path.read_text())
+    params["units"][0]["bottom"] = "NOWHERE"
+    path.write_text(json.dumps(params))
+    with pytest.raises(ParameterError, match="not listed"):
+        Converter.from_params(path)
+
+
+def test_stamp_is_a_capacitor_between_two_nets():
+    matrix = np.zeros((2, 2))
+    stamp(matrix, {"A": 0, "B": 1}, "A", "B", 2.0)
+    assert matrix.tolist() == [[2.0, -2.0], [-2.0, 2.0]]

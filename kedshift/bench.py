@@ -9,7 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
+from kedshift.image import reconstruct, psnr_db
 from kedshift.model import FLOATING, Converter, Unit, array_nets, stamp, worst_difference, write_params
+from kedshift.quantizer import shift_map
+from kedshift.scenes import full_range_sinusoid
 from kedshift.spice import ROOT, SimulationError, bench_deck, figures, mims, run, subcircuit
 
 CELLS = ("pixel", "row_driver", "column_load", "bias", "sampler", "cap_array", "dac_driver", "preamp", "latch")
@@ -217,12 +220,18 @@ def main():
     converter = Converter(converter.nets, converter.parasitic, converter.units,
                           comparator["offset_signed_mv"] / 1e3, sampled, decision, converter.corner)
 
+    # stretch row: the R4 case, a 0 to 400 mV sinusoid through the model with its noise
+    scene = full_range_sinusoid()
+    codes = converter.convert(scene, shift_map(*scene.shape), np.random.default_rng(SEED))
+    psnr = psnr_db(scene, reconstruct(codes))
+
     model = converter.shift_errors()
     worst = converter.threshold_errors(DRAWS, SEED)
     figures_out = {
         "threshold_error_lsbm": float(worst.max()),
         "threshold_error_median_lsbm": float(np.median(worst)),
         "shift_agreement_lsbm": worst_difference(model, transistor),
+        "psnr_db": psnr,
         "model_shift_error_lsbm": float(np.max(np.abs(model))),
         "transistor_shift_error_lsbm": float(np.max(np.abs(transistor))),
         "alpha_model": gain,

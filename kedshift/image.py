@@ -8,6 +8,7 @@ import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
 from kedshift import scenes
+from kedshift.model import Converter
 from kedshift.quantizer import FULL_SCALE, LSBM, TOP_CODE, ideal_code, shift_map
 
 WINDOW = 3
@@ -184,13 +185,6 @@ def convert(scene, shifts, params, seed):
     if params is None:
         return ideal_code(scene, shifts)
 
-    # The model lands separately, so it is imported only when asked for.
-    try:
-        from kedshift.model import Converter
-    except ImportError as error:
-        raise ValueError(f"--params needs kedshift.model, which cannot be imported ({error})") from None
-    if not Path(params).is_file():
-        raise ValueError(f"parameter file {params} does not exist")
     converter = Converter.from_params(params)
     codes = np.asarray(converter.convert(scene, shifts, np.random.default_rng(seed)))
     if codes.shape != scene.shape:
@@ -221,7 +215,7 @@ def arguments(argv):
                         help="row phase the reconstruction assumes for the first row")
     parser.add_argument("--col-phase", type=int, choices=range(3), default=0,
                         help="column phase the reconstruction assumes for the first column")
-    parser.add_argument("--seed", type=int, default=2024, help="seed of the model's noise")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the model's noise")
     parser.add_argument("--check-phase", action="store_true",
                         help="fail when another phase fits a smooth scene's codes clearly better")
     parser.add_argument("--out", metavar="DIR", help="write scene.png and reconstructed.png here")

@@ -18,7 +18,10 @@ SHIFT_ORDER = np.array([
 
 
 def shift_of(row_phase, col_phase):
-    return SHIFT_ORDER[np.asarray(row_phase) % 3, np.asarray(col_phase) % 3]
+    row_phase, col_phase = np.asarray(row_phase), np.asarray(col_phase)
+    if np.any((row_phase < 0) | (row_phase > 2) | (col_phase < 0) | (col_phase > 2)):
+        raise ValueError("row and column phases lie in 0 to 2")
+    return SHIFT_ORDER[row_phase, col_phase]
 
 
 def shift_map(rows, columns, row_phase=0, col_phase=0):

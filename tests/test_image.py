@@ -11,7 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from kedshift import image, scenes  # noqa: E402
-from kedshift.quantizer import COARSE_STEP, FULL_SCALE, LSBM, ideal_code, shift_map  # noqa: E402
+from kedshift.model import Converter, write_params  # noqa: E402
+from kedshift.quantizer import COARSE_STEP, FULL_SCALE, LSBM, ideal_code, shift_map, shift_of  # noqa: E402
 
 PYTHON = "/usr/bin/python3"
 FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eEinfa]+\s*$")
@@ -303,3 +304,26 @@ def test_command_refuses_bad_options(arguments):
     result = run_command(*arguments)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_shift_of_refuses_a_phase_outside_the_tile():
+    assert shift_of(2, 2) == 8
+    with pytest.raises(ValueError):
+        shift_of(0, 3)
+
+
+def test_command_with_ideal_parameters_matches_the_ideal_quantizer(tmp_path):
+    params = tmp_path / "params.json"
+    write_params(params, Converter.ideal())
+    ideal = run_command("--synthetic", "slow_sinusoid")
+    modelled = run_command("--synthetic", "slow_sinusoid", "--params", params)
+    assert modelled.returncode == 0, modelled.stderr
+    assert modelled.stdout == ideal.stdout
+
+
+def test_command_with_garbled_parameters_fails(tmp_path):
+    params = tmp_path / "params.json"
+    params.write_text("{ not json")
+    result = run_command("--synthetic", "slow_sinusoid", "--params", params)
+    assert result.returncode != 0
+    assert "not a JSON parameter file" in result.stderr

@@ -58,5 +58,5 @@ def test_controller_shift_order_matches_the_model():
 
     for phase, seen in shifts.items():
         assert [conversion for conversion, _ in seen] == list(range(KEPT)), seen
-        expected = [int(shift_of(conversion, phase)) for conversion in range(KEPT)]
+        expected = [int(shift_of(conversion % 3, phase)) for conversion in range(KEPT)]
         assert [shift for _, shift in seen] == expected, f"col_phase {phase}"

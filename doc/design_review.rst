@@ -63,8 +63,8 @@ The array, the preamp and the latch are drawn, and figures come from ``signoff r
    * - 10
      - Nine 3-bit codes sum to at most 63, so a tile cannot give 72 levels over 0.4 V.
      - serious
-     - Stated in the README: LSBm steps up to 350 mV and one coarse bin above. No row is eased.
-     - model_thresholds and the reconstruction test image, not yet, with the model (listed).
+     - Stated in the README and the datasheet: LSBm steps up to 350 mV and one coarse bin above. No row is eased.
+     - model_thresholds holds all 72 thresholds, the nine full-scale ones from the same unit values (0.43 to 0.45 LSBm over 100 draws at the four corners). ``tests/test_image.py``: the full-range sinusoid (0 to 400 mV) is a PSNR case (32.9 dB ideal, 33.0 dB through the model at every corner, row psnr), and ``test_top_bin_placed_at_its_middle`` and ``test_just_below_top_bin_is_not_pulled_up`` hold the top bin.
    * - 11
      - SHR opening and SEL falling in the same cycle let COL slew 2.8 mV at ss_cold.
      - serious
@@ -83,7 +83,7 @@ The array, the preamp and the latch are drawn, and figures come from ``signoff r
    * - 14
      - The CPU estimate left out planted faults, the column runs, the model and the layout checks.
      - minor
-     - Each offset search is one transient; the planted faults aim at the logic bench and at the array's own rows and LVS, which run without samples.
+     - Each offset search is one transient; the planted faults aim at the logic bench, the array's own rows and LVS, and the model's thresholds, which run without samples.
      - CI wall time in the README (632 s on 8 cores with extraction and the extracted 20-sample rows).
    * - S1
      - The column rows run without mismatch, while the plan's own worst comparator sample, referred to x, plus sampling charge, shift error and gain error reaches about 4 mV against a 2.78 mV margin.
@@ -104,7 +104,7 @@ The array, the preamp and the latch are drawn, and figures come from ``signoff r
      - With P-side and N-side shift units in a checkerboard, X couples about 2.7 fF to the other X and 0.9 fF to the other side's plates, and level 8 lands near −0.45 LSBm. The unit mismatch is 0.93 % (the kit's MIM card), not the 0.15 % that the budget assumed, and takes about 0.15 LSBm of the row alone.
      - serious
      - The P-side shift units and bridge fill the left half of the centre rows and the N-side ones the right half, fenced by metal 4 guards on VREFN, and the bridge was resized from the extracted level-8 error. The mismatch comment and the README's error budget use 0.93 %, and an own deck (dac_card) adds the part of it that the combined models leave out.
-     - ``tools/array_couplings.py`` on the extracted array: XP 0.17 fF to the other side's plates and none to XN, XN none to either. dac bench on the extracted array at tt without mismatch: level 8 at +0.035 LSBm before the resize. Rows shift_levels (0.138 LSBm) and shift_levels_card_mismatch (0.177 LSBm), 20 samples at every corner.
+     - ``tools/array_couplings.py`` on the extracted array: XP 0.17 fF to the other side's plates and none to XN, XN none to either. dac bench on the extracted array at tt without mismatch: level 8 at +0.035 LSBm before the resize. Rows shift_levels (0.138 LSBm) and shift_levels_card_mismatch (0.177 LSBm), 20 samples at every corner. The model takes every coupling of X from a capacitance run of the extracted array at the corner and draws the card's 0.93 % a unit; row model_agreement holds its shift levels within 0.014 LSBm of the transistors' at every corner. ``tests/test_model.py``: ``test_unbalanced_bridge_gives_closed_form_shift_error`` and ``test_x_load_is_absorbed_by_a_larger_bridge``; ``tests/test_model_bench.py``: ``test_converter_takes_out_the_units_and_moves_the_termination_fringe``. The planted fault bridge_width_typo (bridge typed 3.6 µm) fails model_thresholds.
    * - R2
      - Cs units beside Cr units couple BR's swing into the floating BS and move Vs by 1.1 mV to 2.3 mV at x after every bright pixel.
      - serious
@@ -119,7 +119,7 @@ The array, the preamp and the latch are drawn, and figures come from ``signoff r
      - The reconstruction placed a window sum of 63 at 352.8 mV and ended the c = 7 interval at 8Δ − kΔ/9, which gives 27.7 dB on a full-range sinusoid.
      - minor
      - Sum 63 placed at 375 mV, the c = 7 interval ends at full scale, k map from the sequencer's phases.
-     - Not covered yet, since the reconstruction is not written (listed in ``signoff/pending``).
+     - ``tests/test_image.py``: ``test_full_range_sinusoid_psnr`` (32.9 dB with the ideal quantizer, at least 30 dB), ``test_top_bin_placed_at_its_middle`` (a flat 380 mV patch within 25 mV), ``test_top_code_with_largest_shift_stays_high`` (a c = 7, k = 8 pixel above 355.6 mV), ``test_wrong_phase_is_caught`` and ``test_wrong_phase_costs_psnr``. ``tests/test_shift_order.py`` runs the controller RTL in Icarus and matches its shift order with the reconstruction's. Row psnr: 33.0 dB through the model at every corner.
    * - R5
      - The common-mode feedback is a second loop around the preamp, and no row held its stability.
      - minor

@@ -179,6 +179,13 @@ def noise_parts(folder, celsius):
     return figures(result.stdout, names, "noise estimate")
 
 
+def sampling_unit(converter):
+    units = [unit for unit in converter.units if (unit.top, unit.bottom) == ("P", "BS")]
+    if not units:
+        raise BenchError("the array holds no Cs unit")
+    return units[0]
+
+
 def coupling(converter, first, second):
     index = converter.index()
     return -converter.parasitic[index[first], index[second]]
@@ -239,7 +246,7 @@ def main():
         "offset_x_mv": comparator["offset_signed_mv"] / gain,
         "noise_sampled_mv": sampled * 1e3,
         "noise_decision_mv": decision * 1e3,
-        "c_unit_ff": lone[(3.0, 3.0)] * 1e15 if (3.0, 3.0) in lone else float("nan"),
+        "c_unit_ff": sampling_unit(converter).farad * 1e15,
         "c_x_p_ff": converter.parasitic[converter.index()["XP"], converter.index()["XP"]] * 1e15,
         "c_x_n_ff": converter.parasitic[converter.index()["XN"], converter.index()["XN"]] * 1e15,
         "c_xp_p_ff": coupling(converter, "XP", "P") * 1e15,

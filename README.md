@@ -30,14 +30,14 @@ The capacitor array and the comparator's two leaves (preamp and latch) are drawn
 | Input-referred noise ≤ 1.5 mV rms (estimate from .noise) | 0.56 mV | 0.54 mV | ss_hot (0.51 mV at tt) | met |
 | Analog power ≤ 30 µW at 1 MS/s, tt | 18.1 µW | 20.4 µW | tt | met |
 | Own stretch row: analog power ≤ 21 µW at tt | 18.1 µW | 20.4 µW | tt | met |
-| 72 thresholds within 0.5 LSBm (model) | not measured | not measured | | open: no model yet |
-| Model shift levels within 0.1 LSBm of the transistors' | not measured | not measured | | open: no model yet |
+| 72 thresholds within 0.5 LSBm, worst of 100 draws (model) | SCHEM_THR | 0.448 LSBm | ff_hot | met |
+| Model shift levels within 0.1 LSBm of the transistors' | SCHEM_AGR | 0.014 LSBm | ss_cold | met |
 | Controller bench failures = 0 | | 0 | Icarus | met |
 | Controller outputs unknown after reset = 0 | | 0 | Icarus | met |
 | Setup slack ≥ 0 at slow and fast corners, 5 % derate | | 4.61 ns | sky130hd, ss 100 C 1.60 V | met |
 | Hold slack ≥ 0 at slow and fast corners, 5 % derate | | 0.104 ns | sky130hd, ff −40 C 1.95 V | met |
 | Detailed-route violations = 0 | | 0 | sky130hd | met |
-| Stretch: PSNR ≥ 30 dB | not measured | not measured | | no reconstruction yet |
+| Stretch: PSNR ≥ 30 dB, full-range sinusoid through the model | SCHEM_PSNR | 33.0 dB | ff_hot (32.99 dB) | met |
 | Stretch: 18 conversions at 2 MS/s correct, tt | 18 of 18 | 17 of 18 | tt | missed (listed in `signoff/pending`) |
 
 The schematic column of the two shift-level rows is not a design figure. The bridge is sized for the drawn array, whose X nodes carry extracted parasitics that the schematic no longer estimates, so the schematic's shift units weigh slightly too much. The comparator offset on the schematic is worst at ff_hot, where the preamp holds P and N near 1.32 V (see the design notes). On the extracted netlists its signed spread over 20 samples is 0.50 mV to 0.52 mV (one sigma) at tt, ss_cold and ss_hot and 0.74 mV at ff_hot, so the 2 mV row holds its 20 samples with 24 % margin but a 3-sigma offset at ff_hot would not.
@@ -45,6 +45,8 @@ The schematic column of the two shift-level rows is not a design figure. The bri
 In the CI run the column bench placed every judged input within 0.030 LSBm of its fine-cell centre (ss_cold, sample 2), so the smallest distance of any input from a threshold was 0.47 LSBm. The sampler on-resistance over 0.45 V to 1.35 V was at most 20.3 kΩ at tt, 50.8 kΩ at ss_cold, 35.2 kΩ at ss_hot and 13.2 kΩ at ff_hot. The release error P(cycle 8) − N(cycle 20) of the comparator bench was at most 0.006 mV at tt, 0.033 mV at ss_cold, 0.032 mV at ss_hot and 0.005 mV at ff_hot over 20 samples. The column takes 19.2 µW at ss_cold, 19.0 µW at ss_hot and 23.6 µW at ff_hot, but the power row is stated at tt alone. The drawn blocks add about 2.3 µW of switching power at tt.
 
 At 2 MS/s the drawn comparator gives 17 of 18 at tt (conversion 14, k = 5, returns 4 for 5), where the schematic gave 18. The preamp's output time constant of 7.6 ns to 9.2 ns is more than half a 64 MHz cycle (15.6 ns), so the stretch row is missed and listed.
+
+The controller's setup and hold slack are timed at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners on one SPEF. The stock flow extracts it once with the sky130hd platform's single set of RC rules (`rcx_patterns.rules`, nominal RC), which has no slow or fast RC corner, so the slow corner's wires are not slowed and the fast corner's not sped up. The 4.61 ns of setup slack leaves room for that. The 0.104 ns of hold slack at the fast corner has not been checked against a low-RC extraction.
 
 The comparator and preamp_loop benches load P and N with a stand-in half array of their own (schematic MIMs and 20 fF of wiring a side), as before, and not with the drawn array, whose top plates carry about 70 fF more (see Budgets). Their comparator leaves are the extracted ones. The dac, dac_card, column and noise benches use the drawn array.
 
@@ -59,6 +61,55 @@ The datasheet curves are made by `tools/plot_datasheet.py` from the logs of the 
 ![Column codes against the ideal quantizer](doc/column_codes.png)
 ![Shift levels](doc/shift_levels.png)
 ![Noise estimate](doc/noise_estimate.png)
+
+## Model and reconstruction
+
+The package `kedshift/` models one column by charge conservation. Every MIM of the array is a unit with its own value, and all else that loads the array's nets (the extracted wiring and guards, the X ties, the preamp's inputs and the wire estimates between cells) is one Maxwell capacitance matrix over those nets. During a conversion P, N, XP and XN keep the charge of the sampling phase, and BS and BR, shorted, keep their summed charge. With the node voltages written as V = E·z + F·x + G·v, where z = (P, N, XP, XN, u), BS = u + x/2 and BR = u − x/2, and v holds the driven nets, charge conservation reads Eᵀ·C·(E·z + F·x + G·v) = 0. Its solution gives P − N = g·x + Σ w·v. A trial keeps its bit when P − N exceeds the comparator's residual offset, so each effective threshold is t(n, k) = (V_os − Σ w·v(n, k))/g, and the nine full-scale levels (n = 8) move the termination unit with the MSB units. Unit mismatch follows the kit's MIM card, σ(C)/C = 2.8 %·µm/√area (0.93 % for a unit). Noise enters in two parts referred to x: the sampled part (follower, sampler and top-plate release) once a conversion, and the comparator's part (preamp and latch) at each decision. With every non-ideality off the model is the ideal quantizer c = min(7, floor((x + k·Δ/9)/Δ)).
+
+The model bench (`model` in `signoff/column.toml`, run as `python3 -m kedshift.bench`) takes its parameters from four simulations at the corner, each through signoff's header and netlist with the drawn blocks extracted. Benches share no results, so it runs the dac, comparator and noise decks again itself.
+
+| simulation | what the model takes from it |
+|---|---|
+| AC run at 1 MHz of the array with the preamp and the dac bench's wire estimates, each net driven in turn, and a lone MIM of each drawn size | the capacitance matrix, the unit (19.85 fF at tt) and the bridge |
+| the dac bench's deck | the transistors' shift levels k = 1 to 8 |
+| the comparator bench's deck | the residual offset at P − N |
+| the noise bench's deck and `tools/noise_estimate.py` | the sampled and the decision noise at x |
+
+It writes the model's parameter file (`params.json`) into its run folder and prints threshold_error_lsbm, the worst threshold error over 100 fixed-seed draws with the common offset removed, shift_agreement_lsbm, the worst difference between the model's shift levels and the transistors' for k = 1 to 8, and psnr_db, the full-range sinusoid through the model with its noise and offset. From the run on RUN_LABEL (model, parameters from the extracted array):
+
+| corner | threshold error, worst / median draw (≤ 0.5 LSBm) | shift levels, model / transistors, worst | agreement (≤ 0.1 LSBm) | PSNR (≥ 30 dB) | alpha | offset at x | noise at x, sampled / decision |
+|---|---|---|---|---|---|---|---|
+| tt | 0.436 / 0.162 LSBm | 0.035 / 0.036 LSBm | 0.001 LSBm | 33.0 dB | 0.527 | −0.15 mV | 0.34 / 0.38 mV |
+| ss_cold | 0.427 / 0.164 LSBm | 0.033 / 0.023 LSBm | 0.014 LSBm | 33.1 dB | 0.523 | −0.05 mV | 0.29 / 0.33 mV |
+| ss_hot | 0.428 / 0.164 LSBm | 0.033 / 0.031 LSBm | 0.004 LSBm | 33.0 dB | 0.537 | −0.15 mV | 0.35 / 0.41 mV |
+| ff_hot | 0.448 / 0.164 LSBm | 0.037 / 0.038 LSBm | 0.002 LSBm | 33.0 dB | 0.512 | −0.21 mV | 0.41 / 0.50 mV |
+
+Without mismatch the 72 thresholds lie within 0.07 LSBm of ideal, so the row is taken almost entirely by unit mismatch, mostly as the gain error of the MSB groups against Cs at the full-scale levels. The ideal array with the same draws gives 0.37 LSBm. The extracted units carry about 0.93 fF each from their via2 tab and metal 2 to their own top plate, so the ratios hold. The termination unit's share cannot be told apart from the plate's coupling to its reference net, and the model gives it the mean of its side's MSB units. X carries 18.2 fF beside its MIMs, of which 1.50 fF goes to its own plate, 0.17 fF (XP) or none (XN) to the other side's plates and none to the other X.
+
+`python3 -m kedshift.image` converts a scene through the model, reconstructs it and prints `psnr_db = N`:
+
+| option | meaning |
+|---|---|
+| `--scene FILE.npy` | a 2-D NumPy array of x in volts, 0 to 0.4 V, at least 3 × 3 |
+| `--synthetic NAME` | a built-in scene: horizontal_gradient, diagonal_gradient, gaussian_blob, slow_sinusoid, full_range_sinusoid, flat_patches (48 × 48) |
+| `--params FILE` | a model parameter file, such as `build/signoff/column/spec/model/tt/params.json` after `make signoff`; without it the ideal quantizer converts |
+| `--seed N` | seed of the model's noise (1) |
+| `--row-phase R`, `--col-phase C` | the phase that the reconstruction assumes for the first row and column (0); the frame is always converted from phase 0, 0, so other values show a wrong phase |
+| `--check-phase` | fail when another phase explains a smooth scene's codes clearly better |
+| `--out DIR` | write `scene.png` and `reconstructed.png` |
+
+For example, `python3 -m kedshift.image --synthetic full_range_sinusoid --params build/signoff/column/spec/model/tt/params.json --out build/image` prints `psnr_db = 33.02`. Exactly one of `--scene` and `--synthetic` is required, and a missing, garbled or out-of-range input fails with a one-line error.
+
+The reconstruction takes each pixel's k from the sequencer's row and column phase, as the controller does. Each pixel takes the sum of the nine codes of its 3×3 window (at the edges the nearest window that lies inside the image) and x̂ = (Σc + 1/2)·LSBm, by Hermite's identity. A sum of 63 only says that x lies between 350 mV and 400 mV, so it is placed at 375 mV. Each estimate is then moved into its own pixel's code interval [cΔ − kΔ/9, (c + 1)Δ − kΔ/9), where the interval of c = 7 ends at full scale for every k. The phase check counts, in every window, pairs whose higher k holds the lower code by more than the local gradient explains. It catches phases one row or one column off on every built-in scene, but on a steep scene such as the full-range sinusoid it cannot tell phases (1, 2) and (2, 1) from the right one, because they order the shifts almost alike (and cost under 1 dB there).
+
+| scene | ideal quantizer | model at tt | model at ff_hot |
+|---|---|---|---|
+| horizontal_gradient (0 to 345 mV) | 42.96 dB | 42.83 dB | 42.78 dB |
+| diagonal_gradient | 42.05 dB | 42.08 dB | 42.05 dB |
+| gaussian_blob | 40.76 dB | 40.57 dB | 40.49 dB |
+| slow_sinusoid | 42.93 dB | 42.80 dB | 42.75 dB |
+| full_range_sinusoid (0 to 400 mV) | 32.94 dB | 33.02 dB | 32.99 dB |
+| flat_patches (their edges cost most) | 34.48 dB | 34.70 dB | 34.70 dB |
 
 ## Layout
 

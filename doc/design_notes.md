@@ -119,3 +119,9 @@ The higher common mode of attempt 2 widened the comparator offset at ff_hot on t
 
 **The mismatch samples draw a sixth of the MIM card's unit mismatch.** The combined models that every bench loads give the MIM a sigma of 0.47 %·µm/√area, 0.15 % for a 3 × 3 µm unit, while the kit's MIM card gives 2.8 %·µm/√area, 0.93 %. The shift_levels row therefore understated the unit spread. The dac_card deck adds the difference, 0.918 % of a unit times the square root of the group's units, as one capacitor beside each group, in mismatch samples only. Its own row holds the worst shift level to 0.25 LSBm over 20 samples a corner, and it gave at most 0.13 LSBm (ff_hot).
 
+
+## Model
+
+**The first model missed its full-scale levels by 0.42 LSBm.** The first parameter extraction took every MIM out of the measured capacitance matrix at its lone value and left the rest as parasitics. At tt the 63 code thresholds then lay within 0.07 LSBm of ideal, but the nine full-scale levels were all 0.42 LSBm low, and the worst of 100 draws was 0.68 LSBm against the 0.5 LSBm row. Each drawn unit couples about 0.93 fF from its via2 tab and metal 2 to its own top plate (P to DP2 3.72 fF for four units, P to DP0 0.93 fF, XP to each TP net 0.85 fF to 1.24 fF), so every unit is in effect 4.7 % larger and the ratios hold. The termination unit's share sat in the P-to-VREFP coupling and stayed behind when the model moved the unit for the full-scale level. Its share cannot be told apart from other couplings to the reference net (N to VREFN holds 21.5 fF of guards and dummies), so the model now gives the termination unit the mean of its side's MSB units and moves it with the unit. The worst draw fell to 0.44 LSBm at tt.
+
+**The bridge typed as 3.6 µm shows only in the model's rows of the column.** A bridge of w = 3.6 µm in both the schematic and the drawing makes each shift unit weigh about 13 % more than a ninth of an MSB unit, and the levels reach 1.12 LSBm at k = 8. The model sees it through the extracted netlist and still agrees with the transistors (0.001 LSBm at tt), while its thresholds reach 0.88 LSBm. This is the planted fault bridge_width_typo of the column's configuration, which must fail model_thresholds.

@@ -7,13 +7,26 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-COARSE_MV = 50.0
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from kedshift.image import psnr_db, reconstruct  # noqa: E402
+from kedshift.model import Converter, ParameterError  # noqa: E402
+from kedshift.quantizer import FULL_SCALE, LSBM, ideal_thresholds, shift_map  # noqa: E402
+from kedshift.scenes import full_range_sinusoid  # noqa: E402
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+COLORS = ("C0", "C1", "C2", "C3")
+COARSE_MV = 50.0
+FINE_TOP_MV = 350.0
+
+OFFSET_LIMIT_MV = 2.0
+THRESHOLD_LIMIT_LSBM = 0.5
+DRAWS = 100
+SEED = 1
 
 RESULTS = ("ok", "WRONG", "MISPLACED")
 
@@ -61,13 +74,87 @@ def noise_parts(post_log):
     return parts
 
 
+def sample_logs(bench_folder, corner, name="run.log"):
+    """Logs of the mismatch samples at a corner, in order of sample number."""
+    found = {}
+    for folder in Path(bench_folder).glob(f"{corner}_sample_*"):
+        match = re.fullmatch(rf"{corner}_sample_(\d+)", folder.name)
+        if match:
+            found[int(match.group(1))] = folder / name
+    if not found:
+        raise SystemExit(f"plot_datasheet: no mismatch samples of the {Path(bench_folder).name} bench at {corner}")
+    return [found[sample] for sample in sorted(found)]
+
+
+def signed_offset(run_log):
+    values = re.findall(r"^offset_signed_mv\s*=\s*(\S+)", read(run_log), re.M)
+    if len(values) != 1:
+        raise SystemExit(f"plot_datasheet: {run_log} has {len(values)} offset_signed_mv lines, not one")
+    return number(values[0], run_log)
+
+
+def offsets(run, corner):
+    return [signed_offset(log) for log in sample_logs(Path(run) / "comparator", corner)]
+
+
+def converter(params):
+    read(params)
+    try:
+        return Converter.from_params(params)
+    except ParameterError as error:
+        raise SystemExit(f"plot_datasheet: {error}") from None
+
+
+def transfer(model, x_volts):
+    """Noiseless codes of every x (columns) at every shift k (rows); the offset stays in."""
+    return np.array([model.convert(x_volts, k) for k in range(9)])
+
+
+def threshold_errors(model):
+    """t(n, k) - (n step - k LSBm) in LSBm, as an 8 x 9 array."""
+    return (model.thresholds() - ideal_thresholds()) / LSBM
+
+
+def drawn_threshold_errors(model, draws=DRAWS, seed=SEED):
+    """Every draw's 72 threshold errors in LSBm, common offset removed, drawn as the model bench draws them."""
+    rng = np.random.default_rng(seed)
+    errors = np.empty((draws, 8, 9))
+    for draw in range(draws):
+        error = model.thresholds(model.mismatch_draw(rng)) - ideal_thresholds()
+        errors[draw] = (error - error.mean()) / LSBM
+    return errors
+
+
+def reconstruction(model, seed=SEED):
+    scene = full_range_sinusoid()
+    codes = model.convert(scene, shift_map(*scene.shape), np.random.default_rng(seed))
+    estimate = reconstruct(codes)
+    return scene, estimate, psnr_db(scene, estimate)
+
+
+def offset_span(values):
+    """Half-width of the offset axis: the limit with room, or the widest sample."""
+    return max(1.5 * OFFSET_LIMIT_MV, 1.1 * max(abs(value) for value in values))
+
+
+def save(figure, path, tight=True):
+    if tight:
+        figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/column/spec", help="spec folder of a signoff run")
+    parser.add_argument("--netlist", required=True, choices=("extracted", "schematic"),
+                        help="netlists the run simulated")
     parser.add_argument("--label", required=True, help="the run that made the figures, printed on each")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     run, out = Path(args.run), Path(args.out)
+    source = f"{args.netlist}, {args.label}"
+    model_source = f"model of the {args.netlist} netlists, {args.label}"
 
     # codes of the column bench against the ideal quantizer
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
@@ -78,26 +165,21 @@ def main(argv=None):
     axes.set_xlim(0, 400)
     axes.set_xlabel("x + k·Δ/9 (mV)")
     axes.set_ylabel("code")
-    axes.set_title(f"Column codes, schematic, {args.label}", fontsize=9)
+    axes.set_title(f"Column codes\n{source}", fontsize=9)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "column_codes.png", dpi=90)
+    save(figure, out / "column_codes.png")
 
     # shift levels
     figure, axes = plt.subplots(figsize=(6.4, 3.2))
-    for corner, color in zip(CORNERS, ("C0", "C1", "C2", "C3")):
-        logs = sorted((run / "dac").glob(f"{corner}_sample_*/run.log"))
-        if not logs:
-            raise SystemExit(f"plot_datasheet: no mismatch samples of the dac bench at {corner}")
-        for index, log in enumerate(logs):
+    for corner, color in zip(CORNERS, COLORS):
+        for index, log in enumerate(sample_logs(run / "dac", corner)):
             axes.plot(range(1, 9), shift_errors(log), "-", color=color, linewidth=0.6, label=corner if index == 0 else None)
     axes.axhspan(-0.25, 0.25, color="green", alpha=0.08, label="limit ±0.25")
     axes.set_xlabel("k")
     axes.set_ylabel("shift error (LSBm)")
-    axes.set_title(f"Shift levels, 20 mismatch samples a corner, schematic, {args.label}", fontsize=9)
+    axes.set_title(f"Shift levels, 20 mismatch samples a corner\n{source}", fontsize=9)
     axes.legend(fontsize=8, ncol=3)
-    figure.tight_layout()
-    figure.savefig(out / "shift_levels.png", dpi=90)
+    save(figure, out / "shift_levels.png")
 
     # noise estimate
     figure, axes = plt.subplots(figsize=(6.4, 3.0))
@@ -107,10 +189,81 @@ def main(argv=None):
         axes.barh([index + 0.4 * offset for index in range(len(names))], [parts[name] for name in names], height=0.4, label=corner)
     axes.set_yticks([index + 0.2 for index in range(len(names))], [name.replace("_", " ") for name in names])
     axes.set_xlabel("rms at x (mV)")
-    axes.set_title(f"Noise estimate from .noise, schematic, {args.label}", fontsize=9)
+    axes.set_title(f"Noise estimate from .noise\n{source}", fontsize=9)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "noise_estimate.png", dpi=90)
+    save(figure, out / "noise_estimate.png")
+
+    # comparator offset, one strip a corner
+    figure, axes = plt.subplots(figsize=(6.4, 3.0))
+    counts, widest = [], 0.0
+    for row, (corner, color) in enumerate(zip(CORNERS, COLORS)):
+        values = offsets(run, corner)
+        counts.append(len(values))
+        widest = max(widest, offset_span(values))
+        spread = np.linspace(-0.15, 0.15, len(values)) if len(values) > 1 else np.zeros(1)
+        axes.plot(values, row + spread, "o", color=color, fillstyle="none", markersize=5)
+    axes.axvspan(-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV, color="green", alpha=0.08, label=f"limit ±{OFFSET_LIMIT_MV:g} mV")
+    for edge in (-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV):
+        axes.axvline(edge, color="green", linewidth=0.8)
+    axes.set_yticks(range(len(CORNERS)), CORNERS)
+    axes.set_ylim(len(CORNERS) - 0.5, -0.5)
+    axes.set_xlim(-widest, widest)
+    axes.set_xlabel("signed comparator offset (mV)")
+    samples = f"{counts[0]}" if len(set(counts)) == 1 else "/".join(map(str, counts))
+    axes.set_title(f"Comparator offset after cancellation, {samples} mismatch samples a corner\n{source}", fontsize=9)
+    axes.legend(fontsize=8, loc="upper right")
+    save(figure, out / "offset_histogram.png")
+
+    # models of every corner
+    models = {corner: converter(run / "model" / corner / "params.json") for corner in CORNERS}
+
+    # code transfer at tt, noiseless
+    figure, axes = plt.subplots(figsize=(6.4, 3.0))
+    x_volts = np.linspace(0.0, FULL_SCALE, 4001)
+    codes = transfer(models["tt"], x_volts)
+    colors = plt.cm.viridis(np.linspace(0.0, 0.9, 9))
+    for k in range(9):
+        axes.step(x_volts * 1e3, codes[k] + 0.08 * k, where="post", color=colors[k], linewidth=0.9, label=f"{k}")
+    axes.axvline(FINE_TOP_MV, color="black", linestyle=":", linewidth=0.8)
+    axes.text(FINE_TOP_MV - 4, 0.3, "fine levels end\n(350 mV)", fontsize=7, ha="right")
+    axes.set_xlim(0, 1e3 * FULL_SCALE)
+    axes.set_yticks(range(8))
+    axes.set_xlabel("x (mV)")
+    axes.set_ylabel("code (+0.08 k)")
+    axes.set_title(f"Code transfer at each shift k, tt, noiseless\n{model_source}", fontsize=9)
+    axes.legend(title="k", fontsize=7, title_fontsize=7, ncol=1, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    save(figure, out / "code_transfer.png")
+
+    # effective thresholds
+    figure, axes = plt.subplots(figsize=(6.4, 3.0))
+    level = (9 * np.arange(1, 9)[:, None] - np.arange(9)[None, :]).ravel()
+    order = np.argsort(level)
+    drawn = drawn_threshold_errors(models["tt"]).reshape(DRAWS, -1)
+    axes.fill_between(level[order], drawn.min(axis=0)[order], drawn.max(axis=0)[order], color="grey", alpha=0.3,
+                      step="mid", label=f"tt, {DRAWS} mismatch draws,\noffset removed")
+    for corner, color, marker in zip(CORNERS, COLORS, "os^v"):
+        errors = threshold_errors(models[corner]).ravel()
+        axes.plot(level[order], errors[order], marker, color=color, markersize=3, fillstyle="none", label=f"{corner}, nominal")
+    for edge in (-THRESHOLD_LIMIT_LSBM, THRESHOLD_LIMIT_LSBM):
+        axes.axhline(edge, color="green", linewidth=0.8)
+    axes.set_xlim(0, 73)
+    axes.set_xlabel("fine level 9n − k of the threshold")
+    axes.set_ylabel("t − (nΔ − kΔ/9) (LSBm)")
+    axes.set_title(f"Effective thresholds against ideal, limit ±{THRESHOLD_LIMIT_LSBM:g} LSBm\n{model_source}", fontsize=9)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    save(figure, out / "thresholds.png")
+
+    # reconstruction of the full-range sinusoid
+    scene, estimate, psnr = reconstruction(models["tt"])
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.0))
+    for axes, picture, name in ((left, scene, "scene"), (right, estimate, "reconstruction")):
+        shown = axes.imshow(picture, cmap="gray", vmin=0.0, vmax=FULL_SCALE)
+        axes.set_title(name, fontsize=8)
+        axes.set_xticks([])
+        axes.set_yticks([])
+    figure.colorbar(shown, ax=(left, right), label="x (V)", shrink=0.8)
+    figure.suptitle(f"Full-range sinusoid, PSNR {psnr:.2f} dB, tt with noise (seed {SEED})\n{model_source}", fontsize=9)
+    save(figure, out / "reconstruction.png", tight=False)
     return 0
 
 

@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+"""Datasheet table of the sign-off rows, schematic run beside extracted run."""
+
+import argparse
+import csv
+import math
+import statistics
+import sys
+from pathlib import Path
+
+try:
+    import tomllib
+except ModuleNotFoundError:
+    raise SystemExit(f"datasheet_table: needs Python 3.11 or later for tomllib, this is {sys.version.split()[0]}") from None
+
+ROOT = Path(__file__).resolve().parents[1]
+HEADER = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = ("schematic", "extracted", "configured", "layout")
+TYPICAL = "tt"
+NOT_RUN = "not run"
+
+
+def fail(message):
+    raise SystemExit(f"datasheet_table: {message}")
+
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        fail(f"no configuration {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        fail(f"{path}: {error}")
+
+
+def configuration(path):
+    """Rows and corner names of a configuration and the files it includes, included rows first."""
+    config = read_toml(path)
+    included = config.get("include", [])
+    parts = []
+    # signoff reads includes from the project root, not from the including file's folder
+    for other in [included] if isinstance(included, str) else included:
+        parts.append(read_toml(Path(other) if Path(other).is_absolute() else ROOT / other))
+    parts.append(config)
+
+    rows, corners = {}, []
+    for part in parts:
+        corners += [corner["name"] for corner in part.get("corner", []) if corner.get("name") not in corners]
+        for spec in part.get("spec", []):
+            if "name" not in spec or "unit" not in spec or not ("min" in spec or "max" in spec):
+                fail(f"{path}: a [[spec]] row without a name, a unit or a limit: {spec}")
+            if spec["name"] in rows:
+                fail(f"{path}: row {spec['name']} is given twice")
+            rows[spec["name"]] = spec
+    if not rows or not corners:
+        fail(f"{path}: no [[spec]] rows or no corners")
+    return rows, corners
+
+
+def corner_of(where, corners):
+    """Corner of a value's place: 'tt', 'tt sample 3', 'tt xa=62.5 xb=0.5' or the folder forms 'tt_sample_3'."""
+    first = where.split()[0] if where.split() else ""
+    if first in corners:
+        return first
+    for corner in sorted(corners, key=len, reverse=True):
+        if where.startswith(corner + "_"):
+            return corner
+    return None
+
+
+def read_values(folder, rows, corners):
+    """Values of every row in a spec folder's values.csv: {row: [(corner, value, netlist)]}."""
+    path = Path(folder) / "values.csv"
+    if not path.is_file():
+        fail(f"no file {path}")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != HEADER:
+        fail(f"{path}: header is {lines[0] if lines else 'missing'}, not {','.join(HEADER)}")
+
+    values, seen = {}, set()
+    for number, line in enumerate(lines[1:], start=2):
+        if not line:
+            continue
+        if len(line) != len(HEADER):
+            fail(f"{path}:{number}: {len(line)} fields, not {len(HEADER)}")
+        name, where, text, unit, netlist = line
+        if name not in rows:
+            fail(f"{path}:{number}: row {name!r} is not in the configuration")
+        corner = corner_of(where, corners)
+        if corner is None:
+            fail(f"{path}:{number}: {where!r} names no corner of the configuration")
+        try:
+            value = float(text)
+        except ValueError:
+            fail(f"{path}:{number}: value {text!r} is not a number")
+        if math.isnan(value):
+            fail(f"{path}:{number}: value {text!r} is not a number")
+        if unit != rows[name]["unit"]:
+            fail(f"{path}:{number}: unit {unit!r} of row {name}, where the configuration has {rows[name]['unit']!r}")
+        if netlist not in NETLISTS:
+            fail(f"{path}:{number}: netlist {netlist!r} is none of {', '.join(NETLISTS)}")
+        if (name, where) in seen:
+            fail(f"{path}:{number}: row {name} at {where} is given twice")
+        seen.add((name, where))
+        values.setdefault(name, []).append((corner, value, netlist))
+    return values
+
+
+def summary(entries):
+    """Least, typical and greatest value. Typical is the median of the entries at tt."""
+    numbers = [value for _, value, _ in entries]
+    typical = [value for corner, value, _ in entries if corner == TYPICAL]
+    return min(numbers), statistics.median(typical) if typical else None, max(numbers)
+
+
+def limit(spec):
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
+    return f"≥ {spec['min']:g}" if "min" in spec else f"≤ {spec['max']:g}"
+
+
+def show(value):
+    return "no tt" if value is None else f"{value:.5g}"
+
+
+def markdown(rows, schematic, extracted, schematic_folder, extracted_folder):
+    lines = [f"<!-- Generated by tools/datasheet_table.py from {schematic_folder} (schematic) and {extracted_folder} (extracted). -->",
+             "| Row | Limit | Schematic min | Schematic typical | Schematic max "
+             "| Extracted min | Extracted typical | Extracted max | Unit | Netlists (schematic run / extracted run) |",
+             "|---" * 10 + "|"]
+    for name, spec in rows.items():
+        cells, words = [], []
+        for values in (schematic, extracted):
+            if name in values:
+                cells += [show(value) for value in summary(values[name])]
+                words.append(", ".join(sorted({netlist for _, _, netlist in values[name]})))
+            else:
+                cells += [NOT_RUN] * 3
+                words.append(NOT_RUN)
+        title = name + " (stretch)" * bool(spec.get("stretch"))
+        lines.append("| " + " | ".join([title, limit(spec), *cells, spec["unit"], " / ".join(words)]) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic", required=True, metavar="DIR", help="spec folder of a run on the schematics")
+    parser.add_argument("--extracted", required=True, metavar="DIR", help="spec folder of a run on the extracted layouts")
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "column.toml"))
+    parser.add_argument("--out", metavar="FILE", help="write here in place of stdout")
+    args = parser.parse_args(argv)
+
+    rows, corners = configuration(args.config)
+    schematic = read_values(args.schematic, rows, corners)
+    extracted = read_values(args.extracted, rows, corners)
+    text = markdown(rows, schematic, extracted, args.schematic, args.extracted)
+    if args.out:
+        Path(args.out).write_text(text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

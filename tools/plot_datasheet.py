@@ -137,6 +137,10 @@ def offset_span(values):
     return max(1.5 * OFFSET_LIMIT_MV, 1.1 * max(abs(value) for value in values))
 
 
+def per_corner(counts):
+    return str(counts[0]) if len(set(counts)) == 1 else "/".join(map(str, counts))
+
+
 def save(figure, path, tight=True):
     if tight:
         figure.tight_layout()
@@ -171,13 +175,16 @@ def main(argv=None):
 
     # shift levels
     figure, axes = plt.subplots(figsize=(6.4, 3.2))
+    counts = []
     for corner, color in zip(CORNERS, COLORS):
-        for index, log in enumerate(sample_logs(run / "dac", corner)):
+        logs = sample_logs(run / "dac", corner)
+        counts.append(len(logs))
+        for index, log in enumerate(logs):
             axes.plot(range(1, 9), shift_errors(log), "-", color=color, linewidth=0.6, label=corner if index == 0 else None)
     axes.axhspan(-0.25, 0.25, color="green", alpha=0.08, label="limit ±0.25")
     axes.set_xlabel("k")
     axes.set_ylabel("shift error (LSBm)")
-    axes.set_title(f"Shift levels, 20 mismatch samples a corner\n{source}", fontsize=9)
+    axes.set_title(f"Shift levels, {per_corner(counts)} mismatch samples a corner\n{source}", fontsize=9)
     axes.legend(fontsize=8, ncol=3)
     save(figure, out / "shift_levels.png")
 
@@ -209,8 +216,8 @@ def main(argv=None):
     axes.set_ylim(len(CORNERS) - 0.5, -0.5)
     axes.set_xlim(-widest, widest)
     axes.set_xlabel("signed comparator offset (mV)")
-    samples = f"{counts[0]}" if len(set(counts)) == 1 else "/".join(map(str, counts))
-    axes.set_title(f"Comparator offset after cancellation, {samples} mismatch samples a corner\n{source}", fontsize=9)
+    axes.set_title(f"Comparator offset after cancellation, {per_corner(counts)} mismatch samples a corner\n{source}",
+                   fontsize=9)
     axes.legend(fontsize=8, loc="upper right")
     save(figure, out / "offset_histogram.png")
 

@@ -38,9 +38,10 @@ signoff: all
 
 # datasheet plots from the logs of the last full sign-off run; LABEL names that run
 PLOT_RUN ?= build/signoff/column/spec
+PLOT_NETLIST ?= extracted
 plots: setup
 	@test -n "$(LABEL)" || { echo "plots: give LABEL, the run that made the logs" >&2; exit 1; }
-	$(PYTHON) tools/plot_datasheet.py --run $(PLOT_RUN) --label "$(LABEL)"
+	$(PYTHON) tools/plot_datasheet.py --run $(PLOT_RUN) --netlist $(PLOT_NETLIST) --label "$(LABEL)"
 
 pending:
 	@cat signoff/pending

@@ -13,7 +13,7 @@ Note that nine 3-bit codes sum to at most 63. A tile resolves LSBm steps from 0 
 
 ## Results
 
-The capacitor array and the comparator's two leaves (preamp and latch) are drawn in Magic, and every bench of the sign-off simulates their extracted netlists (capacitance only) at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, −20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). The pixel, row driver, column load, bias, sampler and DAC drivers are still schematics with estimated wires. The extracted column comes from `signoff run signoff/column.toml` in `.ci/run` on a clean clone of commit 5a9156d. The schematic column comes from `signoff sim signoff/column.toml dac dac_card comparator preamp_loop column column_2msps noise --schematic` on commit ef78f75, whose schematics and benches are the same as those of 5a9156d. The logic rows come from Icarus and the stock OpenROAD flow. signoff words every analog row "met on the schematic", because each bench also holds undrawn cells.
+The capacitor array and the comparator's two leaves (preamp and latch) are drawn in Magic, and every bench of the sign-off simulates their extracted netlists (capacitance only) at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, −20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). The pixel, row driver, column load, bias, sampler and DAC drivers are still schematics with estimated wires. The extracted column comes from `signoff run signoff/column.toml` on a clean clone of commit ab49559, which ended SIGNOFF PASS with both planted faults caught. Its transistor figures are the same as those of the earlier CI runs. The schematic column comes from `signoff sim signoff/column.toml dac dac_card comparator preamp_loop column column_2msps noise --schematic` on commit ef78f75, whose schematics and benches are the same, and from `signoff sim signoff/column.toml model --schematic` at the four corners on commit 36cf8c5. The logic rows come from Icarus and the stock OpenROAD flow. signoff words every analog row "met on the schematic", because each bench also holds undrawn cells.
 
 | Row (limit) | Schematic | Extracted | Where (extracted) | Status |
 |---|---|---|---|---|
@@ -30,14 +30,14 @@ The capacitor array and the comparator's two leaves (preamp and latch) are drawn
 | Input-referred noise ≤ 1.5 mV rms (estimate from .noise) | 0.56 mV | 0.54 mV | ss_hot (0.51 mV at tt) | met |
 | Analog power ≤ 30 µW at 1 MS/s, tt | 18.1 µW | 20.4 µW | tt | met |
 | Own stretch row: analog power ≤ 21 µW at tt | 18.1 µW | 20.4 µW | tt | met |
-| 72 thresholds within 0.5 LSBm, worst of 100 draws (model) | SCHEM_THR | 0.448 LSBm | ff_hot | met |
-| Model shift levels within 0.1 LSBm of the transistors' | SCHEM_AGR | 0.014 LSBm | ss_cold | met |
+| 72 thresholds within 0.5 LSBm, worst of 100 draws (model) | 0.428 LSBm | 0.448 LSBm | ff_hot | met |
+| Model shift levels within 0.1 LSBm of the transistors' | 0.009 LSBm | 0.014 LSBm | ss_cold | met |
 | Controller bench failures = 0 | | 0 | Icarus | met |
 | Controller outputs unknown after reset = 0 | | 0 | Icarus | met |
 | Setup slack ≥ 0 at slow and fast corners, 5 % derate | | 4.61 ns | sky130hd, ss 100 C 1.60 V | met |
 | Hold slack ≥ 0 at slow and fast corners, 5 % derate | | 0.104 ns | sky130hd, ff −40 C 1.95 V | met |
 | Detailed-route violations = 0 | | 0 | sky130hd | met |
-| Stretch: PSNR ≥ 30 dB, full-range sinusoid through the model | SCHEM_PSNR | 33.0 dB | ff_hot (32.99 dB) | met |
+| Stretch: PSNR ≥ 30 dB, full-range sinusoid through the model | 33.1 dB | 33.0 dB | ff_hot (32.99 dB) | met |
 | Stretch: 18 conversions at 2 MS/s correct, tt | 18 of 18 | 17 of 18 | tt | missed (listed in `signoff/pending`) |
 
 The schematic column of the two shift-level rows is not a design figure. The bridge is sized for the drawn array, whose X nodes carry extracted parasitics that the schematic no longer estimates, so the schematic's shift units weigh slightly too much. The comparator offset on the schematic is worst at ff_hot, where the preamp holds P and N near 1.32 V (see the design notes). On the extracted netlists its signed spread over 20 samples is 0.50 mV to 0.52 mV (one sigma) at tt, ss_cold and ss_hot and 0.74 mV at ff_hot, so the 2 mV row holds its 20 samples with 24 % margin but a 3-sigma offset at ff_hot would not.
@@ -56,11 +56,13 @@ The mismatch samples of the sign-off draw the combined models' MIM mismatch, 0.1
 
 `make crossings` ran the short bench of every block at five crossings of the supply and temperature ranges on the schematic of commit 80a0533 (slow and cold with nominal passives, fast and hot at 1.7 V, and slow transistors with low passives or fast ones with high passives). All 25 runs held their rows and the benches' own bounds (`doc/crossings.md`). It has not been rerun on the drawn blocks or the shorter load diodes.
 
-The datasheet curves are made by `tools/plot_datasheet.py` from the logs of the CI run on 5a9156d and labelled with it.
+The datasheet (`doc/datasheet.md`) gives every row with its least, typical and greatest value over the corners, schematic and extracted side by side, in a table made by `tools/datasheet_table.py` from the two runs above. Its curves are made by `tools/plot_datasheet.py` (`make plots`) from the logs of the run on ab49559 and labelled with it.
 
 ![Column codes against the ideal quantizer](doc/column_codes.png)
 ![Shift levels](doc/shift_levels.png)
+![Comparator offset](doc/offset_histogram.png)
 ![Noise estimate](doc/noise_estimate.png)
+![Effective thresholds of the model](doc/thresholds.png)
 
 ## Model and reconstruction
 
@@ -75,7 +77,7 @@ The model bench (`model` in `signoff/column.toml`, run as `python3 -m kedshift.b
 | the comparator bench's deck | the residual offset at P − N |
 | the noise bench's deck and `tools/noise_estimate.py` | the sampled and the decision noise at x |
 
-It writes the model's parameter file (`params.json`) into its run folder and prints threshold_error_lsbm, the worst threshold error over 100 fixed-seed draws with the common offset removed, shift_agreement_lsbm, the worst difference between the model's shift levels and the transistors' for k = 1 to 8, and psnr_db, the full-range sinusoid through the model with its noise and offset. From the run on RUN_LABEL (model, parameters from the extracted array):
+It writes the model's parameter file (`params.json`) into its run folder and prints threshold_error_lsbm, the worst threshold error over 100 fixed-seed draws with the common offset removed, shift_agreement_lsbm, the worst difference between the model's shift levels and the transistors' for k = 1 to 8, and psnr_db, the full-range sinusoid through the model with its noise and offset. From the run on ab49559 (model, parameters from the extracted array):
 
 | corner | threshold error, worst / median draw (≤ 0.5 LSBm) | shift levels, model / transistors, worst | agreement (≤ 0.1 LSBm) | PSNR (≥ 30 dB) | alpha | offset at x | noise at x, sampled / decision |
 |---|---|---|---|---|---|---|---|
@@ -138,7 +140,7 @@ The preamp's input pair is an ABBA quad of 1.5 µm fingers that share their drai
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench at each corner, and with fixed-seed mismatch where a row asks for samples, and holds each figure to the locked limits in `signoff/column.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. `signoff/column.toml` holds the specification's rows and ends SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not built yet. The three drawn leaves have configurations of their own (`signoff/cap_array.toml`, `signoff/preamp.toml`, `signoff/latch.toml`), which end SIGNOFF PASS; the array's also plants two faults, a bridge drawn as a plain unit (caught by its level-8 row at all four corners) and a shift unit wired to the neighbouring MSB 2 track (caught by LVS). That list is the one place where an unmet row or a missing part is written down, and CI prints it.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench at each corner, and with fixed-seed mismatch where a row asks for samples, and holds each figure to the locked limits in `signoff/column.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. `signoff/column.toml` holds the specification's rows and ends SIGNOFF PASS. It plants two faults: a duplicated shift in the controller's order (caught by the logic bench) and a bridge whose width is typed 3.6 µm instead of 3.06 µm in the schematic and the drawing (caught by the model's thresholds at all four corners, 0.88 LSBm at tt). The three drawn leaves have configurations of their own (`signoff/cap_array.toml`, `signoff/preamp.toml`, `signoff/latch.toml`), which end SIGNOFF PASS. The array's plants two more faults, a bridge drawn as a plain unit (caught by its level-8 row at all four corners) and a shift unit wired to the neighbouring MSB 2 track (caught by LVS). What is still open (a missed stretch row, the error budget at x, and the MIM mismatch that the kit's combined models understate) is written down in `signoff/pending`, the one place for it, and CI prints it.
 
 ## Getting started
 
@@ -152,7 +154,9 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 | `make layout-png` | redraws the layout pictures in `doc/` |
 | `make crossings` | runs the short bench of every block at the crossing corners of `sweeps/crossings.toml`, outside CI, and writes `doc/crossings.md` (about 12 minutes on 3 cores) |
 | `make column-sweep` | runs the column bench for six pairs of inputs at tt and ss_cold, outside CI, and writes `doc/column_sweep.md` (about 45 minutes on 3 cores) |
-| `make plots LABEL="..."` | redraws the datasheet curves in `doc/` from the logs of the last `make signoff` (or `PLOT_RUN=folder`), labelled with the run that made them |
+| `make plots LABEL="..."` | redraws the datasheet curves in `doc/` from the logs of the last `make signoff` (or `PLOT_RUN=folder`, and `PLOT_NETLIST=schematic` for a schematic run), labelled with the run that made them |
+| `python3 -m kedshift.image --synthetic NAME` | converts a built-in scene through the ideal quantizer, or through the model with `--params FILE`, reconstructs it and prints its PSNR (options in Model and reconstruction) |
+| `python3 tools/datasheet_table.py --schematic DIR --extracted DIR --schematic-run TEXT --extracted-run TEXT` | prints the datasheet's table from the `values.csv` of a schematic and an extracted run (each folder may be repeated for a run in parts) |
 
 `make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. A clean CI run (`.ci/run` on a clean clone of commit 5a9156d with an empty HOME and nothing beside the clone) took 632 s on 8 cores, most of it in the column's sign-off with its extracted netlists. The corner for `make column` can be changed with `CORNER=ss_cold`.
 
@@ -234,7 +238,7 @@ Input-referred noise at x, estimated from .noise (ngspice has no periodic noise 
 | latch (integration over 1 ns assumed) | 0.10 mV | 0.06 mV |
 | total (specification 1.5 mV) | 0.51 mV | 0.54 mV |
 
-The column rows judge codes at x with inputs 0.5 LSBm (2.78 mV) from a threshold and remove no offset. The error at x, stacked linearly at its worst, from the CI run on 5a9156d:
+The column rows judge codes at x with inputs 0.5 LSBm (2.78 mV) from a threshold and remove no offset. The error at x, stacked linearly at its worst, from the run on ab49559:
 
 | part | error at x |
 |---|---|
@@ -261,6 +265,7 @@ The linear sum is above the 2.78 mV margin, and the worst comparator sample at f
 | array | `benches/array.sp` | the drawn array alone with ideal drivers: level 8 against 8/9 of the coarse step, and c(BS, BR) from an AC current (configuration `signoff/cap_array.toml`) |
 | preamp_gain | `benches/preamp_gain.sp` | the drawn preamp alone, open loop with the schematic latch as load: gain and output time constant (`signoff/preamp.toml`) |
 | latch_decision | `benches/latch_decision.sp` | the drawn latch alone at 1.0 V common mode: decision time and sign for +1 mV and −1 mV (`signoff/latch.toml`) |
+| model | `python3 -m kedshift.bench` | the model's parameters from an AC run of the array and from the dac, comparator and noise decks at the corner, then its 72 thresholds over 100 draws, its shift levels against the transistors' and the PSNR of the full-range sinusoid |
 | logic | `make logic-bench` | self-checking controller bench and reset test in Icarus |
 | flow | `flow/run.sh` | the controller through the stock OpenROAD flow on sky130hd |
 
@@ -280,9 +285,10 @@ The replica misses the reset feedthrough and the bootstrapping of the floating P
 | `rtl/` | controller and its d_cosim wrapper |
 | `layout/` | Magic scripts that draw cap_array, preamp and latch, and their shared helpers |
 | `benches/` | ngspice decks |
-| `tools/` | bench post-processing, the array's coupling report, the datasheet plots and the layout pictures |
-| `tests/` | pytest tests, the logic testbenches, the co-simulation smoke deck and planted faults |
+| `kedshift/` | the Python model of the column, its bench, the ideal quantizer and shift order, the synthetic scenes and the 3×3 reconstruction |
+| `tools/` | bench post-processing, the array's coupling report, the datasheet plots and table, and the layout pictures |
+| `tests/` | pytest tests, the logic testbenches (the shift-order dump included), the co-simulation smoke deck and planted faults |
 | `flow/` | OpenROAD flow configuration of the controller |
 | `signoff/` | sign-off configurations (the column's and one for each drawn leaf), the locked limits and the pending list |
 | `sweeps/` | configurations that CI does not sign off, such as the crossing corners |
-| `doc/` | design review, design notes, datasheet plots |
+| `doc/` | datasheet and its plots, design review, design notes |

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand.
 A second review of the plan added three cases (S1 to S3), and a review of the revised plan (power target, layout, reconstruction) added five more (R1 to R5).
 The table keeps each finding with its failing case, its severity, the fix and the run that now covers it.
-The array, the preamp and the latch are drawn, and figures come from ``signoff run signoff/column.toml`` in ``.ci/run`` on a clean clone of 5a9156d, with those three leaves extracted, unless a row names another run.
+The array, the preamp and the latch are drawn, and figures come from ``signoff run signoff/column.toml`` on a clean clone of ab49559, with those three leaves extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ The array, the preamp and the latch are drawn, and figures come from ``signoff r
      - With P-side and N-side shift units in a checkerboard, X couples about 2.7 fF to the other X and 0.9 fF to the other side's plates, and level 8 lands near −0.45 LSBm. The unit mismatch is 0.93 % (the kit's MIM card), not the 0.15 % that the budget assumed, and takes about 0.15 LSBm of the row alone.
      - serious
      - The P-side shift units and bridge fill the left half of the centre rows and the N-side ones the right half, fenced by metal 4 guards on VREFN, and the bridge was resized from the extracted level-8 error. The mismatch comment and the README's error budget use 0.93 %, and an own deck (dac_card) adds the part of it that the combined models leave out.
-     - ``tools/array_couplings.py`` on the extracted array: XP 0.17 fF to the other side's plates and none to XN, XN none to either. dac bench on the extracted array at tt without mismatch: level 8 at +0.035 LSBm before the resize. Rows shift_levels (0.138 LSBm) and shift_levels_card_mismatch (0.177 LSBm), 20 samples at every corner. The model takes every coupling of X from a capacitance run of the extracted array at the corner and draws the card's 0.93 % a unit; row model_agreement holds its shift levels within 0.014 LSBm of the transistors' at every corner. ``tests/test_model.py``: ``test_unbalanced_bridge_gives_closed_form_shift_error`` and ``test_x_load_is_absorbed_by_a_larger_bridge``; ``tests/test_model_bench.py``: ``test_converter_takes_out_the_units_and_moves_the_termination_fringe``. The planted fault bridge_width_typo (bridge typed 3.6 µm) fails model_thresholds.
+     - ``tools/array_couplings.py`` on the extracted array: XP 0.17 fF to the other side's plates and none to XN, XN none to either. dac bench on the extracted array at tt without mismatch: level 8 at +0.035 LSBm before the resize. Rows shift_levels (0.138 LSBm) and shift_levels_card_mismatch (0.177 LSBm), 20 samples at every corner. The model takes every coupling of X from a capacitance run of the extracted array at the corner and draws the card's 0.93 % a unit; row model_agreement holds its shift levels within 0.014 LSBm of the transistors' at every corner. ``tests/test_model.py``: ``test_unbalanced_bridge_gives_closed_form_shift_error``, ``test_x_load_is_absorbed_by_a_larger_bridge``, ``test_x_coupling_to_its_own_plate_acts_as_bridge``, ``test_coupling_between_the_x_nodes_acts_as_twice_the_load`` and ``test_x_coupling_to_the_other_plate_lowers_the_shift``; ``tests/test_model_bench.py``: ``test_converter_takes_out_the_units_and_moves_the_termination_fringe``. The planted fault bridge_width_typo (bridge typed 3.6 µm) fails model_thresholds.
    * - R2
      - Cs units beside Cr units couple BR's swing into the floating BS and move Vs by 1.1 mV to 2.3 mV at x after every bright pixel.
      - serious

@@ -77,6 +77,35 @@ def test_x_load_is_absorbed_by_a_larger_bridge():
     assert unbalanced.shift_errors()[-1] == pytest.approx(expected, abs=1e-9)
 
 
+def with_coupling(converter, first, second, farad):
+    parasitic = converter.parasitic.copy()
+    stamp(parasitic, converter.index(), first, second, farad)
+    return replace(converter, parasitic=parasitic)
+
+
+def test_x_coupling_to_its_own_plate_acts_as_bridge():
+    coupling = 1.5e-15
+    coupled = with_coupling(with_coupling(Converter.ideal(), "XP", "P", coupling), "XN", "N", coupling)
+    wider = with_bridges(Converter.ideal(), UNIT + coupling)
+    assert coupled.shift_errors() == pytest.approx(wider.shift_errors(), abs=1e-9)
+    assert coupled.shift_errors()[-1] > 0.5
+
+
+def test_coupling_between_the_x_nodes_acts_as_twice_the_load():
+    # XN moves opposite to XP, so a capacitor between them loads each X with twice its value
+    coupling = 0.5e-15
+    coupled = with_coupling(Converter.ideal(), "XP", "XN", coupling)
+    loaded = with_x_load(Converter.ideal(), 2 * coupling)
+    assert coupled.shift_errors() == pytest.approx(loaded.shift_errors(), abs=1e-9)
+    assert coupled.shift_errors()[-1] == pytest.approx(72 * UNIT / (9 * UNIT + 2 * coupling) - 8, abs=1e-9)
+
+
+def test_x_coupling_to_the_other_plate_lowers_the_shift():
+    coupled = with_coupling(with_coupling(Converter.ideal(), "XP", "N", 0.5e-15), "XN", "P", 0.5e-15)
+    assert np.all(coupled.shift_errors() < 0)
+    assert np.all(np.diff(coupled.shift_errors()) < 0)
+
+
 @pytest.mark.parametrize("offset", [1e-3, -2e-3])
 def test_offset_moves_every_threshold_by_itself(offset):
     converter = Converter.ideal()

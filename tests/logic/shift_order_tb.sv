@@ -17,12 +17,7 @@ module shift_order_tb;
   logic [7:0] therm;
   logic [3:0] shift;
 
-  column_controller dut (
-      .clk(clk), .rst_n(rst_n), .col_phase(col_phase), .comp(comp),
-      .sel_b(sel_b), .rst_b(rst_b), .shs(shs), .shr(shr), .az(az), .peq(peq),
-      .cds(cds), .comp_clk(comp_clk), .msb(msb), .therm(therm), .shift(shift),
-      .code(code), .valid(valid)
-  );
+  column_controller dut (.*);
 
   always #(HALF_PERIOD) clk = !clk;
 

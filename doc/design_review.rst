@@ -84,7 +84,7 @@ The array, the preamp and the latch are drawn, and figures come from ``signoff r
      - The CPU estimate left out planted faults, the column runs, the model and the layout checks.
      - minor
      - Each offset search is one transient; the planted faults aim at the logic bench, the array's own rows and LVS, and the model's thresholds, which run without samples.
-     - CI wall time in the README (632 s on 8 cores with extraction and the extracted 20-sample rows).
+     - CI wall time in the README (751 s on 8 cores with extraction and the extracted 20-sample rows, before the model; the column's sign-off with the model took 601 s with its build).
    * - S1
      - The column rows run without mismatch, while the plan's own worst comparator sample, referred to x, plus sampling charge, shift error and gain error reaches about 4 mV against a 2.78 mV margin.
      - serious

@@ -158,7 +158,7 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 | `python3 -m kedshift.image --synthetic NAME` | converts a built-in scene through the ideal quantizer, or through the model with `--params FILE`, reconstructs it and prints its PSNR (options in Model and reconstruction) |
 | `python3 tools/datasheet_table.py --schematic DIR --extracted DIR --schematic-run TEXT --extracted-run TEXT` | prints the datasheet's table from the `values.csv` of a schematic and an extracted run (each folder may be repeated for a run in parts) |
 
-`make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. A clean CI run (`.ci/run` on a clean clone of commit 5a9156d with an empty HOME and nothing beside the clone) took 632 s on 8 cores, most of it in the column's sign-off with its extracted netlists. The corner for `make column` can be changed with `CORNER=ss_cold`.
+`make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. A clean CI run (`.ci/run` on a clean clone of commit 2527b1c, before the model, with an empty HOME and nothing beside the clone) took 751 s on 8 cores, most of it in the column's sign-off with its extracted netlists. The model bench adds about 25 s a corner, and its planted fault four more runs. On a clean clone of ab49559, `make all` and `signoff run signoff/column.toml` together took 601 s. The corner for `make column` can be changed with `CORNER=ss_cold`.
 
 `make column-sweep` runs the column bench for six pairs of inputs at tt and ss_cold, nominal and with two mismatch samples each, three simulations at a time. It is not part of CI. Its table goes to `build/column_sweep/table.csv` and its page to `doc/column_sweep.md`, and it fails when a run leaves no result.
 

@@ -37,7 +37,7 @@ The capacitor array and the comparator's two leaves (preamp and latch) are drawn
 | Setup slack ≥ 0 at slow and fast corners, 5 % derate | | 4.61 ns | sky130hd, ss 100 C 1.60 V | met |
 | Hold slack ≥ 0 at slow and fast corners, 5 % derate | | 0.104 ns | sky130hd, ff −40 C 1.95 V | met |
 | Detailed-route violations = 0 | | 0 | sky130hd | met |
-| Stretch: PSNR ≥ 30 dB, full-range sinusoid through the model | 33.1 dB | 33.0 dB | ff_hot (32.99 dB) | met |
+| Stretch: PSNR ≥ 30 dB, full-range sinusoid through the model | 33.1 dB | 33.0 dB | tt (32.99 dB to 33.07 dB at the other corners) | met |
 | Stretch: 18 conversions at 2 MS/s correct, tt | 18 of 18 | 17 of 18 | tt | missed (listed in `signoff/pending`) |
 
 The schematic column of the two shift-level rows is not a design figure. The bridge is sized for the drawn array, whose X nodes carry extracted parasitics that the schematic no longer estimates, so the schematic's shift units weigh slightly too much. The comparator offset on the schematic is worst at ff_hot, where the preamp holds P and N near 1.32 V (see the design notes). On the extracted netlists its signed spread over 20 samples is 0.50 mV to 0.52 mV (one sigma) at tt, ss_cold and ss_hot and 0.74 mV at ff_hot, so the 2 mV row holds its 20 samples with 24 % margin but a 3-sigma offset at ff_hot would not.

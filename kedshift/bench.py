@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -131,14 +132,15 @@ def array_units(netlist):
     return units
 
 
-def build_converter(netlist, matrix, lone, corner):
+def build_converter(array, matrix, lone, corner):
+    """The model from the array's units (array_units) and the capacitance run."""
     nets = array_nets()
     measured = measured_nets()
     index = {net: position for position, net in enumerate(nets)}
     parasitic = np.zeros((len(nets), len(nets)))
     parasitic[:len(measured), :len(measured)] = matrix
     units = []
-    for name, top, bottom, width, length in array_units(netlist):
+    for name, top, bottom, width, length in array:
         farad = lone[(width, length)]
         stamp(parasitic, index, top, bottom, -farad)
         if (top, bottom) in (("P", "VREFP"), ("N", "VREFN")):
@@ -201,10 +203,11 @@ def main():
     header, netlist = environment["header"], environment["netlist"]
     try:
         # capacitances
-        sizes = sorted({(width, length) for *_, width, length in array_units(netlist)})
+        array = array_units(netlist)
+        sizes = sorted({(width, length) for *_, width, length in array})
         text = run(capacitance_deck(header, netlist, sizes), folder / "capacitance", "capacitance")
         matrix, lone = read_capacitances(text, sizes)
-        converter = build_converter(netlist, matrix, lone, environment["corner"])
+        converter = build_converter(array, matrix, lone, environment["corner"])
 
         # transistor shift levels
         text = run(bench_deck("benches/dac.sp", header, netlist, CELLS), folder / "dac", "dac")
@@ -224,8 +227,8 @@ def main():
     gain, _ = converter.responses()
     sampled = math.hypot(noise["noise_follower_sampler_mv"], noise["noise_az_release_mv"]) / 1e3
     decision = math.hypot(noise["noise_preamp_mv"], noise["noise_latch_mv"]) / 1e3
-    converter = Converter(converter.nets, converter.parasitic, converter.units,
-                          comparator["offset_signed_mv"] / 1e3, sampled, decision, converter.corner)
+    converter = replace(converter, offset_pn=comparator["offset_signed_mv"] / 1e3,
+                        sampled_noise=sampled, decision_noise=decision)
 
     # stretch row: the R4 case, a 0 to 400 mV sinusoid through the model with its noise
     scene = full_range_sinusoid()

@@ -188,19 +188,18 @@ class Converter:
         table = np.empty((8, len(SHIFTS)))
         for n in range(1, 9):
             for k in SHIFTS:
-                moved = sum(weights[net] * step for net, step in self.trial_steps(n, k).items())
-                table[n - 1, k] = (self.offset_pn - moved) / gain
+                table[n - 1, k] = (self.offset_pn - self.trial_move(weights, n, k)) / gain
         return table
+
+    def trial_move(self, weights, code, shift):
+        """sum(w v): the step of P - N that a trial code and shift k make."""
+        return sum(weights[net] * step for net, step in self.trial_steps(code, shift).items())
 
     def shift_errors(self, farads=None):
         """Shift level k = 1 to 8 against k/9 of the MSB 0 step, in its own LSBm, as the dac bench."""
         _, weights = self.responses(farads)
-
-        def level(code, shift):
-            return sum(weights[net] * step for net, step in self.trial_steps(code, shift).items())
-
-        coarse = -level(1, 0)
-        return np.array([(level(0, k) - k * coarse / 9) / (coarse / 9) for k in range(1, 9)])
+        coarse = -self.trial_move(weights, 1, 0)
+        return np.array([(self.trial_move(weights, 0, k) - k * coarse / 9) / (coarse / 9) for k in range(1, 9)])
 
     def convert(self, x, k, rng=None, farads=None):
         """3-bit SAR codes of x (volts) with shift k. Noise needs rng: the sampled part once
@@ -221,21 +220,26 @@ class Converter:
             code = np.where(seen > table[trial - 1, k], trial, code)
         return code
 
-    def threshold_errors(self, draws=100, seed=1):
-        """Worst |t - t_ideal| of each draw, common offset removed, in LSBm."""
+    def drawn_threshold_errors(self, draws=100, seed=1):
+        """t - t_ideal of every draw's 72 thresholds, common offset removed, in LSBm."""
         rng = np.random.default_rng(seed)
         ideal = ideal_thresholds()
-        worst = np.empty(draws)
-        for draw in range(draws):
-            error = self.thresholds(self.mismatch_draw(rng)) - ideal
-            worst[draw] = worst_after_offset(error) / LSBM
-        return worst
+        return np.array([offset_removed(self.thresholds(self.mismatch_draw(rng)) - ideal) / LSBM
+                         for _ in range(draws)])
+
+    def threshold_errors(self, draws=100, seed=1):
+        """Worst |t - t_ideal| of each draw, common offset removed, in LSBm."""
+        return np.max(np.abs(self.drawn_threshold_errors(draws, seed)), axis=(1, 2))
+
+
+def offset_removed(errors):
+    errors = np.asarray(errors, dtype=float)
+    return errors - errors.mean()
 
 
 def worst_after_offset(errors):
     """Worst |e - mean(e)|: the error left once the common offset is removed."""
-    errors = np.asarray(errors, dtype=float)
-    return float(np.max(np.abs(errors - errors.mean())))
+    return float(np.max(np.abs(offset_removed(errors))))
 
 
 def worst_difference(first, second):

@@ -193,6 +193,20 @@ def test_single_wide_shift_unit_gives_its_share_of_error():
         assert errors[:, k] == pytest.approx(np.full(8, k - 9 * (k + 1) / 10), abs=1e-9)
 
 
+def test_drawn_threshold_errors_match_their_worst():
+    converter = replace(Converter.ideal(), offset_pn=0.3e-3)
+    drawn = converter.drawn_threshold_errors(draws=6, seed=1)
+    assert drawn.shape == (6, 8, 9)
+    assert np.allclose(drawn.mean(axis=(1, 2)), 0)
+    assert np.abs(drawn).max(axis=(1, 2)) == pytest.approx(converter.threshold_errors(6, 1))
+
+    # the same draws, taken one by one
+    rng = np.random.default_rng(1)
+    for draw in drawn:
+        error = converter.thresholds(converter.mismatch_draw(rng)) - ideal_thresholds()
+        assert np.abs(draw).max() == pytest.approx(worst_after_offset(error) / LSBM)
+
+
 # worst picks
 def test_worst_after_offset_in_both_orders_and_signs():
     assert worst_after_offset([0, 0, 0, 4]) == pytest.approx(3)

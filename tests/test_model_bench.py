@@ -133,7 +133,7 @@ def test_converter_takes_out_the_units_and_moves_the_termination_fringe(tmp_path
         if top in ("P", "N") and bottom not in ("XP", "XN"):
             stamp(matrix, index, top, bottom, fringe)
     stamp(matrix, index, "P", "VREFN", 25e-15)
-    converter = bench.build_converter(netlist, matrix, {(3.0, 3.0): unit, (3.06, 3.0): bridge}, "tt")
+    converter = bench.build_converter(bench.array_units(netlist), matrix, {(3.0, 3.0): unit, (3.06, 3.0): bridge}, "tt")
 
     assert bench.coupling(converter, "P", "BS") == pytest.approx(16 * fringe)
     assert bench.coupling(converter, "P", "TERMP") == pytest.approx(fringe)

@@ -173,14 +173,6 @@ def test_threshold_errors_known_answer():
     assert moved.shape == (8, 9) and np.allclose(moved, 0.3)
 
 
-def test_drawn_threshold_errors_match_the_model_bench():
-    converter = with_offset(Converter.ideal(), 0.3)
-    drawn = plot_datasheet.drawn_threshold_errors(converter, draws=6, seed=1)
-    assert drawn.shape == (6, 8, 9)
-    assert np.allclose(drawn.mean(axis=(1, 2)), 0)
-    assert np.abs(drawn).max(axis=(1, 2)) == pytest.approx(converter.threshold_errors(6, 1))
-
-
 def test_reconstruction_takes_the_noise_of_seed_1():
     converter = replace(Converter.ideal(), sampled_noise=0.4e-3, decision_noise=0.5e-3)
     scene, estimate, psnr = plot_datasheet.reconstruction(converter)

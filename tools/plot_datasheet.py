@@ -115,16 +115,6 @@ def threshold_errors(model):
     return (model.thresholds() - ideal_thresholds()) / LSBM
 
 
-def drawn_threshold_errors(model, draws=DRAWS, seed=SEED):
-    """Every draw's 72 threshold errors in LSBm, common offset removed, drawn as the model bench draws them."""
-    rng = np.random.default_rng(seed)
-    errors = np.empty((draws, 8, 9))
-    for draw in range(draws):
-        error = model.thresholds(model.mismatch_draw(rng)) - ideal_thresholds()
-        errors[draw] = (error - error.mean()) / LSBM
-    return errors
-
-
 def reconstruction(model, seed=SEED):
     scene = full_range_sinusoid()
     codes = model.convert(scene, shift_map(*scene.shape), np.random.default_rng(seed))
@@ -245,7 +235,7 @@ def main(argv=None):
     figure, axes = plt.subplots(figsize=(6.4, 3.0))
     level = (9 * np.arange(1, 9)[:, None] - np.arange(9)[None, :]).ravel()
     order = np.argsort(level)
-    drawn = drawn_threshold_errors(models["tt"]).reshape(DRAWS, -1)
+    drawn = models["tt"].drawn_threshold_errors(DRAWS, SEED).reshape(DRAWS, -1)
     axes.fill_between(level[order], drawn.min(axis=0)[order], drawn.max(axis=0)[order], color="grey", alpha=0.3,
                       step="mid", label=f"tt, {DRAWS} mismatch draws,\noffset removed")
     for corner, color, marker in zip(CORNERS, COLORS, "os^v"):

@@ -230,31 +230,32 @@ ckeep out 0 1p
 rkeep out 0 1e12
 .ends keep
 
-* Sampler on-resistance over the column range
-* A copy of the sampler passes 1 mV from a ramp that sweeps 0.45 V to 1.35 V,
-* the column range of every corner.
-xsampler_probe vdd_replica 0 col_probe vdd_logic 0 0 bs_probe br_probe sampler
-vcol_probe col_probe 0 pwl(0 0.4 {tend} 1.4)
-vsense bs_probe bs_forced 0
-eforce bs_forced minus_1mv col_probe 0 1
-vminus_1mv minus_1mv 0 -1m
-cbr_probe br_probe 0 320f
-bron ron_kohm 0 v='1e-6/max(abs(i(vsense)),1e-15)'
-
 * Figures
+* Only the nodes below are saved, so each figure in millivolts is a node of its own.
+bfig_input_a fig_input_a 0 v='1000*v(input_a)'
+bfig_input_b fig_input_b 0 v='1000*v(input_b)'
+bfig_history_a fig_history_a 0 v='1000*(v(x1)-v(x3))'
+bfig_history_b fig_history_b 0 v='1000*(v(x2)-v(x4))'
+bfig_miss_a fig_miss_a 0 v='1000*(v(input_a)-v(x3))'
+bfig_miss_b fig_miss_b 0 v='1000*(v(input_b)-v(x4))'
+bfig_residual_a fig_residual_a 0 v='1000*(v(input_a)-v(x5))'
+bfig_residual_b fig_residual_b 0 v='1000*(v(input_b)-v(x6))'
 .meas tran ivdd_avg avg i(vvdd) from={tm+tper} to={tm+19*tper}
 .meas tran ivrefp_avg avg i(vvrefp) from={tm+tper} to={tm+19*tper}
 .meas tran ivrefn_avg avg i(vvrefn) from={tm+tper} to={tm+19*tper}
-.meas tran sampler_ron_max_kohm max v(ron_kohm) from={0.05*tend} to={0.95*tend}
-.meas tran input_a_mv find par('1000*v(input_a)') at={tm}
-.meas tran input_b_mv find par('1000*v(input_b)') at={tm}
+.meas tran input_a_mv find v(fig_input_a) at={tm}
+.meas tran input_b_mv find v(fig_input_b) at={tm}
 .meas tran placement_slope find v(slope) at={tm}
-.meas tran history_a_mv find par('1000*(v(x1)-v(x3))') at={tm}
-.meas tran history_b_mv find par('1000*(v(x2)-v(x4))') at={tm}
-.meas tran miss_a_mv find par('1000*(v(input_a)-v(x3))') at={tm}
-.meas tran miss_b_mv find par('1000*(v(input_b)-v(x4))') at={tm}
-.meas tran residual_a_mv find par('1000*(v(input_a)-v(x5))') at={tm}
-.meas tran residual_b_mv find par('1000*(v(input_b)-v(x6))') at={tm}
+.meas tran history_a_mv find v(fig_history_a) at={tm}
+.meas tran history_b_mv find v(fig_history_b) at={tm}
+.meas tran miss_a_mv find v(fig_miss_a) at={tm}
+.meas tran miss_b_mv find v(fig_miss_b) at={tm}
+.meas tran residual_a_mv find v(fig_residual_a) at={tm}
+.meas tran residual_b_mv find v(fig_residual_b) at={tm}
+.save i(vvdd) i(vvrefp) i(vvrefn) v(slope) v(fig_input_a) v(fig_input_b) v(fig_history_a) v(fig_history_b)
++ v(fig_miss_a) v(fig_miss_b) v(fig_residual_a) v(fig_residual_b)
+.save v(col) v(shs_a) v(shr_a) v(valid_a) v(code2_a) v(code1_a) v(code0_a)
++ v(shift3_a) v(shift2_a) v(shift1_a) v(shift0_a) v(cp1_a) v(cp0_a) v(rstn_a)
 .control
 run
 linearize v(col) v(shs_a) v(shr_a) v(valid_a) v(code2_a) v(code1_a) v(code0_a)

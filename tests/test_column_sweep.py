@@ -98,6 +98,24 @@ def test_page_summarises_the_table(tmp_path):
     assert "| 0.5 | 62.5 | tt | nominal | 18 | 0 | 0.031 | 0.469 |" in text
 
 
+def test_tail_page_has_its_own_title_and_the_same_table(tmp_path):
+    out = tmp_path / "column_tail.md"
+    code = column_sweep.main(["report", "--table", str(CASES / "table.csv"), "--command", "make column-tail",
+                              "--source", "commit 0123abc", "--kind", "tail", "--out", str(out)])
+    text = out.read_text()
+    assert code == 1
+    assert text.startswith("# Column runs with mismatch at the extreme corners\n")
+    assert "`make column-tail`" in text
+    assert "| runs with all 18 codes correct | 2 |" in text
+    assert "| 0.5 | 62.5 | ss_cold | 1 | missing | | | |" in text
+
+
+def test_unknown_page_kind_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        column_sweep.main(["report", "--table", str(CASES / "table.csv"), "--command", "make column-tail",
+                           "--source", "commit 0123abc", "--kind", "other", "--out", str(tmp_path / "x.md")])
+
+
 def test_worst_placement_is_found_in_either_order(tmp_path):
     lines = (CASES / "table.csv").read_text().split("\n")
     rows = [line for line in lines[1:] if line]

@@ -7,9 +7,14 @@ PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
+# Magic exits 0 after a Tcl error in batch mode, so its log is searched for the
+# parser's error and for draw_block's own message, and the old layout is removed
+# first so that a failed rebuild never leaves it in place.
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
-	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || true
+	@rm -f $@
+	@$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 && ! grep -qE '^(Error parsing|layout $*:)' build/layout/$*.log \
+	  || { tail -n 20 build/layout/$*.log; rm -f $@; echo "layout: Magic failed on $*, see build/layout/$*.log" >&2; exit 1; }
 	@test -f $@ || { tail -n 20 build/layout/$*.log; echo "layout: $* was not written" >&2; exit 1; }
 
 # small PNGs for the README, redrawn by hand after a layout change

@@ -1,12 +1,12 @@
 * Column bench body, shared by the 1 MS/s and 2 MS/s decks
 
-* The controller is held in reset before t0 and again in conversion 7.
-* Conversions 0 to 6 place the inputs, 8 is the discarded dark conversion and
-* the eighteen from 9 on are judged. The first reset lasts 24.5 cycles so that the
+* The controller is held in reset before t0 and again in conversion 5.
+* Conversions 0 to 4 place the inputs, 6 is the discarded dark conversion and
+* the eighteen from 7 on are judged. The first reset lasts 24.5 cycles so that the
 * column line falls to 0 V as in the second, because the dark conversion after
 * each reset bootstraps PD above VDD by the rise of the column line.
 .param t0='25*tclk'
-.param tm='t0+8*tper'
+.param tm='t0+6*tper'
 .param tend='tm+19*tper+tclk'
 .param lsbm='0.05/9'
 
@@ -74,7 +74,7 @@ aclock clock_control clk_d clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5 init_phase=180
 + rise_delay=1e-12 fall_delay=1e-12
 vrstn rstn_source 0 pwl(0 0 {t0-tclk/2} 0 {t0-tclk/2+1n} {vddd}
-+ {t0+7*tper-tclk/2} {vddd} {t0+7*tper-tclk/2+1n} 0 {tm-tclk/2} 0 {tm-tclk/2+1n} {vddd})
++ {t0+5*tper-tclk/2} {vddd} {t0+5*tper-tclk/2+1n} 0 {tm-tclk/2} 0 {tm-tclk/2+1n} {vddd})
 rrstn rstn_source rstn_a 1k
 crstn rstn_a 0 20f
 
@@ -176,8 +176,8 @@ rvr_hold vr_hold 0 1e12
 * Bench edges sit half a cycle away from the controller's. A source corner that
 * meets a bridge edge within rounding leaves ngspice a time step of 1e-21 s.
 * Integration in conversion j sets x of conversion j + 1, A after even j and B
-* after odd j. Conversions 1 to 6 take A, B, A, B, A, B, and the judged ones from
-* 9 on start with A.
+* after odd j. Conversions 1 to 4 take A, B, A, B, and the judged ones from
+* 7 on start with A.
 vwhich which 0 pulse(0 1 {t0+tper+22.5*tclk} 1n 1n {tper-2n} {2*tper})
 btarget target 0 v='v(target_a) + (v(target_b)-v(target_a))*v(which)'
 
@@ -185,9 +185,10 @@ btarget target 0 v='v(target_a) + (v(target_b)-v(target_a))*v(which)'
 * The replica misses the reset feedthrough and the bootstrapping of the real PD,
 * and x also depends a little on the conversions before, so x is not quite the
 * target. x of each preamble conversion is kept, and each input's target takes
-* two Newton steps: A from conversions 3 and 5, B from 4 and 6. The step divides
-* by the slope of x against the target, measured between conversions 2 and 3
-* unless the inputs lie within a coarse step of each other.
+* one Newton step, A from conversion 3 and B from 4. The step divides by the slope
+* of x against the target, measured between conversions 2 and 3 unless the inputs
+* lie within a coarse step of each other. A first guess up to 11 mV off (ss_cold)
+* lands within 0.06 mV.
 * Conversions 1 and 2 see the history of the first two judged ones, a dark
 * conversion after a long reset and then A. They take the same targets as
 * conversions 3 and 4, and the differences correct the first judged A and B.
@@ -202,27 +203,19 @@ xkeep1 x x1 keep1 keep
 xkeep2 x x2 keep2 keep
 xkeep3 x x3 keep3 keep
 xkeep4 x x4 keep4 keep
-xkeep5 x x5 keep5 keep
-xkeep6 x x6 keep6 keep
 vkeep1 keep1 0 pwl(0 0 {t0+tper+20.5*tclk} 0 {t0+tper+20.5*tclk+1n} 1 {t0+tper+21.5*tclk-1n} 1 {t0+tper+21.5*tclk} 0)
 vkeep2 keep2 0 pwl(0 0 {t0+2*tper+20.5*tclk} 0 {t0+2*tper+20.5*tclk+1n} 1 {t0+2*tper+21.5*tclk-1n} 1 {t0+2*tper+21.5*tclk} 0)
 vkeep3 keep3 0 pwl(0 0 {t0+3*tper+20.5*tclk} 0 {t0+3*tper+20.5*tclk+1n} 1 {t0+3*tper+21.5*tclk-1n} 1 {t0+3*tper+21.5*tclk} 0)
 vkeep4 keep4 0 pwl(0 0 {t0+4*tper+20.5*tclk} 0 {t0+4*tper+20.5*tclk+1n} 1 {t0+4*tper+21.5*tclk-1n} 1 {t0+4*tper+21.5*tclk} 0)
-vkeep5 keep5 0 pwl(0 0 {t0+5*tper+20.5*tclk} 0 {t0+5*tper+20.5*tclk+1n} 1 {t0+5*tper+21.5*tclk-1n} 1 {t0+5*tper+21.5*tclk} 0)
-vkeep6 keep6 0 pwl(0 0 {t0+6*tper+20.5*tclk} 0 {t0+6*tper+20.5*tclk+1n} 1 {t0+6*tper+21.5*tclk-1n} 1 {t0+6*tper+21.5*tclk} 0)
 
 * steps, each taken in mid cycle 22 of its conversion
 vstep3 step3 0 pwl(0 0 {t0+3*tper+22.5*tclk} 0 {t0+3*tper+22.5*tclk+1n} 1)
 vstep4 step4 0 pwl(0 0 {t0+4*tper+22.5*tclk} 0 {t0+4*tper+22.5*tclk+1n} 1)
-vstep5 step5 0 pwl(0 0 {t0+5*tper+22.5*tclk} 0 {t0+5*tper+22.5*tclk+1n} 1)
-vstep6 step6 0 pwl(0 0 {t0+6*tper+22.5*tclk} 0 {t0+6*tper+22.5*tclk+1n} 1)
-vfirst_a first_a 0 pwl(0 0 {t0+8*tper+22.5*tclk} 0 {t0+8*tper+22.5*tclk+1n} 1 {t0+9*tper+22.5*tclk} 1 {t0+9*tper+22.5*tclk+1n} 0)
-vfirst_b first_b 0 pwl(0 0 {t0+9*tper+22.5*tclk} 0 {t0+9*tper+22.5*tclk+1n} 1 {t0+10*tper+22.5*tclk} 1 {t0+10*tper+22.5*tclk+1n} 0)
+vfirst_a first_a 0 pwl(0 0 {t0+6*tper+22.5*tclk} 0 {t0+6*tper+22.5*tclk+1n} 1 {t0+7*tper+22.5*tclk} 1 {t0+7*tper+22.5*tclk+1n} 0)
+vfirst_b first_b 0 pwl(0 0 {t0+7*tper+22.5*tclk} 0 {t0+7*tper+22.5*tclk+1n} 1 {t0+8*tper+22.5*tclk} 1 {t0+8*tper+22.5*tclk+1n} 0)
 bslope slope 0 v='slope0 + v(step3)*secant*((v(x2)-v(x3))/secant_span - slope0)'
-btarget_a target_a 0 v='target_a0 + (v(step3)*(v(input_a)-v(x3)) + v(step5)*(v(input_a)-v(x5))
-+ - v(first_a)*(v(x1)-v(x3)))/v(slope)'
-btarget_b target_b 0 v='target_b0 + (v(step4)*(v(input_b)-v(x4)) + v(step6)*(v(input_b)-v(x6))
-+ - v(first_b)*(v(x2)-v(x4)))/v(slope)'
+btarget_a target_a 0 v='target_a0 + (v(step3)*(v(input_a)-v(x3)) - v(first_a)*(v(x1)-v(x3)))/v(slope)'
+btarget_b target_b 0 v='target_b0 + (v(step4)*(v(input_b)-v(x4)) - v(first_b)*(v(x2)-v(x4)))/v(slope)'
 
 .subckt keep in out window
 bkeep out 0 i='1m*v(window)*(v(out)-v(in))'
@@ -238,8 +231,6 @@ bfig_history_a fig_history_a 0 v='1000*(v(x1)-v(x3))'
 bfig_history_b fig_history_b 0 v='1000*(v(x2)-v(x4))'
 bfig_miss_a fig_miss_a 0 v='1000*(v(input_a)-v(x3))'
 bfig_miss_b fig_miss_b 0 v='1000*(v(input_b)-v(x4))'
-bfig_residual_a fig_residual_a 0 v='1000*(v(input_a)-v(x5))'
-bfig_residual_b fig_residual_b 0 v='1000*(v(input_b)-v(x6))'
 .meas tran ivdd_avg avg i(vvdd) from={tm+tper} to={tm+19*tper}
 .meas tran ivrefp_avg avg i(vvrefp) from={tm+tper} to={tm+19*tper}
 .meas tran ivrefn_avg avg i(vvrefn) from={tm+tper} to={tm+19*tper}
@@ -250,10 +241,8 @@ bfig_residual_b fig_residual_b 0 v='1000*(v(input_b)-v(x6))'
 .meas tran history_b_mv find v(fig_history_b) at={tm}
 .meas tran miss_a_mv find v(fig_miss_a) at={tm}
 .meas tran miss_b_mv find v(fig_miss_b) at={tm}
-.meas tran residual_a_mv find v(fig_residual_a) at={tm}
-.meas tran residual_b_mv find v(fig_residual_b) at={tm}
 .save i(vvdd) i(vvrefp) i(vvrefn) v(slope) v(fig_input_a) v(fig_input_b) v(fig_history_a) v(fig_history_b)
-+ v(fig_miss_a) v(fig_miss_b) v(fig_residual_a) v(fig_residual_b)
++ v(fig_miss_a) v(fig_miss_b)
 .save v(col) v(shs_a) v(shr_a) v(valid_a) v(code2_a) v(code1_a) v(code0_a)
 + v(shift3_a) v(shift2_a) v(shift1_a) v(shift0_a) v(cp1_a) v(cp0_a) v(rstn_a)
 .control

@@ -259,10 +259,12 @@ bron ron_kohm 0 v='1e-6/max(abs(i(vsense)),1e-15)'
 run
 linearize v(col) v(shs_a) v(shr_a) v(valid_a) v(code2_a) v(code1_a) v(code0_a)
 + v(shift3_a) v(shift2_a) v(shift1_a) v(shift0_a) v(cp1_a) v(cp0_a) v(rstn_a)
++ v(compclk_a) v(comp_a) v(xcol.p) v(xcol.n) v(xcol.xcomp.outp) v(xcol.xcomp.outn)
 set wr_singlescale
 set wr_vecnames
 wrdata column_wave.txt v(col) v(shs_a) v(shr_a) v(valid_a) v(code2_a) v(code1_a) v(code0_a)
 + v(shift3_a) v(shift2_a) v(shift1_a) v(shift0_a) v(cp1_a) v(cp0_a) v(rstn_a)
++ v(compclk_a) v(comp_a) v(xcol.p) v(xcol.n) v(xcol.xcomp.outp) v(xcol.xcomp.outn)
 * In batch mode ngspice runs the deck's .tran once more after this block unless it quits here.
 quit
 .endc

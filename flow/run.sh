@@ -28,6 +28,13 @@ setup=$(awk '$1 == "RESULT" && $2 == "setup_slack_ns" {print $3}' "$work/report.
 hold=$(awk '$1 == "RESULT" && $2 == "hold_slack_ns" {print $3}' "$work/report.log")
 [[ -n $setup && -n $hold ]] || fail "no slack in $work/report.log"
 
+# The same routed design timed at 64 MHz
+"${flow[@]}" run RUN_SCRIPT="$root/flow/report.tcl" SDC_FILE="$root/flow/constraint_64mhz.sdc" \
+  RUN_LOG_NAME_STEM=report_64mhz > "$work/report_64mhz.log" 2>&1 || true
+setup_64mhz=$(awk '$1 == "RESULT" && $2 == "setup_slack_ns" {print $3}' "$work/report_64mhz.log")
+hold_64mhz=$(awk '$1 == "RESULT" && $2 == "hold_slack_ns" {print $3}' "$work/report_64mhz.log")
+[[ -n $setup_64mhz && -n $hold_64mhz ]] || fail "no 64 MHz slack in $work/report_64mhz.log"
+
 # Detailed-route violations
 route_json=$work/logs/sky130hd/column_controller/base/5_2_route.json
 violations=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' "$route_json") \
@@ -36,3 +43,5 @@ violations=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["d
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $violations"
+echo "setup_slack_64mhz_ns = $setup_64mhz"
+echo "hold_slack_64mhz_ns = $hold_64mhz"

@@ -14,5 +14,5 @@ Column readout at 2 MS/s: pixel, column, controller and bench photodiode
 .param slope0=1.13 offset0=-0.041
 .include benches/column_core.inc
 
-.tran 0.5n {tend}
+.tran 0.5n {tend} 0 2n
 .end

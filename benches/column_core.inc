@@ -245,6 +245,7 @@ bfig_miss_b fig_miss_b 0 v='1000*(v(input_b)-v(x4))'
 + v(fig_miss_a) v(fig_miss_b)
 .save v(col) v(shs_a) v(shr_a) v(valid_a) v(code2_a) v(code1_a) v(code0_a)
 + v(shift3_a) v(shift2_a) v(shift1_a) v(shift0_a) v(cp1_a) v(cp0_a) v(rstn_a)
+.save v(compclk_a) v(comp_a) v(xcol.p) v(xcol.n) v(xcol.xcomp.outp) v(xcol.xcomp.outn)
 .control
 run
 linearize v(col) v(shs_a) v(shr_a) v(valid_a) v(code2_a) v(code1_a) v(code0_a)

@@ -54,14 +54,15 @@ def wanted_inputs(figures):
     return inputs
 
 
-def read_waves(path):
+def read_waves(path, wanted=WAVES):
+    """{name: array} of the wanted columns of a waveform file that wrdata wrote."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no waveform file {path}")
     lines = path.read_text().split("\n")
     names = [re.sub(r"^v\((.*)\)$", r"\1", word).lower() for word in lines[0].split()]
     names = [re.sub(r"_a$", "", name) for name in names]
-    if missing := [name for name in WAVES if name not in names]:
+    if missing := [name for name in wanted if name not in names]:
         raise CheckError(f"{path}: no column {', '.join(missing)} in its header")
     rows = []
     for number, line in enumerate(lines[1:], 2):
@@ -79,7 +80,7 @@ def read_waves(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise CheckError(f"{path}: a value is not finite")
-    waves = {name: data[:, names.index(name)] for name in WAVES}
+    waves = {name: data[:, names.index(name)] for name in wanted}
     if np.any(np.diff(waves["time"]) < 0):
         raise CheckError(f"{path}: time runs backwards")
     return waves

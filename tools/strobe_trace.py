@@ -4,13 +4,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from column_check import before, edges
+from column_check import CheckError as TraceError, before, edges, read_waves
 
 PREAMP = ("xcol.p", "xcol.n", "xcol.xcomp.outp", "xcol.xcomp.outn")
 WAVES = ("time", "shs", "rstn", "compclk", "comp") + PREAMP
@@ -22,43 +21,6 @@ BITS_PER_CONVERSION = 3
 # the capture edge is placed from COMPCLK, which is high for exactly one cycle.
 LAUNCH_LAG = 1.25e-9
 COMP_BRIDGE_DELAY = 0.1e-9
-
-
-class TraceError(Exception):
-    pass
-
-
-def read_waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TraceError(f"no waveform file {path}")
-    lines = path.read_text().split("\n")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", word).lower() for word in lines[0].split()]
-    names = [re.sub(r"_a$", "", name) for name in names]
-    if missing := [name for name in WAVES if name not in names]:
-        raise TraceError(f"{path}: no column {', '.join(missing)} in its header")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise TraceError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != len(names):
-            raise TraceError(f"{path}:{number}: {len(values)} values for {len(names)} columns")
-        rows.append(values)
-    if len(rows) < 10:
-        raise TraceError(f"{path}: only {len(rows)} rows")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise TraceError(f"{path}: a value is not finite")
-    waves = {name: data[:, names.index(name)] for name in WAVES}
-    if np.any(np.diff(waves["time"]) < 0):
-        raise TraceError(f"{path}: time runs backwards")
-    return waves
 
 
 def strobes(waves, vdd):
@@ -156,7 +118,7 @@ def main(argv=None):
     try:
         if not math.isfinite(args.vdd) or args.vdd <= 0:
             raise TraceError("the supply voltage is unknown: give --vdd or SIGNOFF_VDD")
-        records = strobes(read_waves(Path(args.dir) / "column_wave.txt"), args.vdd)
+        records = strobes(read_waves(Path(args.dir) / "column_wave.txt", WAVES), args.vdd)
         worst = figures(records)
     except TraceError as error:
         print(f"strobe_trace: {error}", file=sys.stderr)

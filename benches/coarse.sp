@@ -11,11 +11,15 @@ Coarse-step gain and DAC settling at x, each SAR trial on the controller's timin
 .include benches/systematic_core.inc
 
 * Controls of a pair
-* The pixel is deselected for the last ten cycles of either conversion, as from
-* cycle 22 in the column. How far the line falls sets the transient on BS when SHS
-* closes, and the slow common mode of P and N still remembers it when BS is released.
+* The dark conversion deselects the pixel from cycle 22, as the column does, so the
+* line falls for ten cycles before each search conversion. How far it falls sets the
+* transient on BS when SHS closes, which the slow common mode of P and N still
+* remembers when BS is released. The search conversion keeps the pixel selected
+* until its last cycle. On a falling line the CDS-shorted plates leak into it, and
+* with P and N far apart that moves the held step by up to 0.16 mV at P - N in ten
+* cycles at ss_hot, which no conversion of the column sees.
 vsel sel_pattern 0 pwl(0 {vddd} {tedge} 0 {22*tclk} 0 {22*tclk+tedge} {vddd} {32*tclk} {vddd}
-+ {32*tclk+tedge} 0 {64*tclk} 0 {64*tclk+tedge} {vddd} {tpair} {vddd}) r=0 td={t0}
++ {32*tclk+tedge} 0 {73*tclk} 0 {73*tclk+tedge} {vddd} {tpair} {vddd}) r=0 td={t0}
 vshs shs_pattern 0 pwl(0 0 {tedge} {vddd} {8*tclk} {vddd} {8*tclk+tedge} 0 {32*tclk} 0
 + {32*tclk+tedge} {vddd} {40*tclk} {vddd} {40*tclk+tedge} 0 {tpair} 0) r=0 td={t0}
 vshr shr_pattern 0 pwl(0 0 {12*tclk} 0 {12*tclk+tedge} {vddd} {20*tclk} {vddd} {20*tclk+tedge} 0
@@ -25,11 +29,16 @@ vaz az_source 0 pwl(0 {vddd} {21*tclk} {vddd} {21*tclk+tedge} 0 {31*tclk} 0 {31*
 vcds cds_pattern 0 pwl(0 0 {22*tclk} 0 {22*tclk+tedge} {vddd} {31*tclk} {vddd} {31*tclk+tedge} 0
 + {54*tclk} 0 {54*tclk+tedge} {vddd} {73*tclk} {vddd} {73*tclk+tedge} 0 {tpair} 0) r=0 td={t0}
 
-* preamp outputs shorted with each DAC update, strobes two cycles after it
+* Preamp outputs shorted with each DAC update, strobes two cycles after it
+* The outputs are shorted once more in cycle 38, so that the held step is read as the
+* strobed one, a cycle after the outputs are released. Far from balance the preamp
+* outputs keep creeping towards the rails after that cycle, and through the input
+* pair's gate-drain capacitance they move P - N by up to 0.6 mV at ss_hot.
 vpeq peq_source 0 pwl(0 0 {22*tclk} 0 {22*tclk+tedge} {vddd} {23*tclk} {vddd} {23*tclk+tedge} 0
 + {54*tclk} 0 {54*tclk+tedge} {vddd} {55*tclk} {vddd} {55*tclk+tedge} 0
 + {57*tclk} 0 {57*tclk+tedge} {vddd} {58*tclk} {vddd} {58*tclk+tedge} 0
-+ {60*tclk} 0 {60*tclk+tedge} {vddd} {61*tclk} {vddd} {61*tclk+tedge} 0 {tpair} 0) r=0 td={t0}
++ {60*tclk} 0 {60*tclk+tedge} {vddd} {61*tclk} {vddd} {61*tclk+tedge} 0
++ {70*tclk} 0 {70*tclk+tedge} {vddd} {71*tclk} {vddd} {71*tclk+tedge} 0 {tpair} 0) r=0 td={t0}
 vcompclk compclk_source 0 pwl(0 0 {56*tclk} 0 {56*tclk+tedge} {vddd} {57*tclk} {vddd} {57*tclk+tedge} 0
 + {59*tclk} 0 {59*tclk+tedge} {vddd} {60*tclk} {vddd} {60*tclk+tedge} 0
 + {62*tclk} 0 {62*tclk+tedge} {vddd} {63*tclk} {vddd} {63*tclk+tedge} 0 {tpair} 0) r=0 td={t0}

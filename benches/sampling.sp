@@ -54,7 +54,8 @@ let tper = 32*tclk
 let t0 = 11*tclk
 let pn = v(xcol.p) - v(xcol.n)
 
-* x from the line at the two releases, P - N just before the first strobe
+* x from the line at the two releases, as the column bench reads it, and P - N just
+* before the first strobe
 compose level_mv values 0 0 50 0 100 0 150 0 200 0 210 0 250 0 300 0 350 0 400
 let count = length(level_mv)
 let x_read = vector(count)

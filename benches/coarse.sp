@@ -16,8 +16,8 @@ Coarse-step gain and DAC settling at x, each SAR trial on the controller's timin
 * transient on BS when SHS closes, which the slow common mode of P and N still
 * remembers when BS is released. The search conversion keeps the pixel selected
 * until its last cycle. On a falling line the CDS-shorted plates leak into it, and
-* with P and N far apart that moves the held step by up to 0.16 mV at P - N in ten
-* cycles at ss_hot, which no conversion of the column sees.
+* with P and N far apart that moves the held step by up to 0.18 mV at P - N over the
+* hold at ss_hot, which no conversion of the column sees.
 vsel sel_pattern 0 pwl(0 {vddd} {tedge} 0 {22*tclk} 0 {22*tclk+tedge} {vddd} {32*tclk} {vddd}
 + {32*tclk+tedge} 0 {73*tclk} 0 {73*tclk+tedge} {vddd} {tpair} {vddd}) r=0 td={t0}
 vshs shs_pattern 0 pwl(0 0 {tedge} {vddd} {8*tclk} {vddd} {8*tclk+tedge} 0 {32*tclk} 0

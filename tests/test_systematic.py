@@ -66,6 +66,14 @@ def test_sampling_empty_log_fails():
         sampling_errors("ngspice-45 done\n")
 
 
+def test_sampling_log_of_the_deck_at_tt():
+    levels, errors = sampling_errors((CASES / "sampling_tt.log").read_text())
+    assert len(levels) == 10
+    assert levels[0] == 0 and errors[0] == 0
+    assert errors[list(levels).index(0.4)] == pytest.approx(-5.04897e-3)
+    assert np.max(np.abs(errors)) == pytest.approx(6.58314e-3)
+
+
 # coarse deck
 @pytest.mark.parametrize("order", [[1, 2, 3, 4, 5, 6, 7], [7, 6, 5, 4, 3, 2, 1]])
 def test_coarse_errors_in_volts_for_each_code(order):
@@ -93,3 +101,11 @@ def test_coarse_garbled_line_fails(line):
     text = coarse_log([1, 2, 4, 5, 6, 7], line + "\n")
     with pytest.raises(ValueError):
         coarse_errors(text)
+
+
+def test_coarse_log_of_the_deck_at_tt():
+    found = coarse_errors((CASES / "coarse_tt.log").read_text())
+    assert found[1] == pytest.approx((-2.00038e-3, 0.0108461e-3))
+    assert found[7] == pytest.approx((-5.91047e-3, 0.0327359e-3))
+    assert max(abs(gain) for gain, _ in found.values()) == pytest.approx(6.89311e-3)
+    assert max(abs(settling) for _, settling in found.values()) == pytest.approx(0.0327359e-3)

@@ -29,16 +29,13 @@ vaz az_source 0 pwl(0 {vddd} {21*tclk} {vddd} {21*tclk+tedge} 0 {31*tclk} 0 {31*
 vcds cds_pattern 0 pwl(0 0 {22*tclk} 0 {22*tclk+tedge} {vddd} {31*tclk} {vddd} {31*tclk+tedge} 0
 + {54*tclk} 0 {54*tclk+tedge} {vddd} {73*tclk} {vddd} {73*tclk+tedge} 0 {tpair} 0) r=0 td={t0}
 
-* Preamp outputs shorted with each DAC update, strobes two cycles after it
-* The outputs are shorted once more in cycle 38, so that the held step is read as the
-* strobed one, a cycle after the outputs are released. Far from balance the preamp
-* outputs keep creeping towards the rails after that cycle, and through the input
-* pair's gate-drain capacitance they move P - N by up to 0.6 mV at ss_hot.
+* Preamp outputs shorted through the search and hold
+* Every step is read far from balance, where released outputs would run to the rails
+* and pull P and N through the input pair's gate-drain capacitance by up to 6 mV at x,
+* which no decision of the column sees. The outputs therefore stay shorted from the
+* first DAC update to the end of the hold, while the strobes still fire.
 vpeq peq_source 0 pwl(0 0 {22*tclk} 0 {22*tclk+tedge} {vddd} {23*tclk} {vddd} {23*tclk+tedge} 0
-+ {54*tclk} 0 {54*tclk+tedge} {vddd} {55*tclk} {vddd} {55*tclk+tedge} 0
-+ {57*tclk} 0 {57*tclk+tedge} {vddd} {58*tclk} {vddd} {58*tclk+tedge} 0
-+ {60*tclk} 0 {60*tclk+tedge} {vddd} {61*tclk} {vddd} {61*tclk+tedge} 0
-+ {70*tclk} 0 {70*tclk+tedge} {vddd} {71*tclk} {vddd} {71*tclk+tedge} 0 {tpair} 0) r=0 td={t0}
++ {54*tclk} 0 {54*tclk+tedge} {vddd} {73*tclk} {vddd} {73*tclk+tedge} 0 {tpair} 0) r=0 td={t0}
 vcompclk compclk_source 0 pwl(0 0 {56*tclk} 0 {56*tclk+tedge} {vddd} {57*tclk} {vddd} {57*tclk+tedge} 0
 + {59*tclk} 0 {59*tclk+tedge} {vddd} {60*tclk} {vddd} {60*tclk+tedge} 0
 + {62*tclk} 0 {62*tclk+tedge} {vddd} {63*tclk} {vddd} {63*tclk+tedge} 0 {tpair} 0) r=0 td={t0}

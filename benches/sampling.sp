@@ -7,8 +7,10 @@ Level-dependent sampling error at x, the column on its own sequence with the DAC
 .include benches/systematic_core.inc
 
 * Column sequence, one conversion every tper
-* The preamp outputs are shorted in cycle 22. Every read comes before the first
-* strobe, so the latch is never clocked.
+* The preamp outputs are shorted from cycle 22 to 24 and P - N is read in cycle 24,
+* before the first strobe, so the latch is never clocked. Released outputs would run
+* to the rails with P - N this far from balance and pull P and N through the input
+* pair's gate-drain capacitance, which no decision of the column sees.
 vsel sel_pattern 0 pwl(0 {vddd} {tedge} 0 {22*tclk} 0 {22*tclk+tedge} {vddd} {tper} {vddd}) r=0 td={t0}
 vshs shs_pattern 0 pwl(0 0 {tedge} {vddd} {8*tclk} {vddd} {8*tclk+tedge} 0 {tper} 0) r=0 td={t0}
 vshr shr_pattern 0 pwl(0 0 {12*tclk} 0 {12*tclk+tedge} {vddd} {20*tclk} {vddd} {20*tclk+tedge} 0
@@ -17,7 +19,7 @@ vaz az_source 0 pwl(0 {vddd} {21*tclk} {vddd} {21*tclk+tedge} 0 {31*tclk} 0 {31*
 + {tper} {vddd}) r=0 td={t0}
 vcds cds_pattern 0 pwl(0 0 {22*tclk} 0 {22*tclk+tedge} {vddd} {31*tclk} {vddd} {31*tclk+tedge} 0
 + {tper} 0) r=0 td={t0}
-vpeq peq_source 0 pwl(0 0 {22*tclk} 0 {22*tclk+tedge} {vddd} {23*tclk} {vddd} {23*tclk+tedge} 0
+vpeq peq_source 0 pwl(0 0 {22*tclk} 0 {22*tclk+tedge} {vddd} {25*tclk} {vddd} {25*tclk+tedge} 0
 + {tper} 0) r=0 td={t0}
 vcompclk compclk_source 0 0
 

@@ -70,8 +70,8 @@ def test_sampling_log_of_the_deck_at_tt():
     levels, errors = sampling_errors((CASES / "sampling_tt.log").read_text())
     assert len(levels) == 10
     assert levels[0] == 0 and errors[0] == 0
-    assert errors[list(levels).index(0.4)] == pytest.approx(-5.04897e-3)
-    assert np.max(np.abs(errors)) == pytest.approx(6.58314e-3)
+    assert errors[list(levels).index(0.4)] == pytest.approx(-0.029192e-3)
+    assert np.max(np.abs(errors)) == pytest.approx(0.397533e-3)
 
 
 # coarse deck
@@ -105,7 +105,7 @@ def test_coarse_garbled_line_fails(line):
 
 def test_coarse_log_of_the_deck_at_tt():
     found = coarse_errors((CASES / "coarse_tt.log").read_text())
-    assert found[1] == pytest.approx((-2.00038e-3, 0.0108461e-3))
-    assert found[7] == pytest.approx((-5.91047e-3, 0.0327359e-3))
-    assert max(abs(gain) for gain, _ in found.values()) == pytest.approx(6.89311e-3)
-    assert max(abs(settling) for _, settling in found.values()) == pytest.approx(0.0327359e-3)
+    assert found[1] == pytest.approx((-0.206695e-3, -0.00212931e-3))
+    assert found[7] == pytest.approx((-0.574592e-3, -0.0107183e-3))
+    assert max(abs(gain) for gain, _ in found.values()) == pytest.approx(0.790285e-3)
+    assert max(abs(settling) for _, settling in found.values()) == pytest.approx(0.095534e-3)

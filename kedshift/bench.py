@@ -11,15 +11,24 @@ from pathlib import Path
 import numpy as np
 
 from kedshift.image import reconstruct, psnr_db
-from kedshift.model import FLOATING, Converter, Unit, array_nets, stamp, worst_difference, write_params
+from kedshift.model import FLOATING, Converter, Systematic, Unit, array_nets, stamp, worst_difference, write_params
 from kedshift.quantizer import shift_map
 from kedshift.scenes import full_range_sinusoid
-from kedshift.spice import ROOT, SimulationError, bench_deck, figures, mims, run, subcircuit
+from kedshift.spice import ROOT, SimulationError, bench_deck, figures, mims, mismatch_header, run, subcircuit
+from kedshift.systematic import coarse_errors, sampling_errors
 
 CELLS = ("pixel", "row_driver", "column_load", "bias", "sampler", "cap_array", "dac_driver", "preamp", "latch")
 FREQUENCY = 1e6
 DRAWS = 100
 SEED = 1
+
+# Column yield: 1000 drawn columns, and the comparator's spread from the first
+# ten of the seeds that the comparator_offset row runs
+YIELD_DRAWS = 1000
+COMPARATOR_SAMPLES = 10
+
+# lower 5 % point of the standard normal, for the upper bound of a sample sigma
+Z_LOWER = -1.6449
 
 # Operating point of the capacitance run: the dac bench's top-plate hold and
 # bottom-plate levels, drivers at rest, AZ low so the X ties are open
@@ -181,6 +190,39 @@ def noise_parts(folder, celsius):
     return figures(result.stdout, names, "noise estimate")
 
 
+def comparator_spread(header, netlist, folder, samples=COMPARATOR_SAMPLES):
+    """Residual offsets at P - N of the comparator bench in mismatch samples 1 to samples, in volts."""
+    offsets = []
+    for seed in range(1, samples + 1):
+        place = folder / f"comparator_sample_{seed}"
+        sample_header = mismatch_header(header, seed, place / "header.spice")
+        text = run(bench_deck("benches/comparator.sp", sample_header, netlist, CELLS), place, "comparator")
+        offsets.append(figures(text, ("offset_signed_mv",), f"comparator sample {seed}")["offset_signed_mv"] / 1e3)
+    return np.array(offsets)
+
+
+def sample_sigma(values):
+    """Sample sigma about the mean, and its upper 90 % confidence bound (chi-square,
+    in the Wilson-Hilferty form, within 0.5 % of the tables at 10 and 20 samples)."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 3 or not np.all(np.isfinite(values)):
+        raise BenchError(f"a sigma needs at least three finite samples, not {values.tolist()}")
+    freedom = values.size - 1
+    spread = 2 / (9 * freedom)
+    lower_point = freedom * (1 - spread + Z_LOWER * math.sqrt(spread)) ** 3
+    sigma = float(np.std(values, ddof=1))
+    return sigma, sigma * math.sqrt(freedom / lower_point)
+
+
+def measured_systematic(sampling_text, coarse_text, transistor):
+    levels, errors = sampling_errors(sampling_text)
+    coarse = coarse_errors(coarse_text)
+    return Systematic(sampling_levels=tuple(levels.tolist()), sampling_errors=tuple(errors.tolist()),
+                      coarse_gain=tuple(coarse[n][0] for n in range(1, 8)),
+                      coarse_settling=tuple(coarse[n][1] for n in range(1, 8)),
+                      shift_levels_lsbm=tuple(np.asarray(transistor, dtype=float).tolist()))
+
+
 def sampling_unit(converter):
     units = [unit for unit in converter.units if (unit.top, unit.bottom) == ("P", "BS")]
     if not units:
@@ -217,10 +259,19 @@ def main():
         text = run(bench_deck("benches/comparator.sp", header, netlist, CELLS), folder / "comparator", "comparator")
         comparator = figures(text, ("offset_signed_mv", "alpha"), "comparator run")
 
+        # comparator spread over mismatch samples
+        offsets = comparator_spread(header, netlist, folder)
+        sigma_pn, sigma_pn_high = sample_sigma(offsets)
+
+        # systematic terms at x
+        sampling_text = run(bench_deck("benches/sampling.sp", header, netlist, CELLS), folder / "sampling", "sampling")
+        coarse_text = run(bench_deck("benches/coarse.sp", header, netlist, CELLS), folder / "coarse", "coarse")
+        systematic = measured_systematic(sampling_text, coarse_text, transistor)
+
         # noise
         run(bench_deck("benches/noise.sp", header, netlist, CELLS), folder / "noise", "run")
         noise = noise_parts(folder / "noise", float(environment["temp"]))
-    except (SimulationError, BenchError) as error:
+    except (SimulationError, BenchError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
@@ -228,7 +279,10 @@ def main():
     sampled = math.hypot(noise["noise_follower_sampler_mv"], noise["noise_az_release_mv"]) / 1e3
     decision = math.hypot(noise["noise_preamp_mv"], noise["noise_latch_mv"]) / 1e3
     converter = replace(converter, offset_pn=comparator["offset_signed_mv"] / 1e3,
-                        sampled_noise=sampled, decision_noise=decision)
+                        sampled_noise=sampled, decision_noise=decision,
+                        offset_sigma_pn=sigma_pn, systematic=systematic)
+    column_yield = converter.column_yield(YIELD_DRAWS, SEED)
+    column_yield_high = replace(converter, offset_sigma_pn=sigma_pn_high).column_yield(YIELD_DRAWS, SEED)
 
     # stretch row: the R4 case, a 0 to 400 mV sinusoid through the model with its noise
     scene = full_range_sinusoid()
@@ -242,6 +296,16 @@ def main():
         "threshold_error_median_lsbm": float(np.median(worst)),
         "shift_agreement_lsbm": worst_difference(model, transistor),
         "psnr_db": psnr,
+        "column_yield_pct": column_yield,
+        "column_yield_sigma_high_pct": column_yield_high,
+        "comparator_sigma_pn_mv": sigma_pn * 1e3,
+        "comparator_sigma_pn_high_mv": sigma_pn_high * 1e3,
+        "comparator_sigma_x_mv": sigma_pn / gain * 1e3,
+        "comparator_worst_sample_x_mv": float(np.max(np.abs(offsets))) / gain * 1e3,
+        "systematic_worst_x_mv": systematic.worst() * 1e3,
+        "sampling_error_x_mv": float(np.max(np.abs(systematic.sampling_errors))) * 1e3,
+        "coarse_gain_error_x_mv": float(np.max(np.abs(systematic.coarse_gain))) * 1e3,
+        "coarse_settling_error_x_mv": float(np.max(np.abs(systematic.coarse_settling))) * 1e3,
         "model_shift_error_lsbm": float(np.max(np.abs(model))),
         "transistor_shift_error_lsbm": float(np.max(np.abs(transistor))),
         "alpha_model": gain,
@@ -263,6 +327,7 @@ def main():
     write_params(folder / "params.json", converter, {
         "transistor_shift_errors_lsbm": transistor.tolist(),
         "model_shift_errors_lsbm": model.tolist(),
+        "comparator_sample_offsets_pn_v": offsets.tolist(),
     })
     print(f"Model at {environment['corner']}, parameters in {folder / 'params.json'}")
     for k, (mine, theirs) in enumerate(zip(model, transistor), start=1):

@@ -2,6 +2,7 @@
 
 import json
 import math
+from functools import lru_cache
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 
 from kedshift.quantizer import LSBM, SHIFTS, ideal_thresholds
 
-FORMAT = "kedshift-column-parameters 1"
+FORMAT = "kedshift-column-parameters 2"
 
 # The kit's MIM matching: sigma(C)/C = 2.8 % um / sqrt(area)
 MIM_MATCHING_UM = 0.028
@@ -20,6 +21,10 @@ VREFN = 0.7
 MSB_BITS = (2, 1, 0)
 SHIFT_UNITS = 8
 FLOATING = ("P", "N", "XP", "XN")
+
+# The column rows place their inputs 0.5 LSBm from a threshold and remove no offset.
+MARGIN = LSBM / 2
+DECIDED = 7
 
 
 class ParameterError(Exception):
@@ -39,6 +44,37 @@ class Unit:
     @property
     def sigma(self):
         return MIM_MATCHING_UM / math.sqrt(self.width_um * self.length_um)
+
+
+@dataclass(frozen=True)
+class Systematic:
+    """Threshold errors at x that the transistor benches measure and the charge model leaves out.
+
+    sampling_levels and sampling_errors give e_s(x), the level-dependent sampling error.
+    coarse_gain and coarse_settling give e_g(n) and e_t(n) for trial codes n = 1 to 7,
+    and shift_levels_lsbm the shift level errors k = 1 to 8 against k/9 of the coarse step.
+    Volts at x, except the shift levels.
+    """
+    sampling_levels: tuple = (0.0, 0.4)
+    sampling_errors: tuple = (0.0, 0.0)
+    coarse_gain: tuple = (0.0,) * DECIDED
+    coarse_settling: tuple = (0.0,) * DECIDED
+    shift_levels_lsbm: tuple = (0.0,) * 8
+
+    def table(self):
+        """Error of each decided threshold t(n, k), n = 1 to 7 (rows) and k = 0 to 8 (columns).
+
+        A trial keeps its bit when x + e_s(x) > t_ideal + e_g + e_t - s_k LSBm,
+        so the threshold moves by e_g(n) + e_t(n) - s_k LSBm - e_s(t).
+        """
+        ideal = ideal_thresholds()[:DECIDED]
+        sampling = np.interp(ideal, self.sampling_levels, self.sampling_errors)
+        coarse = (np.array(self.coarse_gain) + np.array(self.coarse_settling))[:, None]
+        shift = LSBM * np.concatenate([[0.0], self.shift_levels_lsbm])[None, :]
+        return coarse - shift - sampling
+
+    def worst(self):
+        return float(np.max(np.abs(self.table())))
 
 
 def array_nets():
@@ -87,6 +123,8 @@ class Converter:
     sampled_noise: float = 0.0
     decision_noise: float = 0.0
     corner: str = "ideal"
+    offset_sigma_pn: float = 0.0
+    systematic: Systematic = Systematic()
 
     # construction
     @classmethod
@@ -103,12 +141,16 @@ class Converter:
         check_params(params, source)
         nets = tuple(params["nets"])
         units = tuple(Unit(**unit) for unit in params["units"])
+        systematic = params["systematic"]
         return cls(nets, np.array(params["parasitic_farad"], dtype=float), units,
                    params["comparator"]["offset_pn_v"], params["noise"]["sampled_v"],
-                   params["noise"]["decision_v"], params["corner"])
+                   params["noise"]["decision_v"], params["corner"],
+                   params["comparator"]["offset_sigma_pn_v"],
+                   Systematic(**{name: tuple(systematic[name]) for name in SYSTEMATIC_LENGTHS}))
 
     def without_nonidealities(self):
-        return replace(self, offset_pn=0.0, sampled_noise=0.0, decision_noise=0.0)
+        return replace(self, offset_pn=0.0, sampled_noise=0.0, decision_noise=0.0,
+                       offset_sigma_pn=0.0, systematic=Systematic())
 
     # capacitance
     def index(self):
@@ -161,23 +203,6 @@ class Converter:
         difference = solved[0] - solved[1]
         return difference[0], dict(zip(driven, difference[1:]))
 
-    def trial_steps(self, code, shift):
-        """Driven-net steps for an MSB trial code (8: the full-scale level) and shift k."""
-        steps = {}
-        span = VREFP - VREFN
-        for bit in MSB_BITS:
-            if code & (1 << bit):
-                steps[f"DP{bit}"] = -span
-                steps[f"DN{bit}"] = span
-        if code == 8:
-            steps.update({f"DP{bit}": -span for bit in MSB_BITS})
-            steps.update({f"DN{bit}": span for bit in MSB_BITS})
-            steps.update({"TERMP": -span, "TERMN": span})
-        for index in range(shift):
-            steps[f"TP{index}"] = span
-            steps[f"TN{index}"] = -span
-        return steps
-
     def thresholds(self, farads=None):
         """t(n, k) at x for n = 1 to 8 (rows) and k = 0 to 8 (columns), in volts.
 
@@ -185,15 +210,13 @@ class Converter:
         t(n, k) = (offset - sum(w v)) / g.
         """
         gain, weights = self.responses(farads)
-        table = np.empty((8, len(SHIFTS)))
-        for n in range(1, 9):
-            for k in SHIFTS:
-                table[n - 1, k] = (self.offset_pn - self.trial_move(weights, n, k)) / gain
-        return table
+        driven = tuple(weights)
+        moves = trial_matrix(driven) @ np.array([weights[net] for net in driven])
+        return (self.offset_pn - moves.reshape(8, len(SHIFTS))) / gain
 
     def trial_move(self, weights, code, shift):
         """sum(w v): the step of P - N that a trial code and shift k make."""
-        return sum(weights[net] * step for net, step in self.trial_steps(code, shift).items())
+        return sum(weights[net] * step for net, step in trial_steps(code, shift).items())
 
     def shift_errors(self, farads=None):
         """Shift level k = 1 to 8 against k/9 of the MSB 0 step, in its own LSBm, as the dac bench."""
@@ -231,6 +254,59 @@ class Converter:
         """Worst |t - t_ideal| of each draw, common offset removed, in LSBm."""
         return np.max(np.abs(self.drawn_threshold_errors(draws, seed)), axis=(1, 2))
 
+    def column_errors(self, draws=1000, seed=1, unit_mismatch=True):
+        """Worst error at x of the 63 decided thresholds of each drawn column, in volts.
+
+        Each draw takes the units' mismatch from the model and a comparator offset
+        from its sigma, and adds the measured systematic errors and the nominal
+        offset. The charge model's own nominal errors are left out, because the
+        transistor benches behind the systematic terms already hold them.
+        """
+        rng = np.random.default_rng(seed)
+        gain, _ = self.responses()
+        nominal = self.thresholds()[:DECIDED]
+        fixed = self.offset_pn / gain + self.systematic.table()
+        worst = np.empty(draws)
+        for draw in range(draws):
+            farads = self.mismatch_draw(rng) if unit_mismatch else None
+            offset = self.offset_sigma_pn / gain * rng.standard_normal()
+            errors = self.thresholds(farads)[:DECIDED] - nominal + fixed + offset
+            worst[draw] = np.max(np.abs(errors))
+        return worst
+
+    def column_yield(self, draws=1000, seed=1, unit_mismatch=True):
+        """Share of drawn columns, in percent, whose decided thresholds all lie within the margin."""
+        return 100.0 * float(np.mean(self.column_errors(draws, seed, unit_mismatch) <= MARGIN))
+
+
+def trial_steps(code, shift):
+    """Driven-net steps for an MSB trial code (8: the full-scale level) and shift k."""
+    steps = {}
+    span = VREFP - VREFN
+    for bit in MSB_BITS:
+        if code & (1 << bit):
+            steps[f"DP{bit}"] = -span
+            steps[f"DN{bit}"] = span
+    if code == 8:
+        steps.update({f"DP{bit}": -span for bit in MSB_BITS})
+        steps.update({f"DN{bit}": span for bit in MSB_BITS})
+        steps.update({"TERMP": -span, "TERMN": span})
+    for index in range(shift):
+        steps[f"TP{index}"] = span
+        steps[f"TN{index}"] = -span
+    return steps
+
+
+@lru_cache(maxsize=8)
+def trial_matrix(driven):
+    """Steps of every driven net (columns) for trial codes 1 to 8 with shifts 0 to 8 (rows)."""
+    matrix = np.zeros((8 * len(SHIFTS), len(driven)))
+    for n in range(1, 9):
+        for k in SHIFTS:
+            for net, step in trial_steps(n, k).items():
+                matrix[(n - 1) * len(SHIFTS) + k, driven.index(net)] = step
+    return matrix
+
 
 def offset_removed(errors):
     errors = np.asarray(errors, dtype=float)
@@ -267,7 +343,7 @@ def check_params(params, source):
 
     if not isinstance(params, dict) or params.get("format") != FORMAT:
         fail(f"not a parameter file of format '{FORMAT}'")
-    for key in ("corner", "nets", "parasitic_farad", "units", "comparator", "noise"):
+    for key in ("corner", "nets", "parasitic_farad", "units", "comparator", "noise", "systematic"):
         if key not in params:
             fail(f"no '{key}'")
     nets = params["nets"]
@@ -293,7 +369,7 @@ def check_params(params, source):
         values = [unit["width_um"], unit["length_um"], unit["farad"]]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in values):
             fail(f"unit {unit['name']} has a size or value that is not a positive number")
-    for group, names in (("comparator", ("offset_pn_v",)), ("noise", ("sampled_v", "decision_v"))):
+    for group, names in (("comparator", ("offset_pn_v", "offset_sigma_pn_v")), ("noise", ("sampled_v", "decision_v"))):
         block = params[group]
         for name in names:
             value = block.get(name) if isinstance(block, dict) else None
@@ -301,6 +377,28 @@ def check_params(params, source):
                 fail(f"'{group}.{name}' is not a number")
     if params["noise"]["sampled_v"] < 0 or params["noise"]["decision_v"] < 0:
         fail("a noise rms is negative")
+    if params["comparator"]["offset_sigma_pn_v"] < 0:
+        fail("'comparator.offset_sigma_pn_v' is negative")
+    check_systematic(params["systematic"], fail)
+
+
+SYSTEMATIC_LENGTHS = {"sampling_levels": None, "sampling_errors": None, "coarse_gain": DECIDED,
+                      "coarse_settling": DECIDED, "shift_levels_lsbm": 8}
+
+
+def check_systematic(block, fail):
+    if not isinstance(block, dict) or set(block) != set(SYSTEMATIC_LENGTHS):
+        fail(f"'systematic' does not hold exactly {', '.join(sorted(SYSTEMATIC_LENGTHS))}")
+    for name, length in SYSTEMATIC_LENGTHS.items():
+        values = block[name]
+        if not isinstance(values, list) or not all(isinstance(value, (int, float)) and math.isfinite(value)
+                                                   for value in values):
+            fail(f"'systematic.{name}' is not a list of numbers")
+        if length is not None and len(values) != length:
+            fail(f"'systematic.{name}' holds {len(values)} values, not {length}")
+    levels = block["sampling_levels"]
+    if len(levels) < 2 or len(levels) != len(block["sampling_errors"]) or np.any(np.diff(levels) <= 0):
+        fail("'systematic.sampling_levels' must rise, with one error for each level")
 
 
 def write_params(path, converter, extra=None):
@@ -310,7 +408,8 @@ def write_params(path, converter, extra=None):
         "nets": list(converter.nets),
         "parasitic_farad": converter.parasitic.tolist(),
         "units": [unit.__dict__ for unit in converter.units],
-        "comparator": {"offset_pn_v": converter.offset_pn},
+        "comparator": {"offset_pn_v": converter.offset_pn, "offset_sigma_pn_v": converter.offset_sigma_pn},
+        "systematic": {name: list(getattr(converter.systematic, name)) for name in SYSTEMATIC_LENGTHS},
         "noise": {"sampled_v": converter.sampled_noise, "decision_v": converter.decision_noise},
     }
     params.update(extra or {})

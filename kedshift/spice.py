@@ -100,6 +100,22 @@ def figures(text, names, source):
     return found
 
 
+def mismatch_header(header, seed, path):
+    """signoff's corner header with the kit's mismatch switched on and the given seed,
+    written to path, as signoff writes it for a mismatch sample."""
+    text = Path(header).read_text()
+    switch = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.IGNORECASE | re.MULTILINE)
+    seeds = re.compile(r"^\.option\s+seed\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
+    if len(switch.findall(text)) != 1 or len(seeds.findall(text)) != 1:
+        raise SimulationError(f"{header}: no single MC_MM_SWITCH=0 and seed line to turn into a mismatch sample")
+    text = switch.sub(".param MC_MM_SWITCH=1", text)
+    text = seeds.sub(f".option seed={int(seed)}", text)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
 def subcircuit(netlist, name):
     """Lines of one .subckt, with continuation lines joined."""
     text = Path(netlist).read_text()

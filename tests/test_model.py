@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kedshift.model import (Converter, ParameterError, Unit, stamp, worst_after_offset,  # noqa: E402
-                            worst_difference, write_params)
+from kedshift.model import (MARGIN, Converter, ParameterError, Systematic, Unit, stamp,  # noqa: E402
+                            worst_after_offset, worst_difference, write_params)
 from kedshift.quantizer import COARSE_STEP, LSBM, ideal_code, ideal_thresholds  # noqa: E402
 
 UNIT = 20e-15
@@ -222,6 +222,74 @@ def test_worst_difference_in_both_orders():
         worst_difference([0.1], [0.1, 0.2])
 
 
+# column yield
+IDEAL_GAIN = 16 / (16 + 8 + 8 / 9)
+
+
+def inside(margin, mean, sigma):
+    """P(|mean + sigma z| <= margin) for a standard normal z."""
+    cdf = lambda value: 0.5 * (1 + math.erf(value / math.sqrt(2)))
+    return cdf((margin - mean) / sigma) - cdf((-margin - mean) / sigma)
+
+
+def binomial_bound(share, draws):
+    return 4 * 100 * math.sqrt(share * (1 - share) / draws)
+
+
+def test_ideal_column_without_offset_always_yields():
+    assert Converter.ideal().column_yield(draws=200, unit_mismatch=False) == 100.0
+
+
+def test_card_mismatch_of_ideal_units_loses_a_few_columns():
+    # sigma near 1 mV at the 350 mV threshold against a 2.78 mV margin
+    share = Converter.ideal().column_yield(draws=1000)
+    assert 95 < share < 100
+    assert share == Converter.ideal().column_yield(draws=1000)
+
+
+@pytest.mark.parametrize("sigma_x, offset_x", [(MARGIN, 0.0), (MARGIN / 2, 0.0), (MARGIN, MARGIN / 2),
+                                               (MARGIN, -MARGIN / 2), (2 * MARGIN, 0.0)])
+def test_comparator_sigma_gives_the_closed_form_yield(sigma_x, offset_x):
+    draws = 1000
+    converter = replace(Converter.ideal(), offset_sigma_pn=sigma_x * IDEAL_GAIN, offset_pn=offset_x * IDEAL_GAIN)
+    expected = inside(MARGIN, offset_x, sigma_x)
+    share = converter.column_yield(draws=draws, seed=3, unit_mismatch=False)
+    assert share == pytest.approx(100 * expected, abs=binomial_bound(expected, draws))
+
+
+def test_fixed_offset_past_the_margin_fails_every_column():
+    converter = replace(Converter.ideal(), offset_pn=1.01 * MARGIN * IDEAL_GAIN)
+    assert converter.column_yield(draws=50, unit_mismatch=False) == 0.0
+    converter = replace(Converter.ideal(), offset_pn=0.99 * MARGIN * IDEAL_GAIN)
+    assert converter.column_yield(draws=50, unit_mismatch=False) == 100.0
+
+
+def test_column_errors_take_the_worst_threshold_of_either_sign():
+    for first, second in ((0.5e-3, -1.5e-3), (-0.5e-3, 1.5e-3)):
+        gain = [first, second] + [0.0] * 5
+        converter = replace(Converter.ideal(), systematic=Systematic(coarse_gain=tuple(gain)))
+        worst = converter.column_errors(draws=3, unit_mismatch=False)
+        assert worst == pytest.approx([1.5e-3] * 3, abs=1e-12)
+
+
+def test_systematic_table_of_each_term():
+    table = Systematic(coarse_gain=(0, 0, 1e-3, 0, 0, 0, 0), coarse_settling=(0, 0, 0, 0, 0, 0, 2e-4)).table()
+    assert table.shape == (7, 9)
+    assert table[2] == pytest.approx([1e-3] * 9)
+    assert table[6] == pytest.approx([2e-4] * 9)
+    assert np.count_nonzero(table) == 18
+
+    # a shift level that moves too far lowers its thresholds
+    shifts = (0, 0, 0, 0, 0.1, 0, 0, 0)
+    table = Systematic(shift_levels_lsbm=shifts).table()
+    assert table[:, 5] == pytest.approx([-0.1 * LSBM] * 7)
+    assert np.count_nonzero(table) == 7
+
+    # an input that samples high lowers every threshold, by its error at that threshold
+    table = Systematic(sampling_levels=(0.0, 0.4), sampling_errors=(0.0, 1e-3)).table()
+    assert table == pytest.approx(-1e-3 * ideal_thresholds()[:7] / 0.4)
+
+
 # parameter files
 def written(tmp_path, **changes):
     path = tmp_path / "params.json"
@@ -237,6 +305,17 @@ def test_parameter_file_round_trip(tmp_path):
     assert np.max(np.abs(converter.thresholds() - ideal_thresholds())) < 1e-12
 
 
+def test_parameter_file_keeps_the_yield_terms(tmp_path):
+    systematic = Systematic(sampling_levels=(0.0, 0.2, 0.4), sampling_errors=(0.0, -1e-4, 3e-4),
+                            coarse_gain=(1e-4,) * 7, coarse_settling=(2e-5,) * 7, shift_levels_lsbm=(0.01,) * 8)
+    converter = replace(Converter.ideal(), offset_sigma_pn=4e-4, systematic=systematic)
+    path = tmp_path / "params.json"
+    write_params(path, converter)
+    back = Converter.from_params(path)
+    assert back.offset_sigma_pn == 4e-4
+    assert back.systematic == systematic
+
+
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(ParameterError, match="no such parameter file"):
         Converter.from_params(tmp_path / "absent.json")
@@ -244,7 +323,7 @@ def test_missing_parameter_file_fails(tmp_path):
 
 def test_garbled_parameter_file_fails(tmp_path):
     path = tmp_path / "params.json"
-    path.write_text('{"format": "kedshift-column-parameters 1", "nets": [')
+    path.write_text('{"format": "kedshift-column-parameters 2", "nets": [')
     with pytest.raises(ParameterError, match="not a JSON parameter file"):
         Converter.from_params(path)
 
@@ -256,6 +335,15 @@ def test_garbled_parameter_file_fails(tmp_path):
     ({"noise": {"sampled_v": -1e-3, "decision_v": 0.0}}, "negative"),
     ({"noise": {"sampled_v": "high", "decision_v": 0.0}}, "noise.sampled_v"),
     ({"comparator": {}}, "comparator.offset_pn_v"),
+    ({"comparator": {"offset_pn_v": 0.0}}, "comparator.offset_sigma_pn_v"),
+    ({"comparator": {"offset_pn_v": 0.0, "offset_sigma_pn_v": -1e-4}}, "negative"),
+    ({"systematic": {}}, "systematic"),
+    ({"systematic": {"sampling_levels": [0.0, 0.4], "sampling_errors": [0.0, 0.0], "coarse_gain": [0.0] * 6,
+                     "coarse_settling": [0.0] * 7, "shift_levels_lsbm": [0.0] * 8}}, "coarse_gain"),
+    ({"systematic": {"sampling_levels": [0.4, 0.0], "sampling_errors": [0.0, 0.0], "coarse_gain": [0.0] * 7,
+                     "coarse_settling": [0.0] * 7, "shift_levels_lsbm": [0.0] * 8}}, "must rise"),
+    ({"systematic": {"sampling_levels": [0.0, 0.4], "sampling_errors": [0.0, "x"], "coarse_gain": [0.0] * 7,
+                     "coarse_settling": [0.0] * 7, "shift_levels_lsbm": [0.0] * 8}}, "sampling_errors"),
     ({"units": []}, "units"),
     ({"nets": ["P", "N"]}, "lacks"),
 ])

@@ -202,3 +202,57 @@ def test_bench_outside_signoff_fails():
                             text=True, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
     assert "signoff runs this bench" in result.stderr
+
+
+# comparator spread
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /somewhere/models.spice
+.option seed=1 
+.temp 27
+"""
+
+
+def test_mismatch_header_switches_mismatch_on_with_its_seed(tmp_path):
+    source = tmp_path / "header.spice"
+    source.write_text(HEADER)
+    written = spice.mismatch_header(source, 7, tmp_path / "sample" / "header.spice").read_text()
+    assert ".param MC_MM_SWITCH=1\n" in written
+    assert ".param MC_PR_SWITCH=0\n" in written
+    assert ".option seed=7\n" in written
+    assert "seed=1" not in written
+    assert written.count("\n") == HEADER.count("\n")
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".param MC_MM_SWITCH=0\n", ""),
+                                  HEADER.replace(".option seed=1 \n", ""),
+                                  HEADER + ".param MC_MM_SWITCH=0\n"])
+def test_header_without_a_single_switch_or_seed_fails(tmp_path, text):
+    source = tmp_path / "header.spice"
+    source.write_text(text)
+    with pytest.raises(spice.SimulationError, match="mismatch sample"):
+        spice.mismatch_header(source, 2, tmp_path / "out.spice")
+
+
+def test_sample_sigma_and_its_upper_bound():
+    # chi-square tables: 5 % points 3.325 for 9 and 10.117 for 19 degrees of freedom
+    values = [1.0, -1.0] * 5
+    sigma, high = bench.sample_sigma(values)
+    assert sigma == pytest.approx(math.sqrt(10 / 9))
+    assert high == pytest.approx(sigma * math.sqrt(9 / 3.325), rel=5e-3)
+    sigma, high = bench.sample_sigma(np.linspace(-2, 2, 20))
+    assert high == pytest.approx(sigma * math.sqrt(19 / 10.117), rel=5e-3)
+
+
+def test_sample_sigma_is_about_the_mean_in_either_order():
+    first = bench.sample_sigma([3.0, 3.2, 2.8, 3.1])
+    second = bench.sample_sigma([3.1, 2.8, 3.2, 3.0])
+    assert first == pytest.approx(second)
+    assert first[0] == pytest.approx(np.std([3.0, 3.2, 2.8, 3.1], ddof=1))
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [1.0, float("nan"), 2.0, 3.0]])
+def test_sample_sigma_of_too_few_or_broken_samples_fails(values):
+    with pytest.raises(bench.BenchError, match="sigma"):
+        bench.sample_sigma(values)

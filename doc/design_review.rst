@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand.
-A second review of the plan added three cases (S1 to S3), and a review of the revised plan (power target, layout, reconstruction) added five more (R1 to R5).
+A second review of the plan added three cases (S1 to S3), a review of the revised plan (power target, layout, reconstruction) added five more (R1 to R5), and a review of the plan beyond the specification added B1 to B5, of which B1, B3 and B4 are covered so far.
 The table keeps each finding with its failing case, its severity, the fix and the run that now covers it.
 The array, the preamp and the latch are drawn, and figures come from ``signoff run signoff/column.toml`` on a clean clone of ab49559, with those three leaves extracted, unless a row names another run.
 
@@ -126,3 +126,18 @@ The array, the preamp and the latch are drawn, and figures come from ``signoff r
      - An own row holds its phase margin to 60° at every corner.
      - Row cm_loop_phase_margin (``preamp_loop`` prints ``cm_phase_margin_deg``, 97° to 99° at the four corners).
 
+   * - B1
+     - The first target for the step beyond the specification, a comparator sigma at x of 0.5 mV, does not close the column rows' 2.78 mV margin, and the budget left out the MSB groups against Cs, whose mismatch at the MIM card's 0.93 % a unit gives a sigma near 1.04 mV at the 350 mV thresholds. That is a gain error, which removing the common offset does not take away.
+     - serious
+     - The error at x is judged as a column yield: the share of 1000 drawn columns whose 63 decided thresholds all lie within 2.78 mV of ideal, from the model with the card's unit mismatch at the drawn size, the comparator's sigma from ten of its mismatch samples and the systematic terms measured apart by the sampling and coarse decks. An own row holds it to 99 % at every corner.
+     - Row column_yield: 90.7 % at tt, 85.6 % at ss_cold, 87.4 % at ss_hot and 71.0 % at ff_hot, listed in ``signoff/pending`` until the unit size and the comparator are chosen again. ``tests/test_model.py``: ``test_ideal_column_without_offset_always_yields``, ``test_comparator_sigma_gives_the_closed_form_yield``, ``test_card_mismatch_of_ideal_units_loses_a_few_columns``, ``test_systematic_table_of_each_term`` and the parameter-file tests; ``tests/test_model_bench.py``: the mismatch header and sample sigma tests. ``make column-tail`` (ten mismatch samples at ff_hot and ss_cold, with the card's unit mismatch): two ff_hot samples return 17 of 18, recorded in ``doc/column_tail.md``.
+   * - B3
+     - The 2 MS/s bench returns 4 for 5 in conversion 14 at tt, which the preamp's output time constant does not explain, and the flow timed the COMP input only at 32 MHz.
+     - serious
+     - Traced, not fixed: the strobe trace shows P − N already of the wrong sign at the last strobe (−0.17 mV, where 1 MS/s gives +1.4 mV), with COMP 5.4 ns ahead of its capture edge. At 64 MHz the offset-storage loop and the common-mode feedback leave both plates about 2.2 mV short of their level when BS is released, and every B conversion carries P − N about 1.6 mV low. The fix belongs to the preamp or the timing plan. The flow also times the controller at 64 MHz with the drawn latch's decision time at ss_cold as the COMP budget.
+     - ``tools/strobe_trace.py`` after both column benches (``tests/test_strobe_trace.py``); the flow prints setup_slack_64mhz_ns (1.61 ns) and hold_slack_64mhz_ns (0.104 ns). The stretch row column_2msps stays missed and listed.
+   * - B4
+     - CI took about 35 minutes on an 8-core machine, set by the 16 column transients on the extracted core, and the steps beyond the specification would add more.
+     - serious
+     - The column bench caps its time step at 4 ns, moves the sampler's on-resistance to a DC deck of its own, places its inputs with one Newton step in a preamble of five conversions and saves only the nodes that its figures use. A run takes about 2.8 minutes at tt instead of 4.4. The tail of the mismatch spread runs outside CI (``make column-tail``).
+     - CI wall time from a clean clone, and the cost of one column run, in the README.

@@ -27,11 +27,16 @@ The capacitor array and the comparator's two leaves (preamp and latch) are drawn
 | 18 conversions at 1 MS/s correct, every corner | 18 of 18 | 18 of 18 | all four corners | met |
 | Own row: 18 conversions correct with fixed-seed mismatch, two samples a corner | 18 of 18 | 18 of 18 | all eight samples | met |
 | Own row: 18 conversions correct, brightest fine cell nine times and then the darkest | 18 of 18 | 18 of 18 | all four corners | met |
+| Own row: sampler on-resistance ≤ 80 kΩ over the column range | | 49.7 kΩ | ss_cold | met |
+| Own row: level-dependent sampling error ≤ 0.8 mV at x | | 0.65 mV | ss_hot | met |
+| Own row: coarse-step gain error ≤ 0.3 mV at x | | 1.16 mV | ss_cold | missed (listed in `signoff/pending`) |
+| Own row: DAC settling error at the strobe ≤ 0.3 mV at x | | 0.16 mV | ss_hot | met |
 | Input-referred noise ≤ 1.5 mV rms (estimate from .noise) | 0.56 mV | 0.54 mV | ss_hot (0.51 mV at tt) | met |
 | Analog power ≤ 30 µW at 1 MS/s, tt | 18.1 µW | 20.4 µW | tt | met |
 | Own stretch row: analog power ≤ 21 µW at tt | 18.1 µW | 20.4 µW | tt | met |
 | 72 thresholds within 0.5 LSBm, worst of 100 draws (model) | 0.428 LSBm | 0.448 LSBm | ff_hot | met |
 | Model shift levels within 0.1 LSBm of the transistors' | 0.009 LSBm | 0.014 LSBm | ss_cold | met |
+| Own row: column yield ≥ 99 % at the column rows' margin, 1000 drawn columns (model) | | 71.0 % | ff_hot (90.7 % at tt) | missed (listed in `signoff/pending`) |
 | Controller bench failures = 0 | | 0 | Icarus | met |
 | Controller outputs unknown after reset = 0 | | 0 | Icarus | met |
 | Setup slack ≥ 0 at slow and fast corners, 5 % derate | | 4.61 ns | sky130hd, ss 100 C 1.60 V | met |
@@ -42,9 +47,9 @@ The capacitor array and the comparator's two leaves (preamp and latch) are drawn
 
 The schematic column of the two shift-level rows is not a design figure. The bridge is sized for the drawn array, whose X nodes carry extracted parasitics that the schematic no longer estimates, so the schematic's shift units weigh slightly too much. The comparator offset on the schematic is worst at ff_hot, where the preamp holds P and N near 1.32 V (see the design notes). On the extracted netlists its signed spread over 20 samples is 0.50 mV to 0.52 mV (one sigma) at tt, ss_cold and ss_hot and 0.74 mV at ff_hot, so the 2 mV row holds its 20 samples with 24 % margin but a 3-sigma offset at ff_hot would not.
 
-In the CI run the column bench placed every judged input within 0.030 LSBm of its fine-cell centre (ss_cold, sample 2), so the smallest distance of any input from a threshold was 0.47 LSBm. The sampler on-resistance over 0.45 V to 1.35 V was at most 20.3 kΩ at tt, 50.8 kΩ at ss_cold, 35.2 kΩ at ss_hot and 13.2 kΩ at ff_hot. The release error P(cycle 8) − N(cycle 20) of the comparator bench was at most 0.006 mV at tt, 0.033 mV at ss_cold, 0.032 mV at ss_hot and 0.005 mV at ff_hot over 20 samples. The column takes 19.2 µW at ss_cold, 19.0 µW at ss_hot and 23.6 µW at ff_hot, but the power row is stated at tt alone. The drawn blocks add about 2.3 µW of switching power at tt.
+In the CI run the column bench placed every judged input within 0.030 LSBm of its fine-cell centre (ss_cold, sample 2), so the smallest distance of any input from a threshold was 0.47 LSBm. The sampler's Vs gate, swept at DC over the column range of 0.45 V to 1.35 V by its own deck, is at most 20.1 kΩ at tt, 49.7 kΩ at ss_cold, 34.8 kΩ at ss_hot and 13.1 kΩ at ff_hot, against its own row of 80 kΩ, which keeps BS settling to 0.05 mV within the sampling window. The release error P(cycle 8) − N(cycle 20) of the comparator bench was at most 0.006 mV at tt, 0.033 mV at ss_cold, 0.032 mV at ss_hot and 0.005 mV at ff_hot over 20 samples. The column takes 19.2 µW at ss_cold, 19.0 µW at ss_hot and 23.6 µW at ff_hot, but the power row is stated at tt alone. The drawn blocks add about 2.3 µW of switching power at tt.
 
-At 2 MS/s the drawn comparator gives 17 of 18 at tt (conversion 14, k = 5, returns 4 for 5), where the schematic gave 18. The preamp's output time constant of 7.6 ns to 9.2 ns is more than half a 64 MHz cycle (15.6 ns), so the stretch row is missed and listed.
+At 2 MS/s the drawn comparator gives 17 of 18 at tt (conversion 14, input B with k = 5, returns 4 for 5), where the schematic gave 18. The strobe trace of the bench (`tools/strobe_trace.py`) shows that neither the latch nor the controller's timing is at fault. At the last strobe of conversion 14, P − N is already −0.17 mV where the 1 MS/s bench sees +1.4 mV, the latch follows its input, and COMP reaches the controller 5.4 ns before the falling edge that captures it. Every B conversion at 64 MHz carries P − N about 1.6 mV low from the moment BS and BR are shorted. Each Vs window starts with BS stepping from the last conversion's shorted level, and at the end of the eight-cycle window (125 ns) the offset-storage loop and the common-mode feedback still hold both plates about 2.2 mV below their final level, against 0.12 mV at 1 MS/s. That error is frozen into Cs at the SHS release. For input A the errors on P and N nearly cancel, and conversion 12 carries the same error in the safe direction. The fix belongs to the preamp (a faster common-mode loop) or the timing (a longer Vs window), so the stretch row stays missed and listed. The flow now also times the controller at 64 MHz, with the COMP input budget taken from the drawn latch's decision time at ss_cold (3.36 ns, rounded up to 3.5 ns): setup slack 1.61 ns and hold slack 0.104 ns.
 
 The controller's setup and hold slack are timed at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners on one SPEF. The stock flow extracts it once with the sky130hd platform's single set of RC rules (`rcx_patterns.rules`, nominal RC), which has no slow or fast RC corner, so the slow corner's wires are not slowed and the fast corner's not sped up. The 4.61 ns of setup slack leaves room for that. The 0.104 ns of hold slack at the fast corner has not been checked against a low-RC extraction.
 
@@ -154,6 +159,8 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 | `make layout-png` | redraws the layout pictures in `doc/` |
 | `make crossings` | runs the short bench of every block at the crossing corners of `sweeps/crossings.toml`, outside CI, and writes `doc/crossings.md` (about 12 minutes on 3 cores) |
 | `make column-sweep` | runs the column bench for six pairs of inputs at tt and ss_cold, outside CI, and writes `doc/column_sweep.md` (about 45 minutes on 3 cores) |
+| `make column-tail` | runs the column bench with ten mismatch samples at ff_hot and at ss_cold, outside CI, and writes `doc/column_tail.md` (about 26 minutes on 3 cores) |
+| `make offset-split` | measures each comparator device's share of the residual offset at tt and ff_hot, outside CI, and writes `doc/offset_split.md` |
 | `make plots LABEL="..."` | redraws the datasheet curves in `doc/` from the logs of the last `make signoff` (or `PLOT_RUN=folder`, and `PLOT_NETLIST=schematic` for a schematic run), labelled with the run that made them |
 | `python3 -m kedshift.image --synthetic NAME` | converts a built-in scene through the ideal quantizer, or through the model with `--params FILE`, reconstructs it and prints its PSNR (options in Model and reconstruction) |
 | `python3 tools/datasheet_table.py --schematic DIR --extracted DIR --schematic-run TEXT --extracted-run TEXT` | prints the datasheet's table from the `values.csv` of a schematic and an extracted run (each folder may be repeated for a run in parts) |
@@ -238,18 +245,29 @@ Input-referred noise at x, estimated from .noise (ngspice has no periodic noise 
 | latch (integration over 1 ns assumed) | 0.10 mV | 0.06 mV |
 | total (specification 1.5 mV) | 0.51 mV | 0.54 mV |
 
-The column rows judge codes at x with inputs 0.5 LSBm (2.78 mV) from a threshold and remove no offset. The error at x, stacked linearly at its worst, from the run on ab49559:
+### Column yield
 
-| part | error at x |
-|---|---|
-| comparator offset after cancellation, worst of 20 samples a corner (1.52 mV at P − N at ff_hot, alpha 0.53) | 2.87 mV |
-| common-mode release error P(cycle 8) − N(cycle 20), worst of 20 samples (0.033 mV at P − N at ss_cold, alpha 0.56) | 0.06 mV |
-| shift level, worst of 20 samples a corner with the MIM card's unit mismatch of 0.93 % (0.177 LSBm, row shift_levels_card_mismatch) | 0.98 mV |
-| level-dependent sampling charge (plan estimate, not yet measured apart) | 0.8 mV |
-| coarse-step gain and DAC settling (plan estimate) | 0.3 mV |
-| linear sum | 5.0 mV |
+The column rows judge codes with inputs 0.5 LSBm (2.78 mV) from a threshold and remove no offset, so a column converts every such input right only while each of its 63 decided thresholds lies within 2.78 mV of ideal at x. A sensor holds hundreds of columns, so the figure that counts is the share of columns that do, the column yield. The model bench draws 1000 columns at each corner. Each draw takes every unit of the array from the kit's MIM card (2.8 %·µm/√area at the drawn 3 × 3 µm, 0.93 % a unit) and a comparator offset from a normal distribution with the sigma of ten mismatch samples of the comparator deck, which the model bench runs itself with the first ten seeds of the comparator_offset row. It then adds the nominal offset and the measured systematic terms, and counts the columns whose 63 thresholds all stay within the margin. The charge model supplies only the units' mismatch here, because the transistor benches behind the systematic terms already hold the array's nominal errors.
 
-The linear sum is above the 2.78 mV margin, and the worst comparator sample at ff_hot is above it on its own, although it still meets its 2 mV row at P − N. On the schematic the same term was 1.51 mV at x. Three things moved it. The drawn array loads P and N with about 70 fF of its own (25 fF to the VREFN guards and dummies, 11 fF from P to N, 10 fF to VSS), so alpha fell from 0.56 to 0.53 at ff_hot. The shorter load diodes that keep the preamp's output time constant under 10 ns lower its gain from 13.8 to 12.4 and raise its output common mode to 1.32 V at ff_hot, where the comparator spreads most. And the extracted latch's samples spread more than the schematic's. The column itself runs with fixed-seed mismatch at every corner (row column_mismatch), where all eight samples gave 18 correct codes, but two samples a corner do not reach the tail of the comparator's spread. The budget is listed in `signoff/pending`. Note that every mismatch sample of the sign-off draws the combined models' MIM mismatch of 0.15 % a unit, a sixth of the card's (also listed there).
+Each term is measured apart, at each corner, on the extracted array, preamp and latch, from `signoff sim signoff/column.toml model sampling coarse` on commit cfc3dbe:
+
+| term (at x) | bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| comparator sigma, ten samples (model's alpha) | model (comparator deck) | 0.83 mV | 0.80 mV | 0.79 mV | 1.37 mV |
+| comparator sigma, upper end of its 90 % interval | model | 1.37 mV | 1.32 mV | 1.30 mV | 2.25 mV |
+| comparator nominal offset | model (comparator deck) | −0.15 mV | −0.05 mV | −0.15 mV | −0.21 mV |
+| level-dependent sampling error, worst of 0 to 400 mV | sampling | 0.40 mV | 0.54 mV | 0.65 mV | 0.37 mV |
+| coarse-step gain, worst of codes 1 to 7 | coarse | 0.79 mV | 1.16 mV | 0.78 mV | 1.09 mV |
+| DAC settling at the strobe, worst of codes 1 to 7 | coarse | 0.10 mV | 0.02 mV | 0.16 mV | 0.09 mV |
+| systematic error of a decided threshold (the three above with the shift levels), worst | model | 0.61 mV | 1.31 mV | 1.28 mV | 1.05 mV |
+| column yield (own row, at least 99 %) | model | 90.7 % | 85.6 % | 87.4 % | 71.0 % |
+| column yield with the sigma at the upper end of its interval | model | 77.5 % | 76.4 % | 76.8 % | 54.7 % |
+
+The units' mismatch sets a sigma near 1.04 mV at the 350 mV thresholds. It is a gain error of the MSB groups against Cs, so removing the common offset does not take it away. With no comparator spread the yield would be 97.5 % at tt and 91.5 % at ff_hot, and with no systematic terms 94.4 % and 81.6 %, so all three terms must shrink together, and the unit size and the comparator are to be chosen again. The ten samples give a lower sigma than the 20 of the comparator_offset row (0.44 mV against 0.52 mV at P − N at tt). With the 20-sample sigma the yield is 87.0 % at tt and 69.7 % at ff_hot. The row is listed in `signoff/pending`.
+
+The sampling deck samples x from 0 to 400 mV through the real pixel and sampler with the DAC at rest, and the coarse deck steps the DAC through each trial code n = 1 to 7 from the code that the search holds before it, with x = 0. Both read P − N with the preamp outputs shorted, because P − N lies up to 200 mV from balance there, and released outputs would run to the rails and pull P and N through the input pair's gate-drain capacitance by several millivolts, which no decision of the column sees. Both refer P − N to x through the local gain between 200 mV and 210 mV, so their sum is the systematic error of the threshold at n·Δ, while each term alone also carries the difference between that gain and the mean gain. The coarse-step gain misses the 0.3 mV that the plan budgeted and is listed. The two decks take about 70 s and 150 s a corner, and the model bench about 8 minutes, most of it in the ten comparator samples.
+
+`make column-tail` runs the column bench with ten mismatch samples at ff_hot and at ss_cold, each with the rest of the MIM card's unit mismatch added beside every group of units. On commit f141dba two of the ten ff_hot samples returned 17 of 18 (`doc/column_tail.md`): in sample 4 an input 2.7 mV above t(2, 2) came back as 1, and in sample 5 an input 2.8 mV below t(5, 4) came back as 5. All ten ss_cold samples and the eight samples of the sign-off gave 18. Each run tests 18 of the 63 thresholds, so this agrees with a yield between 70 % and 90 % but does not measure it.
 
 ## Benches
 
@@ -259,8 +277,9 @@ The linear sum is above the 2.78 mV margin, and the worst comparator sample at f
 | dac_card | `benches/dac_card.sp` | the dac bench with the rest of the MIM card's unit mismatch added beside each group of units, in mismatch samples only |
 | comparator | `benches/comparator.sp` | offset after cancellation, one transient on the column's own sequence with steps on BS and BR, and the frozen release error |
 | preamp_loop | `benches/preamp_loop.sp` | Tian-probe loop gain of the cancellation loop and of the common-mode loop with the array as load, output common mode, tail Vds |
-| column | `benches/column.sp` | pixel, column and co-simulated controller: a discarded dark conversion then 18 at 1 MS/s, codes, input placement, margins, power, sampler on-resistance |
+| column | `benches/column.sp` | pixel, column and co-simulated controller: a discarded dark conversion then 18 at 1 MS/s, codes, input placement, margins, power, and P − N, the preamp outputs and the COMP edge at every strobe (`tools/strobe_trace.py`) |
 | column_2msps | `benches/column_2msps.sp` | the same at 64 MHz |
+| sampler_ron | `benches/sampler_ron.sp` | DC sweep of the Vs gate's on-resistance over the column range |
 | noise | `benches/noise.sp` | .noise of follower and sampler, preamp loop, preamp and latch, combined into an input-referred estimate, with a kT/C check on an RC |
 | array | `benches/array.sp` | the drawn array alone with ideal drivers: level 8 against 8/9 of the coarse step, and c(BS, BR) from an AC current (configuration `signoff/cap_array.toml`) |
 | preamp_gain | `benches/preamp_gain.sp` | the drawn preamp alone, open loop with the schematic latch as load: gain and output time constant (`signoff/preamp.toml`) |
@@ -273,7 +292,7 @@ The column bench places its two inputs A and B at fine-cell centres and alternat
 
 The bench photodiode is a kit junction with a photocurrent that flows from mid cycle 23 to mid cycle 30 and holds PD at a level set through a replica pixel, the target below the column level of a second replica held in reset. The current may also flow back into PD, because the column line falls through the whole window and pulls PD down through the follower. A current that could only discharge PD would stop early and leave small inputs on a floor of a few millivolts.
 
-The replica misses the reset feedthrough and the bootstrapping of the floating PD, and x also depends a little on the conversions before it. A preamble of seven conversions before the controller reset therefore places the inputs. The bench reads x of six of them from COL and takes two Newton steps on the target of each input. The step divides by the slope of x against the target, which the bench measures between A and B unless they lie within a coarse step of each other. The first two preamble conversions follow a long reset and a dark conversion, as the first two judged ones do, so the differences against later conversions at the same targets correct the first judged A and B alone. The deck prints the wanted inputs (input_a_mv, input_b_mv), the measured slope and the preamble's misses.
+The replica misses the reset feedthrough and the bootstrapping of the floating PD, and x also depends a little on the conversions before it. A preamble of five conversions before the controller reset therefore places the inputs. The bench reads x of four of them from COL and takes one Newton step on the target of each input. The step divides by the slope of x against the target, which the bench measures between A and B unless they lie within a coarse step of each other. The first two preamble conversions follow a long reset and a dark conversion, as the first two judged ones do, so the differences against later conversions at the same targets correct the first judged A and B alone. The deck prints the wanted inputs (input_a_mv, input_b_mv), the measured slope and the preamble's misses.
 
 `tools/column_check.py` reads x from COL at the two bottom-plate releases and judges each code against the ideal code of that x, with k taken from the shift order and compared with shift[3:0]. It also compares each x with its wanted centre, A for the first judged conversion and then B and A in turn. An input more than 0.1 LSBm from its centre is marked MISPLACED, is not counted among the correct codes and is counted in misplaced_inputs, and the worst distance is printed as placement_error_lsbm. In the sign-off run the inputs landed within 0.031 LSBm of their centres at every corner and in every mismatch sample, and `doc/column_sweep.md` shows at most 0.030 LSBm for six pairs across the range.
 

@@ -18,6 +18,17 @@ Each entry is a failure met while building the column, with what caused it and w
 
 **Trapezoidal ringing scattered the inputs.** Once the time steps between controller events grew, the same input landed anywhere within ±3 mV of its target (221.7 mV to 227.4 mV for 225 mV at ff_hot), and one code was judged wrong for an input 0.07 LSBm from its threshold. Trapezoidal integration rings on nodes whose time constant is far below the step, such as the bench's 1 ns hold nodes. With gear integration the same run places every input within 0.2 mV of its target and the scatter is below 0.1 mV.
 
+**The column bench still set the length of CI.** With the drawn cells extracted, one run at tt took 4.4 minutes (145,600 Newton iterations over 51,000 time points, 67 % of it in device evaluation), and CI runs it 16 times. Three changes, each checked against the run before it at tt, brought a run to about 2.8 minutes:
+
+| change | iterations at tt | what it cost |
+|---|---|---|
+| none (commit 43429ca) | 145,600 | |
+| time step capped at 4 ns instead of 1 ns, gear integration kept | 113,700 | x of the same input scatters by 0.05 mV instead of 0.03 mV. An 8 ns cap gave 111,300 iterations and was not taken |
+| the sampler copy that measured its on-resistance moved to a DC deck of its own (sampler_ron) | 18 of 241 devices fewer | nothing. The DC sweep gives 49.7 kΩ at ss_cold where the ramp in the transient gave 50.8 kΩ |
+| one Newton step a placed input instead of two, so the preamble holds five conversions instead of seven | 7 % less simulated time | worst placement 0.028 LSBm over the four corners and both input pairs, against 0.031 LSBm before |
+
+Saving only the figures' nodes cut the memory of a run from 550 MB to 200 MB but not its time. Slower hold nodes in the bench (10 ns instead of 1 ns) did not cut the iterations either, so the time steps follow the controller's edges and the latch, not the bench.
+
 ## Input placement
 
 **The placement held only for the bench's own two inputs.** At other fine-cell centres and in mismatch samples the two-point fit put inputs 0.09 to 0.35 LSBm from a threshold, and in one sample at tt an input landed 2.2 mV low and came back as a wrong code. A single correction step leaves the curvature of x against the target, so each input now takes two Newton steps in a longer preamble, and the checker counts an input more than 0.1 LSBm from its centre as misplaced rather than correct.
@@ -55,6 +66,8 @@ Each entry is a failure met while building the column, with what caused it and w
 **Unequal latch output load.** Only one latch output drove the inverter chain, which gave a 10 mV systematic latch offset (0.8 mV at P − N at ss_hot). A matching dummy chain on the other output removed it.
 
 **Time step in the comparator bench.** With a 1 ns maximum step ngspice resolved the regeneration wrongly and showed a false 0.6 mV offset at ss_cold. The deck caps the step at 0.1 ns.
+
+**A longer step cap in the comparator bench.** To cut the cost of its 20 samples a corner, the deck was run with a 0.2 ns cap. At tt and ss_cold the offsets of four samples agreed with the 0.1 ns ones within 0.02 mV and the run took half the time, but at ff_hot they moved by up to 0.13 mV (−1.34 mV against −1.47 mV). The cap stays at 0.1 ns.
 
 **Latch mismatch.** L = 0.15 regenerative devices and a 2.5 µm² input pair gave a latch trip sigma of about 4.5 mV. L = 0.3 devices and a 4 µm² pair give about 2.5 mV. The latch pair is still the largest offset term.
 
@@ -125,3 +138,16 @@ The higher common mode of attempt 2 widened the comparator offset at ff_hot on t
 **The first model missed its full-scale levels by 0.42 LSBm.** The first parameter extraction took every MIM out of the measured capacitance matrix at its lone value and left the rest as parasitics. At tt the 63 code thresholds then lay within 0.07 LSBm of ideal, but the nine full-scale levels were all 0.42 LSBm low, and the worst of 100 draws was 0.68 LSBm against the 0.5 LSBm row. Each drawn unit couples about 0.93 fF from its via2 tab and metal 2 to its own top plate (P to DP2 3.72 fF for four units, P to DP0 0.93 fF, XP to each TP net 0.85 fF to 1.24 fF), so every unit is in effect 4.7 % larger and the ratios hold. The termination unit's share sat in the P-to-VREFP coupling and stayed behind when the model moved the unit for the full-scale level. Its share cannot be told apart from other couplings to the reference net (N to VREFN holds 21.5 fF of guards and dummies), so the model now gives the termination unit the mean of its side's MSB units and moves it with the unit. The worst draw fell to 0.44 LSBm at tt.
 
 **The bridge typed as 3.6 µm shows only in the model's rows of the column.** A bridge of w = 3.6 µm in both the schematic and the drawing makes each shift unit weigh about 13 % more than a ninth of an MSB unit, and the levels reach 1.12 LSBm at k = 8. The model sees it through the extracted netlist and still agrees with the transistors (0.001 LSBm at tt), while its thresholds reach 0.88 LSBm. This is the planted fault bridge_width_typo of the column's configuration, which must fail model_thresholds.
+
+## Systematic terms and yield
+
+**Far from balance the preamp outputs pull P and N.** The first sampling and coarse decks read P − N a cycle after the preamp outputs were released, as the column strobes. With the DAC at rest P − N lies up to 200 mV from balance there, the outputs run to the rails, and the input pair's gate-drain capacitance carries that swing back onto P and N. The local gain from x to P − N rose from 0.50 near balance to 0.53 at 200 mV, and the decks read 5 mV to 7 mV of sampling error and coarse-step gain error, most of which cancelled in their sum. A decision of the column happens near balance, so the decks now keep the outputs shorted through each read. The sampling error fell to 0.37 mV to 0.65 mV and the coarse-step gain error to 0.78 mV to 1.16 mV. Both terms still rest on readings far from balance, where the preamp's input capacitance is not the one at a decision, so their sum is only as good as that superposition. A search for the threshold at each code would avoid it at several times the cost.
+
+**The coarse step misses its budget at the slow corners.** Read against the sampling path's own gain, the settled step of code 7 lies 1.16 mV (ss_cold) and 0.78 mV (ss_hot) from 350 mV, with the sampling error adding 0.5 mV at ss_hot, against the 0.3 mV that the plan gave coarse-step gain and settling together. The cause has not been traced. The row is listed, and the column yield carries the measured figure.
+
+**The previous pixel reaches the next conversion.** A 400 mV pixel moves the next dark conversion by 0.3 mV at P − N (0.57 mV at x), and a search whose DAC returns to rest together with AZ moves the next conversion by 0.27 mV. The common mode of P and N settles slowly during AZ (a time constant near 125 ns at tt), and BS is released 12 cycles before BR, so the drift between the two releases lands on BS alone. The sampling and coarse decks put a dark conversion before every measured one, which removes it by more than a thousand times. The column bench's inputs alternate and are placed with that history, so its codes include it, but no budget line covers it beyond the 0.15 mV given to c(BS, BR).
+
+**At 2 MS/s the top plates were still settling when Vs was sampled.** The 2 MS/s bench returned 4 for 5 in conversion 14 (B, k = 5) at tt and at ss_cold. At its last strobe P − N was −0.17 mV, where the 1 MS/s bench sees +1.4 mV, and the latch followed it with COMP 5.4 ns ahead of the capture edge, so neither the latch nor the controller's timing is at fault. Every B conversion at 64 MHz carries P − N about 1.6 mV low from the moment BS and BR are shorted. Each Vs window starts with BS stepping from the last conversion's shorted level, and at the end of the eight-cycle window (125 ns) the offset-storage loop and the common-mode feedback still held both plates 2.2 mV below their final level, against 0.12 mV at 1 MS/s. That error is frozen into Cs at the SHS release. In A conversions the errors on P and N nearly cancel. The fix belongs to the preamp (a faster common-mode loop) or the timing (a longer Vs window), and neither was made, so the stretch row stays missed.
+
+**Ten comparator samples read a low sigma.** The model bench takes the comparator's sigma from ten mismatch samples to keep its cost near 8 minutes a corner. At tt they give 0.44 mV at P − N against 0.52 mV from the 20 samples of the comparator_offset row, inside the 90 % interval of ten samples (0.73 to 1.65 times the estimate). The bench prints the yield at the upper end of that interval beside the row's figure, and the README gives the yield with the 20-sample sigma as well.
+

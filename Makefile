@@ -14,6 +14,7 @@ all: setup cosim layout
 include mk/logic.mk
 include mk/crossings.mk
 include mk/sweep.mk
+include mk/offset_split.mk
 include mk/layout.mk
 
 setup: build/setup.stamp

@@ -366,6 +366,14 @@ def test_draws_deck_keeps_the_sample_netlist_and_prints_thresholds(tmp_path):
         split.draws_deck(tmp_path / "missing", ["m.x"])
 
 
+def test_draws_deck_of_a_relative_folder_includes_by_absolute_path(tmp_path, monkeypatch):
+    (tmp_path / "sample").mkdir()
+    (tmp_path / "sample" / "run.sp").write_text("* run\n.include cells.spice\n.control\nrun\n.endc\n.end\n")
+    monkeypatch.chdir(tmp_path)
+    deck = split.draws_deck("sample", ["m.x"])
+    assert f".include {tmp_path / 'sample' / 'cells.spice'}" in deck
+
+
 def test_sample_runs_are_found_by_corner(tmp_path):
     for name in ("tt_sample_1", "tt_sample_2", "ff_hot_sample_1", "tt_sample_x"):
         folder = tmp_path / "spec" / "comparator" / name

@@ -779,7 +779,7 @@ def sample_figures(runs):
 
 def draws_deck(folder, instances):
     """A sample's own deck, which draws the same mismatch, printing its thresholds instead of running."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     try:
         deck = (folder / "run.sp").read_text()
     except OSError as error:

@@ -160,7 +160,7 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 | `make crossings` | runs the short bench of every block at the crossing corners of `sweeps/crossings.toml`, outside CI, and writes `doc/crossings.md` (about 12 minutes on 3 cores) |
 | `make column-sweep` | runs the column bench for six pairs of inputs at tt and ss_cold, outside CI, and writes `doc/column_sweep.md` (about 45 minutes on 3 cores) |
 | `make column-tail` | runs the column bench with ten mismatch samples at ff_hot and at ss_cold, outside CI, and writes `doc/column_tail.md` (about 26 minutes on 3 cores) |
-| `make offset-split` | measures each comparator device's share of the residual offset at tt and ff_hot, outside CI, and writes `doc/offset_split.md` |
+| `make offset-split` | measures each comparator device's share of the residual offset at tt and ff_hot beside 20 mismatch samples a corner, outside CI, and writes `build/offset_split/report.md` (about 105 minutes on 2 cores; the summary is in the design notes) |
 | `make plots LABEL="..."` | redraws the datasheet curves in `doc/` from the logs of the last `make signoff` (or `PLOT_RUN=folder`, and `PLOT_NETLIST=schematic` for a schematic run), labelled with the run that made them |
 | `python3 -m kedshift.image --synthetic NAME` | converts a built-in scene through the ideal quantizer, or through the model with `--params FILE`, reconstructs it and prints its PSNR (options in Model and reconstruction) |
 | `python3 tools/datasheet_table.py --schematic DIR --extracted DIR --schematic-run TEXT --extracted-run TEXT` | prints the datasheet's table from the `values.csv` of a schematic and an extracted run (each folder may be repeated for a run in parts) |

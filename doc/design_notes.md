@@ -69,7 +69,7 @@ Saving only the figures' nodes cut the memory of a run from 550 MB to 200 MB but
 
 **A longer step cap in the comparator bench.** To cut the cost of its 20 samples a corner, the deck was run with a 0.2 ns cap. At tt and ss_cold the offsets of four samples agreed with the 0.1 ns ones within 0.02 mV and the run took half the time, but at ff_hot they moved by up to 0.13 mV (−1.34 mV against −1.47 mV). The cap stays at 0.1 ns.
 
-**Latch mismatch.** L = 0.15 regenerative devices and a 2.5 µm² input pair gave a latch trip sigma of about 4.5 mV. L = 0.3 devices and a 4 µm² pair give about 2.5 mV. The latch pair is still the largest offset term.
+**Latch mismatch.** L = 0.15 regenerative devices and a 2.5 µm² input pair gave a latch trip sigma of about 4.5 mV. L = 0.3 devices and a 4 µm² pair give about 2.5 mV. We took the latch pair for the largest offset term, but the offset split below shows the preamp pair larger at tt and the latch's regenerative pfets larger at ff_hot.
 
 **Smaller feedback devices.** Shrinking the common-mode feedback inputs to lighten P and N raised the worst release error at ss_hot to 0.47 mV, so they stay at W = 12 L = 0.5.
 
@@ -112,7 +112,7 @@ Attempt 2 is the design. The column load keeps its 2.2 µA, because the cut abov
 
 The higher common mode of attempt 2 widened the comparator offset at ff_hot on the schematic (sigma 0.82 mV against 0.42 mV, worst 1.91 mV of 20 samples). A diode of L = 2.4 gave 1.25 V and sigma 0.51 mV, but 10.7 ns before attempt 3. On the extracted cells, with the first latch drawing, both lengths gave a worst offset of 1.2 mV over the same 20 samples at ff_hot, so the design keeps L = 2.0.
 
-**A control track crossed one input.** In the first preamp drawing the AZ and PEQ control tracks crossed the INP trunk but not INN. The AZ_BUF edge at the end of cancellation then put 2.2 mV of systematic offset into the comparator. The control tracks now cross both trunks alike. An imbalance of 0.7 fF between OUTP and OUTN gave 0.25 mV, and the outputs are now within 0.12 fF.
+**A control track crossed one input.** In the first preamp drawing the AZ and PEQ control tracks crossed the INP trunk but not INN. The AZ_BUF edge at the end of cancellation then put 2.2 mV of systematic offset into the comparator. The control tracks now cross both trunks alike. An imbalance of 0.7 fF between OUTP and OUTN gave 0.25 mV, and the outputs are now within 0.12 fF. On the present cells the offset split measures 0.73 mV/fF of imbalance at tt and 1.08 mV/fF at ff_hot.
 
 **The first latch was three times slower at ss_cold.** With 15 fF on OP and ON and 4 fF of OP-to-ON coupling, the decision for ±1 mV took 4.3 ns at ss_cold against 1.5 ns on the schematic. OP and ON now run on their own tracks between shields, which brought the coupling to 1.3 fF and the decision to 3.4 ns. A difference of 0.01 fF between the DIP-to-OP and DIN-to-ON couplings moves the ±1 mV decision times apart by about 0.2 ns at ss_cold, so both pairs are routed with mirrored spans.
 
@@ -150,4 +150,28 @@ The higher common mode of attempt 2 widened the comparator offset at ff_hot on t
 **At 2 MS/s the top plates were still settling when Vs was sampled.** The 2 MS/s bench returned 4 for 5 in conversion 14 (B, k = 5) at tt and at ss_cold. At its last strobe P − N was −0.17 mV, where the 1 MS/s bench sees +1.4 mV, and the latch followed it with COMP 5.4 ns ahead of the capture edge, so neither the latch nor the controller's timing is at fault. Every B conversion at 64 MHz carries P − N about 1.6 mV low from the moment BS and BR are shorted. Each Vs window starts with BS stepping from the last conversion's shorted level, and at the end of the eight-cycle window (125 ns) the offset-storage loop and the common-mode feedback still held both plates 2.2 mV below their final level, against 0.12 mV at 1 MS/s. That error is frozen into Cs at the SHS release. In A conversions the errors on P and N nearly cancel. The fix belongs to the preamp (a faster common-mode loop) or the timing (a longer Vs window), and neither was made, so the stretch row stays missed.
 
 **Ten comparator samples read a low sigma.** The model bench takes the comparator's sigma from ten mismatch samples to keep its cost near 8 minutes a corner. At tt they give 0.44 mV at P − N against 0.52 mV from the 20 samples of the comparator_offset row, inside the 90 % interval of ten samples (0.73 to 1.65 times the estimate). The bench prints the yield at the upper end of that interval beside the row's figure, and the README gives the yield with the 20-sample sigma as well.
+
+## Offset split of the comparator
+
+`make offset-split` measures how much each device of the extracted preamp and latch moves the comparator bench's residual offset at P − N, at tt and ff_hot. Each device gets a source in series with the gates of all its fingers (±2 mV, for the offset per millivolt). Its kit threshold is then moved by ± its own sigma, which gives its contribution. We use the kit threshold for the contribution because a pfet's threshold draw acts on its current like only 0.84 to 0.89 of an equal gate shift. The kit's sigma is A/√(W·L) with A = 3.36, 5.46, 5.86 and 10.9 mV·µm for nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, and a fixed-seed Monte Carlo of each finger size alone agrees within 6.5 %. Summed in squares, the contributions give 0.546 mV at tt and 0.721 mV at ff_hot, against 0.518 mV and 0.737 mV over the sign-off's 20 samples. Predicted from each sample's own draws, the split follows the simulated offsets with a correlation of 0.997, so nothing else in the comparator takes a measurable part. The figures are from `make offset-split` on a clean clone of commit 6cd4789, extracted cells.
+
+| devices (both halves) | tt | ff_hot |
+|---|---|---|
+| preamp input pair, lvt 6/0.5 | 0.338 mV, 38 % | 0.329 mV, 21 % |
+| latch input pair, 8/0.5 | 0.277 mV, 26 % | 0.317 mV, 19 % |
+| latch regenerative pfets, 2/0.3 | 0.169 mV, 10 % | 0.434 mV, 36 % |
+| latch hold nfets, 2/0.3 | 0.169 mV, 10 % | 0.288 mV, 16 % |
+| preamp load diodes, lvt 0.42/2 | 0.205 mV, 14 % | 0.176 mV, 6 % |
+| load sources and offset ties | 0.089 mV, 3 % | 0.081 mV, 1 % |
+| the other 41 devices | below 0.01 mV | 0.037 mV |
+
+| line, not part of sigma | tt | ff_hot |
+|---|---|---|
+| output wiring: OUTP carries 0.04 fF more than OUTN | 0.73 mV/fF, −0.030 mV | 1.08 mV/fF, −0.045 mV |
+| offset ties' coupling of AZ, AZ_B and AZ_BUF into INP against INN | −0.025 mV | −0.030 mV |
+| nominal offset, no mismatch | −0.077 mV | −0.108 mV |
+
+A redesign that halves sigma has to change the ten devices in the first five rows. Nothing is gained from the tails, the common-mode feedback, the equalizer, the ties or the buffers. Halving the three latch pairs alone leaves 0.44 mV at tt and 0.49 mV at ff_hot. Halving the preamp pair as well still leaves 0.33 mV and 0.40 mV, because the load diodes then hold about a third of what is left. Their sigma of 11.9 mV comes from their 0.84 µm² of gate.
+
+More gain in front of the latch divides all three latch pairs at once, and the preamp pair's residual falls with 1/(1 + A). The diodes must grow at the same W/L or the load must change, and either has to be held against the 10 ns output time constant. At ff_hot the latch's regenerative pfets are the largest single term (0.037 mV at P − N per mV there against 0.017 at tt), so the regenerative and hold devices need more area whatever the gain in front. The kit draws only thresholds, so the ties' width, length and overlap mismatch is in none of these figures.
 

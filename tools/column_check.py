@@ -164,14 +164,24 @@ def power_uw(currents, vdd):
     return 1e6 * vdd * sum(abs(currents[name]) for name in SUPPLIES)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def run_arguments(argv, description):
+    """The run's folder and supply of a post script, from its options or signoff's environment."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run's folder")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    args = parser.parse_args(argv)
+    return parser.parse_args(argv)
+
+
+def supply(vdd):
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise CheckError("the supply voltage is unknown: give --vdd or SIGNOFF_VDD")
+    return vdd
+
+
+def main(argv=None):
+    args = run_arguments(argv, __doc__)
     try:
-        if not math.isfinite(args.vdd) or args.vdd <= 0:
-            raise CheckError("the supply voltage is unknown: give --vdd or SIGNOFF_VDD")
+        supply(args.vdd)
         folder = Path(args.dir)
         records = conversions(read_waves(folder / "column_wave.txt"))
         figures = read_figures(folder / "run.log", SUPPLIES + INPUTS)

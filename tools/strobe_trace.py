@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 """Comparator inputs and COMP timing at every strobe of the column bench."""
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from column_check import CheckError as TraceError, before, edges, read_waves
+from column_check import CheckError as TraceError, before, edges, read_waves, run_arguments, supply
 
 PREAMP = ("xcol.p", "xcol.n", "xcol.xcomp.outp", "xcol.xcomp.outn")
 WAVES = ("time", "shs", "rstn", "compclk", "comp") + PREAMP
@@ -111,14 +109,9 @@ def line(record):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run's folder")
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    args = parser.parse_args(argv)
+    args = run_arguments(argv, __doc__)
     try:
-        if not math.isfinite(args.vdd) or args.vdd <= 0:
-            raise TraceError("the supply voltage is unknown: give --vdd or SIGNOFF_VDD")
-        records = strobes(read_waves(Path(args.dir) / "column_wave.txt", WAVES), args.vdd)
+        records = strobes(read_waves(Path(args.dir) / "column_wave.txt", WAVES), supply(args.vdd))
         worst = figures(records)
     except TraceError as error:
         print(f"strobe_trace: {error}", file=sys.stderr)

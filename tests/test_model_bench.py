@@ -256,3 +256,23 @@ def test_sample_sigma_is_about_the_mean_in_either_order():
 def test_sample_sigma_of_too_few_or_broken_samples_fails(values):
     with pytest.raises(bench.BenchError, match="sigma"):
         bench.sample_sigma(values)
+
+
+def test_measured_systematic_from_the_recorded_logs_at_tt():
+    cases = ROOT / "tests/cases/systematic"
+    shifts = [0.01 * k for k in range(1, 9)]
+    systematic = bench.measured_systematic((cases / "sampling_tt.log").read_text(),
+                                           (cases / "coarse_tt.log").read_text(), shifts)
+    assert systematic.coarse_gain[0] == pytest.approx(-0.206695e-3)
+    assert systematic.coarse_settling[6] == pytest.approx(-0.0107183e-3)
+    assert systematic.sampling_levels[-1] == pytest.approx(0.4)
+    assert systematic.sampling_errors[-1] == pytest.approx(-0.029192e-3)
+    assert systematic.shift_levels_lsbm == pytest.approx(tuple(shifts))
+
+
+def test_measured_systematic_without_a_code_fails():
+    cases = ROOT / "tests/cases/systematic"
+    coarse = "\n".join(line for line in (cases / "coarse_tt.log").read_text().split("\n")
+                       if not line.startswith("coarse n 4 "))
+    with pytest.raises(ValueError, match="missing: 4"):
+        bench.measured_systematic((cases / "sampling_tt.log").read_text(), coarse, [0.0] * 8)

@@ -24,7 +24,7 @@ The array, the preamp and the latch are drawn, and figures come from ``signoff r
      - Column line near 0.9 V at ss_cold: an nfet select on the source and a pfet_01v8 sampling gate barely conduct, and a select driven from the 1.6 V logic supply caps COL near 0.77 V.
      - serious
      - pfet select on the follower's drain, lvt transmission gates, every switch gate buffered on VDD (row_driver, sampler, comparator and cap_array buffers).
-     - ``column`` bench prints ``sampler_ron_max_kohm`` over 0.45 V to 1.35 V at every corner; column_corners at ss_cold.
+     - Own row sampler_on_resistance: the ``sampler_ron`` deck sweeps the Vs gate over 0.45 V to 1.35 V at every corner, at most 49.7 kΩ (ss_cold) against 80 kΩ; column_corners at ss_cold.
    * - 3
      - Preamp with pfet_01v8 diode loads sits near 0.5 V at ss_cold and leaves 0 to 50 mV across the tail.
      - serious

@@ -129,7 +129,7 @@ The array, the preamp and the latch are drawn, and figures come from ``signoff r
    * - B1
      - The first target for the step beyond the specification, a comparator sigma at x of 0.5 mV, does not close the column rows' 2.78 mV margin, and the budget left out the MSB groups against Cs, whose mismatch at the MIM card's 0.93 % a unit gives a sigma near 1.04 mV at the 350 mV thresholds. That is a gain error, which removing the common offset does not take away.
      - serious
-     - The error at x is judged as a column yield: the share of 1000 drawn columns whose 63 decided thresholds all lie within 2.78 mV of ideal, from the model with the card's unit mismatch at the drawn size, the comparator's sigma from ten of its mismatch samples and the systematic terms measured apart by the sampling and coarse decks. An own row holds it to 99 % at every corner.
+     - The error at x is judged as a column yield: the share of 1000 drawn columns whose 63 decided thresholds all lie within 2.78 mV of ideal, from the model's yield bench with the card's unit mismatch at the drawn size, the comparator's sigma from ten of its mismatch samples and the systematic terms measured apart by the sampling and coarse decks. An own row holds it to 99 % at every corner.
      - Row column_yield: 90.7 % at tt, 85.6 % at ss_cold, 87.4 % at ss_hot and 71.0 % at ff_hot, listed in ``signoff/pending`` until the unit size and the comparator are chosen again. ``tests/test_model.py``: ``test_ideal_column_without_offset_always_yields``, ``test_comparator_sigma_gives_the_closed_form_yield``, ``test_card_mismatch_of_ideal_units_loses_a_few_columns``, ``test_systematic_table_of_each_term`` and the parameter-file tests; ``tests/test_model_bench.py``: the mismatch header and sample sigma tests. ``make column-tail`` (ten mismatch samples at ff_hot and ss_cold, with the card's unit mismatch): two ff_hot samples return 17 of 18, recorded in ``doc/column_tail.md``.
    * - B3
      - The 2 MS/s bench returns 4 for 5 in conversion 14 at tt, which the preamp's output time constant does not explain, and the flow timed the COMP input only at 32 MHz.

@@ -1,5 +1,6 @@
 """Model bench: block simulations at one corner, the model built from them, and its figures."""
 
+import argparse
 import math
 import os
 import re
@@ -235,54 +236,50 @@ def coupling(converter, first, second):
     return -converter.parasitic[index[first], index[second]]
 
 
-def main():
-    try:
-        environment = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "corner", "temp")}
-    except KeyError as missing:
-        print(f"model bench: {missing.args[0]} is not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    folder = Path(environment["dir"])
+def measure(environment, folder, column_yield):
+    """The model at the corner from its block simulations, with the yield's terms when asked:
+    (converter, transistor shift levels, comparator figures, sample offsets or None)."""
     header, netlist = environment["header"], environment["netlist"]
-    try:
-        # capacitances
-        array = array_units(netlist)
-        sizes = sorted({(width, length) for *_, width, length in array})
-        text = run(capacitance_deck(header, netlist, sizes), folder / "capacitance", "capacitance")
-        matrix, lone = read_capacitances(text, sizes)
-        converter = build_converter(array, matrix, lone, environment["corner"])
 
-        # transistor shift levels
-        text = run(bench_deck("benches/dac.sp", header, netlist, CELLS), folder / "dac", "dac")
-        transistor = transistor_levels(text)
+    # capacitances
+    array = array_units(netlist)
+    sizes = sorted({(width, length) for *_, width, length in array})
+    text = run(capacitance_deck(header, netlist, sizes), folder / "capacitance", "capacitance")
+    matrix, lone = read_capacitances(text, sizes)
+    converter = build_converter(array, matrix, lone, environment["corner"])
 
-        # comparator residual offset
-        text = run(bench_deck("benches/comparator.sp", header, netlist, CELLS), folder / "comparator", "comparator")
-        comparator = figures(text, ("offset_signed_mv", "alpha"), "comparator run")
+    # transistor shift levels
+    text = run(bench_deck("benches/dac.sp", header, netlist, CELLS), folder / "dac", "dac")
+    transistor = transistor_levels(text)
 
-        # comparator spread over mismatch samples
-        offsets = comparator_spread(header, netlist, folder)
-        sigma_pn, sigma_pn_high = sample_sigma(offsets)
+    # comparator residual offset
+    text = run(bench_deck("benches/comparator.sp", header, netlist, CELLS), folder / "comparator", "comparator")
+    comparator = figures(text, ("offset_signed_mv", "alpha"), "comparator run")
 
-        # systematic terms at x
-        sampling_text = run(bench_deck("benches/sampling.sp", header, netlist, CELLS), folder / "sampling", "sampling")
-        coarse_text = run(bench_deck("benches/coarse.sp", header, netlist, CELLS), folder / "coarse", "coarse")
-        systematic = measured_systematic(sampling_text, coarse_text, transistor)
-
-        # noise
-        run(bench_deck("benches/noise.sp", header, netlist, CELLS), folder / "noise", "run")
-        noise = noise_parts(folder / "noise", float(environment["temp"]))
-    except (SimulationError, BenchError, ValueError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        return 1
-
-    gain, _ = converter.responses()
+    # noise
+    run(bench_deck("benches/noise.sp", header, netlist, CELLS), folder / "noise", "run")
+    noise = noise_parts(folder / "noise", float(environment["temp"]))
     sampled = math.hypot(noise["noise_follower_sampler_mv"], noise["noise_az_release_mv"]) / 1e3
     decision = math.hypot(noise["noise_preamp_mv"], noise["noise_latch_mv"]) / 1e3
     converter = replace(converter, offset_pn=comparator["offset_signed_mv"] / 1e3,
-                        sampled_noise=sampled, decision_noise=decision,
-                        offset_sigma_pn=sigma_pn, systematic=systematic)
-    column_yield = converter.column_yield(YIELD_DRAWS, SEED)
-    column_yield_high = replace(converter, offset_sigma_pn=sigma_pn_high).column_yield(YIELD_DRAWS, SEED)
+                        sampled_noise=sampled, decision_noise=decision)
+    if not column_yield:
+        return converter, transistor, comparator, None
+
+    # comparator spread over mismatch samples
+    offsets = comparator_spread(header, netlist, folder)
+    sigma_pn, _ = sample_sigma(offsets)
+
+    # systematic terms at x
+    sampling_text = run(bench_deck("benches/sampling.sp", header, netlist, CELLS), folder / "sampling", "sampling")
+    coarse_text = run(bench_deck("benches/coarse.sp", header, netlist, CELLS), folder / "coarse", "coarse")
+    systematic = measured_systematic(sampling_text, coarse_text, transistor)
+    return replace(converter, offset_sigma_pn=sigma_pn, systematic=systematic), transistor, comparator, offsets
+
+
+def model_figures(converter, transistor, comparator):
+    """The model rows and the parameters behind them."""
+    gain, _ = converter.responses()
 
     # stretch row: the R4 case, a 0 to 400 mV sinusoid through the model with its noise
     scene = full_range_sinusoid()
@@ -291,28 +288,18 @@ def main():
 
     model = converter.shift_errors()
     worst = converter.threshold_errors(DRAWS, SEED)
-    figures_out = {
+    return {
         "threshold_error_lsbm": float(worst.max()),
         "threshold_error_median_lsbm": float(np.median(worst)),
         "shift_agreement_lsbm": worst_difference(model, transistor),
         "psnr_db": psnr,
-        "column_yield_pct": column_yield,
-        "column_yield_sigma_high_pct": column_yield_high,
-        "comparator_sigma_pn_mv": sigma_pn * 1e3,
-        "comparator_sigma_pn_high_mv": sigma_pn_high * 1e3,
-        "comparator_sigma_x_mv": sigma_pn / gain * 1e3,
-        "comparator_worst_sample_x_mv": float(np.max(np.abs(offsets))) / gain * 1e3,
-        "systematic_worst_x_mv": systematic.worst() * 1e3,
-        "sampling_error_x_mv": float(np.max(np.abs(systematic.sampling_errors))) * 1e3,
-        "coarse_gain_error_x_mv": float(np.max(np.abs(systematic.coarse_gain))) * 1e3,
-        "coarse_settling_error_x_mv": float(np.max(np.abs(systematic.coarse_settling))) * 1e3,
         "model_shift_error_lsbm": float(np.max(np.abs(model))),
         "transistor_shift_error_lsbm": float(np.max(np.abs(transistor))),
         "alpha_model": gain,
         "alpha_comparator": comparator["alpha"],
         "offset_x_mv": comparator["offset_signed_mv"] / gain,
-        "noise_sampled_mv": sampled * 1e3,
-        "noise_decision_mv": decision * 1e3,
+        "noise_sampled_mv": converter.sampled_noise * 1e3,
+        "noise_decision_mv": converter.decision_noise * 1e3,
         "c_unit_ff": sampling_unit(converter).farad * 1e15,
         "c_x_p_ff": converter.parasitic[converter.index()["XP"], converter.index()["XP"]] * 1e15,
         "c_x_n_ff": converter.parasitic[converter.index()["XN"], converter.index()["XN"]] * 1e15,
@@ -324,14 +311,56 @@ def main():
         "c_fringe_p_ff": coupling(converter, "P", "TERMP") * 1e15,
         "c_fringe_n_ff": coupling(converter, "N", "TERMN") * 1e15,
     }
-    write_params(folder / "params.json", converter, {
-        "transistor_shift_errors_lsbm": transistor.tolist(),
-        "model_shift_errors_lsbm": model.tolist(),
-        "comparator_sample_offsets_pn_v": offsets.tolist(),
-    })
+
+
+def yield_figures(converter, offsets):
+    """The column yield at the sigma of the samples and at the upper end of its interval, with its terms."""
+    gain, _ = converter.responses()
+    sigma_pn, sigma_pn_high = sample_sigma(offsets)
+    systematic = converter.systematic
+    return {
+        "column_yield_pct": converter.column_yield(YIELD_DRAWS, SEED),
+        "column_yield_sigma_high_pct": replace(converter, offset_sigma_pn=sigma_pn_high).column_yield(YIELD_DRAWS, SEED),
+        "comparator_sigma_pn_mv": sigma_pn * 1e3,
+        "comparator_sigma_pn_high_mv": sigma_pn_high * 1e3,
+        "comparator_sigma_x_mv": sigma_pn / gain * 1e3,
+        "comparator_worst_sample_x_mv": float(np.max(np.abs(offsets))) / gain * 1e3,
+        "offset_x_mv": converter.offset_pn / gain * 1e3,
+        "systematic_worst_x_mv": systematic.worst() * 1e3,
+        "sampling_error_x_mv": float(np.max(np.abs(systematic.sampling_errors))) * 1e3,
+        "coarse_gain_error_x_mv": float(np.max(np.abs(systematic.coarse_gain))) * 1e3,
+        "coarse_settling_error_x_mv": float(np.max(np.abs(systematic.coarse_settling))) * 1e3,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--yield", dest="column_yield", action="store_true",
+                        help="the column yield, with the comparator's mismatch samples and the systematic decks")
+    args = parser.parse_args(argv)
+    try:
+        environment = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "corner", "temp")}
+    except KeyError as missing:
+        print(f"model bench: {missing.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+        return 2
+    folder = Path(environment["dir"])
+    try:
+        converter, transistor, comparator, offsets = measure(environment, folder, args.column_yield)
+    except (SimulationError, BenchError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    extra = {"transistor_shift_errors_lsbm": transistor.tolist()}
+    if args.column_yield:
+        figures_out = yield_figures(converter, offsets)
+        extra["comparator_sample_offsets_pn_v"] = offsets.tolist()
+    else:
+        figures_out = model_figures(converter, transistor, comparator)
+        extra["model_shift_errors_lsbm"] = converter.shift_errors().tolist()
+        for k, (mine, theirs) in enumerate(zip(extra["model_shift_errors_lsbm"], transistor), start=1):
+            print(f"level {k}: model {mine:+.4f} LSBm, transistors {theirs:+.4f} LSBm")
+    write_params(folder / "params.json", converter, extra)
     print(f"Model at {environment['corner']}, parameters in {folder / 'params.json'}")
-    for k, (mine, theirs) in enumerate(zip(model, transistor), start=1):
-        print(f"level {k}: model {mine:+.4f} LSBm, transistors {theirs:+.4f} LSBm")
     for name, value in figures_out.items():
         print(f"{name} = {value:.5g}")
     return 0

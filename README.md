@@ -247,25 +247,25 @@ Input-referred noise at x, estimated from .noise (ngspice has no periodic noise 
 
 ### Column yield
 
-The column rows judge codes with inputs 0.5 LSBm (2.78 mV) from a threshold and remove no offset, so a column converts every such input right only while each of its 63 decided thresholds lies within 2.78 mV of ideal at x. A sensor holds hundreds of columns, so the figure that counts is the share of columns that do, the column yield. The model bench draws 1000 columns at each corner. Each draw takes every unit of the array from the kit's MIM card (2.8 %·µm/√area at the drawn 3 × 3 µm, 0.93 % a unit) and a comparator offset from a normal distribution with the sigma of ten mismatch samples of the comparator deck, which the model bench runs itself with the first ten seeds of the comparator_offset row. It then adds the nominal offset and the measured systematic terms, and counts the columns whose 63 thresholds all stay within the margin. The charge model supplies only the units' mismatch here, because the transistor benches behind the systematic terms already hold the array's nominal errors.
+The column rows judge codes with inputs 0.5 LSBm (2.78 mV) from a threshold and remove no offset, so a column converts every such input right only while each of its 63 decided thresholds lies within 2.78 mV of ideal at x. A sensor holds hundreds of columns, so the figure that counts is the share of columns that do, the column yield. The model's yield bench (`model_yield` in `signoff/column.toml`, run as `python3 -m kedshift.bench --yield`) draws 1000 columns at each corner. Each draw takes every unit of the array from the kit's MIM card (2.8 %·µm/√area at the drawn 3 × 3 µm, 0.93 % a unit) and a comparator offset from a normal distribution with the sigma of ten mismatch samples of the comparator deck, which the yield bench runs itself with the first ten seeds of the comparator_offset row. It then adds the nominal offset and the measured systematic terms, and counts the columns whose 63 thresholds all stay within the margin. The charge model supplies only the units' mismatch here, because the transistor benches behind the systematic terms already hold the array's nominal errors.
 
-Each term is measured apart, at each corner, on the extracted array, preamp and latch, from `signoff sim signoff/column.toml model sampling coarse` on commit cfc3dbe:
+Each term is measured apart, at each corner, on the extracted array, preamp and latch, from `.ci/run` on a clean clone of commit 90c876f, where the yield was still printed by the model bench (the figures are the same):
 
 | term (at x) | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| comparator sigma, ten samples (model's alpha) | model (comparator deck) | 0.83 mV | 0.80 mV | 0.79 mV | 1.37 mV |
-| comparator sigma, upper end of its 90 % interval | model | 1.37 mV | 1.32 mV | 1.30 mV | 2.25 mV |
-| comparator nominal offset | model (comparator deck) | −0.15 mV | −0.05 mV | −0.15 mV | −0.21 mV |
+| comparator sigma, ten samples (model's alpha) | model_yield (comparator deck) | 0.83 mV | 0.80 mV | 0.79 mV | 1.37 mV |
+| comparator sigma, upper end of its 90 % interval | model_yield | 1.37 mV | 1.32 mV | 1.30 mV | 2.25 mV |
+| comparator nominal offset | model_yield (comparator deck) | −0.15 mV | −0.05 mV | −0.15 mV | −0.21 mV |
 | level-dependent sampling error, worst of 0 to 400 mV | sampling | 0.40 mV | 0.54 mV | 0.65 mV | 0.37 mV |
 | coarse-step gain, worst of codes 1 to 7 | coarse | 0.79 mV | 1.16 mV | 0.78 mV | 1.09 mV |
 | DAC settling at the strobe, worst of codes 1 to 7 | coarse | 0.10 mV | 0.02 mV | 0.16 mV | 0.09 mV |
-| systematic error of a decided threshold (the three above with the shift levels), worst | model | 0.61 mV | 1.31 mV | 1.28 mV | 1.05 mV |
-| column yield (own row, at least 99 %) | model | 90.7 % | 85.6 % | 87.4 % | 71.0 % |
-| column yield with the sigma at the upper end of its interval | model | 77.5 % | 76.4 % | 76.8 % | 54.7 % |
+| systematic error of a decided threshold (the three above with the shift levels), worst | model_yield | 0.61 mV | 1.31 mV | 1.28 mV | 1.05 mV |
+| column yield (own row, at least 99 %) | model_yield | 90.7 % | 85.6 % | 87.4 % | 71.0 % |
+| column yield with the sigma at the upper end of its interval | model_yield | 77.5 % | 76.4 % | 76.8 % | 54.7 % |
 
 The units' mismatch sets a sigma near 1.04 mV at the 350 mV thresholds. It is a gain error of the MSB groups against Cs, so removing the common offset does not take it away. With no comparator spread the yield would be 97.5 % at tt and 91.5 % at ff_hot, and with no systematic terms 94.4 % and 81.6 %, so all three terms must shrink together, and the unit size and the comparator are to be chosen again. The ten samples give a lower sigma than the 20 of the comparator_offset row (0.44 mV against 0.52 mV at P − N at tt). With the 20-sample sigma the yield is 87.0 % at tt and 69.7 % at ff_hot. The row is listed in `signoff/pending`.
 
-The sampling deck samples x from 0 to 400 mV through the real pixel and sampler with the DAC at rest, and the coarse deck steps the DAC through each trial code n = 1 to 7 from the code that the search holds before it, with x = 0. Both read P − N with the preamp outputs shorted, because P − N lies up to 200 mV from balance there, and released outputs would run to the rails and pull P and N through the input pair's gate-drain capacitance by several millivolts, which no decision of the column sees. Both refer P − N to x through the local gain between 200 mV and 210 mV, so their sum is the systematic error of the threshold at n·Δ, while each term alone also carries the difference between that gain and the mean gain. The coarse-step gain misses the 0.3 mV that the plan budgeted and is listed. The two decks take about 70 s and 150 s a corner, and the model bench about 8 minutes, most of it in the ten comparator samples.
+The sampling deck samples x from 0 to 400 mV through the real pixel and sampler with the DAC at rest, and the coarse deck steps the DAC through each trial code n = 1 to 7 from the code that the search holds before it, with x = 0. Both read P − N with the preamp outputs shorted, because P − N lies up to 200 mV from balance there, and released outputs would run to the rails and pull P and N through the input pair's gate-drain capacitance by several millivolts, which no decision of the column sees. Both refer P − N to x through the local gain between 200 mV and 210 mV, so their sum is the systematic error of the threshold at n·Δ, while each term alone also carries the difference between that gain and the mean gain. The coarse-step gain misses the 0.3 mV that the plan budgeted and is listed. The yield bench runs both decks again, because benches share no results. The two decks take about 70 s and 150 s a corner, and the yield bench about 8 minutes, most of it in the ten comparator samples. It is a bench of its own so that the planted fault, which reruns the model rows at every corner, does not rerun it.
 
 `make column-tail` runs the column bench with ten mismatch samples at ff_hot and at ss_cold, each with the rest of the MIM card's unit mismatch added beside every group of units. On commit f141dba two of the ten ff_hot samples returned 17 of 18 (`doc/column_tail.md`): in sample 4 an input 2.7 mV above t(2, 2) came back as 1, and in sample 5 an input 2.8 mV below t(5, 4) came back as 5. All ten ss_cold samples and the eight samples of the sign-off gave 18. Each run tests 18 of the 63 thresholds, so this agrees with a yield between 70 % and 90 % but does not measure it.
 
@@ -285,6 +285,9 @@ The sampling deck samples x from 0 to 400 mV through the real pixel and sampler 
 | preamp_gain | `benches/preamp_gain.sp` | the drawn preamp alone, open loop with the schematic latch as load: gain and output time constant (`signoff/preamp.toml`) |
 | latch_decision | `benches/latch_decision.sp` | the drawn latch alone at 1.0 V common mode: decision time and sign for +1 mV and −1 mV (`signoff/latch.toml`) |
 | model | `python3 -m kedshift.bench` | the model's parameters from an AC run of the array and from the dac, comparator and noise decks at the corner, then its 72 thresholds over 100 draws, its shift levels against the transistors' and the PSNR of the full-range sinusoid |
+| model_yield | `python3 -m kedshift.bench --yield` | the model again with the comparator's spread from ten mismatch samples and the systematic terms from the sampling and coarse decks, then the column yield over 1000 drawn columns |
+| sampling | `benches/sampling.sp` | level-dependent sampling error at x, 0 to 400 mV through the real pixel and sampler with the DAC at rest |
+| coarse | `benches/coarse.sp` | coarse-step gain and DAC settling at x for each trial code 1 to 7, reached as the search reaches it |
 | logic | `make logic-bench` | self-checking controller bench and reset test in Icarus |
 | flow | `flow/run.sh` | the controller through the stock OpenROAD flow on sky130hd |
 

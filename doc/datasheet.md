@@ -87,7 +87,19 @@ Every row of the specification and the project's own rows are below, with the le
 | analog_power_margin (stretch) | ≤ 21 | 18.12 | 18.12 | 18.12 | 20.37 | 20.37 | 20.37 | uW |
 | shift_levels_card_mismatch | ≤ 0.25 | 0.00979 | 0.112 | 0.2567 | 0.01772 | 0.04865 | 0.1775 | LSBm |
 
-The noise row is an estimate from .noise, because ngspice has no periodic noise analysis: the follower and sampler spectrum is weighted by the double sampling, and the comparator's parts are referred to x through alpha. The model rows come from the Python model, whose parameters come from simulations of the extracted array at each corner. The power row is stated at tt alone. The 2 MS/s stretch row is missed (17 of 18 at tt with the drawn comparator).
+The noise row is an estimate from .noise, because ngspice has no periodic noise analysis: the follower and sampler spectrum is weighted by the double sampling, and the comparator's parts are referred to x through alpha. The model rows come from the Python model, whose parameters come from simulations of the extracted array at each corner. The power row is stated at tt alone. The 2 MS/s stretch row is missed (17 of 18 at tt with the drawn comparator), because the top plates are still settling when Vs is sampled at that rate (see the README).
+
+The table above comes from the run on ab49559. The rows added since, on the extracted array, preamp and latch, come from `.ci/run` on a clean clone of commit 90c876f, where the column bench already ran with its shorter preamble and 4 ns step (its rows gave the same codes, and the power at tt is 20.34 µW there):
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| sampler_on_resistance | ≤ 80 | 20.1 | 49.7 | 34.8 | 13.1 | kΩ |
+| sampling_error | ≤ 0.8 | 0.40 | 0.54 | 0.65 | 0.37 | mV |
+| coarse_gain_error (missed, listed) | ≤ 0.3 | 0.79 | 1.16 | 0.78 | 1.09 | mV |
+| coarse_settling_error | ≤ 0.3 | 0.10 | 0.02 | 0.16 | 0.09 | mV |
+| column_yield (missed, listed) | ≥ 99 | 90.7 | 85.6 | 87.4 | 71.0 | % |
+
+The column yield is the share of 1000 columns drawn by the model, each with the MIM card's unit mismatch and a comparator offset from ten transistor samples, whose 63 decided thresholds all lie within 0.5 LSBm (2.78 mV) of ideal at x, the margin that the column rows use. A sensor built from this column would therefore misconvert some such input in about one column in ten at tt and three in ten at ff_hot.
 
 ## Model
 

@@ -140,4 +140,4 @@ The array, the preamp and the latch are drawn, and figures come from ``signoff r
      - CI took about 35 minutes on an 8-core machine, set by the 16 column transients on the extracted core, and the steps beyond the specification would add more.
      - serious
      - The column bench caps its time step at 4 ns, moves the sampler's on-resistance to a DC deck of its own, places its inputs with one Newton step in a preamble of five conversions and saves only the nodes that its figures use. A run takes about 2.8 minutes at tt instead of 4.4. The tail of the mismatch spread runs outside CI (``make column-tail``).
-     - CI wall time from a clean clone, and the cost of one column run, in the README.
+     - ``.ci/run`` on a clean clone of dfc67f2: 1340 s on 8 cores, with column runs of 2.2 to 3.9 minutes each among eight parallel simulations. The README gives the cost of one column run and of the whole CI.

@@ -13,7 +13,7 @@ Note that nine 3-bit codes sum to at most 63. A tile resolves LSBm steps from 0 
 
 ## Results
 
-The capacitor array and the comparator's two leaves (preamp and latch) are drawn in Magic, and every bench of the sign-off simulates their extracted netlists (capacitance only) at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, −20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). The pixel, row driver, column load, bias, sampler and DAC drivers are still schematics with estimated wires. The extracted column comes from `signoff run signoff/column.toml` on a clean clone of commit ab49559, which ended SIGNOFF PASS with both planted faults caught. Its transistor figures are the same as those of the earlier CI runs. The schematic column comes from `signoff sim signoff/column.toml dac dac_card comparator preamp_loop column column_2msps noise --schematic` on commit ef78f75, whose schematics and benches are the same, and from `signoff sim signoff/column.toml model --schematic` at the four corners on commit 36cf8c5. The logic rows come from Icarus and the stock OpenROAD flow. signoff words every analog row "met on the schematic", because each bench also holds undrawn cells.
+The capacitor array and the comparator's two leaves (preamp and latch) are drawn in Magic, and every bench of the sign-off simulates their extracted netlists (capacitance only) at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, −20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). The pixel, row driver, column load, bias, sampler and DAC drivers are still schematics with estimated wires. The extracted column comes from `signoff run signoff/column.toml` on a clean clone of commit ab49559, which ended SIGNOFF PASS with both planted faults caught, and for the rows added since and the column bench's figures after its cost was cut, from `.ci/run` on a clean clone of commit 90c876f. That run ended SIGNOFF OPEN, with the two missed own rows column_yield and coarse_gain_error listed in `signoff/pending`, and gave the same figures as ab49559 for every other row except the power at tt (20.34 µW against 20.37 µW). The schematic column comes from `signoff sim signoff/column.toml dac dac_card comparator preamp_loop column column_2msps noise --schematic` on commit ef78f75, whose schematics and benches are the same, and from `signoff sim signoff/column.toml model --schematic` at the four corners on commit 36cf8c5. The logic rows come from Icarus and the stock OpenROAD flow. signoff words every analog row "met on the schematic", because each bench also holds undrawn cells.
 
 | Row (limit) | Schematic | Extracted | Where (extracted) | Status |
 |---|---|---|---|---|
@@ -25,15 +25,15 @@ The capacitor array and the comparator's two leaves (preamp and latch) are drawn
 | Own row: preamp output time constant ≤ 10 ns, latch as load | 5.99 ns | 9.19 ns | ss_hot | met |
 | 18 conversions at 1 MS/s correct, tt | 18 of 18 | 18 of 18 | tt | met |
 | 18 conversions at 1 MS/s correct, every corner | 18 of 18 | 18 of 18 | all four corners | met |
-| Own row: 18 conversions correct with fixed-seed mismatch, two samples a corner | 18 of 18 | 18 of 18 | all eight samples | met |
+| Own row: 18 conversions correct with fixed-seed mismatch, two samples a corner (with the MIM card's unit mismatch since 90c876f) | 18 of 18 | 18 of 18 | all eight samples | met |
 | Own row: 18 conversions correct, brightest fine cell nine times and then the darkest | 18 of 18 | 18 of 18 | all four corners | met |
 | Own row: sampler on-resistance ≤ 80 kΩ over the column range | | 49.7 kΩ | ss_cold | met |
 | Own row: level-dependent sampling error ≤ 0.8 mV at x | | 0.65 mV | ss_hot | met |
 | Own row: coarse-step gain error ≤ 0.3 mV at x | | 1.16 mV | ss_cold | missed (listed in `signoff/pending`) |
 | Own row: DAC settling error at the strobe ≤ 0.3 mV at x | | 0.16 mV | ss_hot | met |
 | Input-referred noise ≤ 1.5 mV rms (estimate from .noise) | 0.56 mV | 0.54 mV | ss_hot (0.51 mV at tt) | met |
-| Analog power ≤ 30 µW at 1 MS/s, tt | 18.1 µW | 20.4 µW | tt | met |
-| Own stretch row: analog power ≤ 21 µW at tt | 18.1 µW | 20.4 µW | tt | met |
+| Analog power ≤ 30 µW at 1 MS/s, tt | 18.1 µW | 20.3 µW | tt | met |
+| Own stretch row: analog power ≤ 21 µW at tt | 18.1 µW | 20.3 µW | tt | met |
 | 72 thresholds within 0.5 LSBm, worst of 100 draws (model) | 0.428 LSBm | 0.448 LSBm | ff_hot | met |
 | Model shift levels within 0.1 LSBm of the transistors' | 0.009 LSBm | 0.014 LSBm | ss_cold | met |
 | Own row: column yield ≥ 99 % at the column rows' margin, 1000 drawn columns (model) | | 71.0 % | ff_hot (90.7 % at tt) | missed (listed in `signoff/pending`) |
@@ -47,7 +47,7 @@ The capacitor array and the comparator's two leaves (preamp and latch) are drawn
 
 The schematic column of the two shift-level rows is not a design figure. The bridge is sized for the drawn array, whose X nodes carry extracted parasitics that the schematic no longer estimates, so the schematic's shift units weigh slightly too much. The comparator offset on the schematic is worst at ff_hot, where the preamp holds P and N near 1.32 V (see the design notes). On the extracted netlists its signed spread over 20 samples is 0.50 mV to 0.52 mV (one sigma) at tt, ss_cold and ss_hot and 0.74 mV at ff_hot, so the 2 mV row holds its 20 samples with 24 % margin but a 3-sigma offset at ff_hot would not.
 
-In the CI run the column bench placed every judged input within 0.030 LSBm of its fine-cell centre (ss_cold, sample 2), so the smallest distance of any input from a threshold was 0.47 LSBm. The sampler's Vs gate, swept at DC over the column range of 0.45 V to 1.35 V by its own deck, is at most 20.1 kΩ at tt, 49.7 kΩ at ss_cold, 34.8 kΩ at ss_hot and 13.1 kΩ at ff_hot, against its own row of 80 kΩ, which keeps BS settling to 0.05 mV within the sampling window. The release error P(cycle 8) − N(cycle 20) of the comparator bench was at most 0.006 mV at tt, 0.033 mV at ss_cold, 0.032 mV at ss_hot and 0.005 mV at ff_hot over 20 samples. The column takes 19.2 µW at ss_cold, 19.0 µW at ss_hot and 23.6 µW at ff_hot, but the power row is stated at tt alone. The drawn blocks add about 2.3 µW of switching power at tt.
+In the CI run on 90c876f the column bench placed every judged input within 0.037 LSBm of its fine-cell centre (ss_cold, sample 2), so the smallest distance of any input from a threshold was 0.46 LSBm. The sampler's Vs gate, swept at DC over the column range of 0.45 V to 1.35 V by its own deck, is at most 20.1 kΩ at tt, 49.7 kΩ at ss_cold, 34.8 kΩ at ss_hot and 13.1 kΩ at ff_hot, against its own row of 80 kΩ, which keeps BS settling to 0.05 mV within the sampling window. The release error P(cycle 8) − N(cycle 20) of the comparator bench was at most 0.006 mV at tt, 0.033 mV at ss_cold, 0.032 mV at ss_hot and 0.005 mV at ff_hot over 20 samples. The column takes 19.2 µW at ss_cold, 18.9 µW at ss_hot and 23.6 µW at ff_hot, but the power row is stated at tt alone. The drawn blocks add about 2.3 µW of switching power at tt.
 
 At 2 MS/s the drawn comparator gives 17 of 18 at tt (conversion 14, input B with k = 5, returns 4 for 5), where the schematic gave 18. The strobe trace of the bench (`tools/strobe_trace.py`) shows that neither the latch nor the controller's timing is at fault. At the last strobe of conversion 14, P − N is already −0.17 mV where the 1 MS/s bench sees +1.4 mV, the latch follows its input, and COMP reaches the controller 5.4 ns before the falling edge that captures it. Every B conversion at 64 MHz carries P − N about 1.6 mV low from the moment BS and BR are shorted. Each Vs window starts with BS stepping from the last conversion's shorted level, and at the end of the eight-cycle window (125 ns) the offset-storage loop and the common-mode feedback still hold both plates about 2.2 mV below their final level, against 0.12 mV at 1 MS/s. That error is frozen into Cs at the SHS release. For input A the errors on P and N nearly cancel, and conversion 12 carries the same error in the safe direction. The fix belongs to the preamp (a faster common-mode loop) or the timing (a longer Vs window), so the stretch row stays missed and listed. The flow now also times the controller at 64 MHz, with the COMP input budget taken from the drawn latch's decision time at ss_cold (3.36 ns, rounded up to 3.5 ns): setup slack 1.61 ns and hold slack 0.104 ns.
 
@@ -165,7 +165,7 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 | `python3 -m kedshift.image --synthetic NAME` | converts a built-in scene through the ideal quantizer, or through the model with `--params FILE`, reconstructs it and prints its PSNR (options in Model and reconstruction) |
 | `python3 tools/datasheet_table.py --schematic DIR --extracted DIR --schematic-run TEXT --extracted-run TEXT` | prints the datasheet's table from the `values.csv` of a schematic and an extracted run (each folder may be repeated for a run in parts) |
 
-`make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. A clean CI run (`.ci/run` on a clean clone of commit 2527b1c, before the model, with an empty HOME and nothing beside the clone) took 751 s on 8 cores, most of it in the column's sign-off with its extracted netlists. The model bench adds about 25 s a corner, and its planted fault four more runs. On a clean clone of ab49559, `make all` and `signoff run signoff/column.toml` together took 601 s. The corner for `make column` can be changed with `CORNER=ss_cold`.
+`make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. On a clean clone of commit dfc67f2, with an empty HOME and nothing beside the clone, `.ci/run` took 1340 s on 8 cores (144 core-minutes). The column's sign-off took 1212 s of it and its two planted faults 35 s. One column run takes about 2.8 minutes at tt on an idle machine and 2.2 to 3.9 minutes while eight simulations share the machine in CI, where CI runs it 16 times. The yield bench takes about 6 minutes a corner there. Before the column bench's cost was cut, and with the yield still in the model bench, so that its planted fault reran the comparator samples at every corner, a clean CI run on 90c876f took 1988 s. The corner for `make column` can be changed with `CORNER=ss_cold`.
 
 `make column-sweep` runs the column bench for six pairs of inputs at tt and ss_cold, nominal and with two mismatch samples each, three simulations at a time. It is not part of CI. Its table goes to `build/column_sweep/table.csv` and its page to `doc/column_sweep.md`, and it fails when a run leaves no result.
 
@@ -231,7 +231,7 @@ Power at 1 MS/s, tt, 1.8 V, with the drawn blocks extracted. The total is measur
 | bias reference (1 µA) and VBP branch (0.26 µA) | 1.26 µA | 2.3 µW |
 | latch, drivers, switch buffers, DAC charge, with the drawn wiring | about 3.3 pJ a conversion | 3.3 µW |
 | references, taken as drawn from VDD by their buffers | 0.27 µA each | 1.0 µW |
-| total measured by the column bench (specification 30 µW, own margin row 21 µW) | | 20.4 µW |
+| total measured by the column bench (specification 30 µW, own margin row 21 µW) | | 20.3 µW |
 
 On the schematic the total was 18.1 µW. The drawn cells add wiring that switches with the strobes and the DAC: the latch carries 113 fF of wiring (20 fF of it on its clock), and the array's bottom-plate tracks and the reference nets inside it are now extracted. At ff_hot the column takes 23.6 µW and at ss_cold 19.2 µW, but the power row is stated at tt alone.
 

@@ -265,7 +265,7 @@ Each term is measured apart, at each corner, on the extracted array, preamp and 
 
 The units' mismatch sets a sigma near 1.04 mV at the 350 mV thresholds. It is a gain error of the MSB groups against Cs, so removing the common offset does not take it away. With no comparator spread the yield would be 97.5 % at tt and 91.5 % at ff_hot, and with no systematic terms 94.4 % and 81.6 %, so all three terms must shrink together, and the unit size and the comparator are to be chosen again. The ten samples give a lower sigma than the 20 of the comparator_offset row (0.44 mV against 0.52 mV at P − N at tt). With the 20-sample sigma the yield is 87.0 % at tt and 69.7 % at ff_hot. The row is listed in `signoff/pending`.
 
-The sampling deck samples x from 0 to 400 mV through the real pixel and sampler with the DAC at rest, and the coarse deck steps the DAC through each trial code n = 1 to 7 from the code that the search holds before it, with x = 0. Both read P − N with the preamp outputs shorted, because P − N lies up to 200 mV from balance there, and released outputs would run to the rails and pull P and N through the input pair's gate-drain capacitance by several millivolts, which no decision of the column sees. Both refer P − N to x through the local gain between 200 mV and 210 mV, so their sum is the systematic error of the threshold at n·Δ, while each term alone also carries the difference between that gain and the mean gain. The coarse-step gain misses the 0.3 mV that the plan budgeted and is listed. The yield bench runs both decks again, because benches share no results. The two decks take about 70 s and 150 s a corner, and the yield bench about 8 minutes, most of it in the ten comparator samples. It is a bench of its own so that the planted fault, which reruns the model rows at every corner, does not rerun it.
+The sampling deck samples x from 0 to 400 mV through the real pixel and sampler with the DAC at rest, and the coarse deck steps the DAC through each trial code n = 1 to 7 from the code that the search holds before it, with x = 0. Both read P − N with the preamp outputs shorted, because P − N lies up to 200 mV from balance there, and released outputs would run to the rails and pull P and N through the input pair's gate-drain capacitance by several millivolts, which no decision of the column sees. Both refer P − N to x through the local gain between 200 mV and 210 mV, so their sum is the systematic error of the threshold at n·Δ, while each term alone also carries the difference between that gain and the mean gain. The coarse-step gain misses the 0.3 mV that the plan budgeted and is listed. The yield bench runs both decks again, because benches share no results. The two decks take about 70 s and 150 s a corner, and the yield bench about 6 minutes in CI, most of it in the ten comparator samples. It is a bench of its own so that the planted fault, which reruns the model rows at every corner, does not rerun it.
 
 `make column-tail` runs the column bench with ten mismatch samples at ff_hot and at ss_cold, each with the rest of the MIM card's unit mismatch added beside every group of units. On commit f141dba two of the ten ff_hot samples returned 17 of 18 (`doc/column_tail.md`): in sample 4 an input 2.7 mV above t(2, 2) came back as 1, and in sample 5 an input 2.8 mV below t(5, 4) came back as 5. All ten ss_cold samples and the eight samples of the sign-off gave 18. Each run tests 18 of the 63 thresholds, so this agrees with a yield between 70 % and 90 % but does not measure it.
 

@@ -149,7 +149,7 @@ The higher common mode of attempt 2 widened the comparator offset at ff_hot on t
 
 **At 2 MS/s the top plates were still settling when Vs was sampled.** The 2 MS/s bench returned 4 for 5 in conversion 14 (B, k = 5) at tt and at ss_cold. At its last strobe P − N was −0.17 mV, where the 1 MS/s bench sees +1.4 mV, and the latch followed it with COMP 5.4 ns ahead of the capture edge, so neither the latch nor the controller's timing is at fault. Every B conversion at 64 MHz carries P − N about 1.6 mV low from the moment BS and BR are shorted. Each Vs window starts with BS stepping from the last conversion's shorted level, and at the end of the eight-cycle window (125 ns) the offset-storage loop and the common-mode feedback still held both plates 2.2 mV below their final level, against 0.12 mV at 1 MS/s. That error is frozen into Cs at the SHS release. In A conversions the errors on P and N nearly cancel. The fix belongs to the preamp (a faster common-mode loop) or the timing (a longer Vs window), and neither was made, so the stretch row stays missed.
 
-**Ten comparator samples read a low sigma.** The yield bench takes the comparator's sigma from ten mismatch samples to keep its cost near 8 minutes a corner. At tt they give 0.44 mV at P − N against 0.52 mV from the 20 samples of the comparator_offset row, inside the 90 % interval of ten samples (0.73 to 1.65 times the estimate). The bench prints the yield at the upper end of that interval beside the row's figure, and the README gives the yield with the 20-sample sigma as well.
+**Ten comparator samples read a low sigma.** The yield bench takes the comparator's sigma from ten mismatch samples to keep its cost near 6 minutes a corner in CI. At tt they give 0.44 mV at P − N against 0.52 mV from the 20 samples of the comparator_offset row, inside the 90 % interval of ten samples (0.73 to 1.65 times the estimate). The bench prints the yield at the upper end of that interval beside the row's figure, and the README gives the yield with the 20-sample sigma as well.
 
 ## Offset split of the comparator
 

@@ -117,12 +117,16 @@ def mismatch_header(header, seed, path):
 
 
 def subcircuit(netlist, name):
-    """Lines of one .subckt, with continuation lines joined."""
-    text = Path(netlist).read_text()
+    """Lines of one .subckt of a netlist file, with continuation lines joined."""
+    return subcircuit_lines(Path(netlist).read_text(), name, netlist)
+
+
+def subcircuit_lines(text, name, source="netlist"):
+    """Lines of one .subckt of a netlist's text, with continuation lines joined."""
     joined = re.sub(r"\n\+", " ", text)
     match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", joined, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
-        raise SimulationError(f"{netlist}: no subcircuit {name}")
+        raise SimulationError(f"{source}: no subcircuit {name}")
     return match[0].split("\n")
 
 

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kedshift.spice import ROOT, SimulationError, bench_deck, figures, run, subcircuit  # noqa: E402
+from kedshift.spice import ROOT, SimulationError, bench_deck, figures, run, subcircuit, subcircuit_lines  # noqa: E402
 
 BENCH = "benches/comparator.sp"
 CELLS = ("bias", "preamp", "latch")
@@ -361,12 +361,6 @@ def node_capacitance(deck, netlist, parent, node):
     if not reached:
         raise SplitError(f"no extracted cell of {parent} reaches {node}")
     return total
-
-
-def subcircuit_lines(text, cell):
-    text = re.sub(r"\n\+", " ", text)
-    start, end = subcircuit_block(text, cell)
-    return text[start:end].split("\n")
 
 
 # bench

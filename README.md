@@ -249,7 +249,7 @@ Input-referred noise at x, estimated from .noise (ngspice has no periodic noise 
 
 The column rows judge codes with inputs 0.5 LSBm (2.78 mV) from a threshold and remove no offset, so a column converts every such input right only while each of its 63 decided thresholds lies within 2.78 mV of ideal at x. A sensor holds hundreds of columns, so the figure that counts is the share of columns that do, the column yield. The model's yield bench (`model_yield` in `signoff/column.toml`, run as `python3 -m kedshift.bench --yield`) draws 1000 columns at each corner. Each draw takes every unit of the array from the kit's MIM card (2.8 %·µm/√area at the drawn 3 × 3 µm, 0.93 % a unit) and a comparator offset from a normal distribution with the sigma of ten mismatch samples of the comparator deck, which the yield bench runs itself with the first ten seeds of the comparator_offset row. It then adds the nominal offset and the measured systematic terms, and counts the columns whose 63 thresholds all stay within the margin. The charge model supplies only the units' mismatch here, because the transistor benches behind the systematic terms already hold the array's nominal errors.
 
-Each term is measured apart, at each corner, on the extracted array, preamp and latch, from `.ci/run` on a clean clone of commit 90c876f, where the yield was still printed by the model bench (the figures are the same):
+Each term is measured apart, at each corner, on the extracted array, preamp and latch, from `.ci/run` on a clean clone of commit dfc67f2 (the run on 90c876f, where the model bench still printed the yield, gave the same figures):
 
 | term (at x) | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

@@ -29,7 +29,6 @@ ibias vdd ibias dc 1u
 * The row driver belongs to the pixel array and is fed apart, so the
 * column's analog power holds only what the column draws.
 vrow vdd_row 0 {vdd}
-vlogic vdd_logic 0 {vddd}
 
 * device under test
 xcol vdd 0 vrefp vrefn ibias col shs shr cds az peq compclk

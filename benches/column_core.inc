@@ -24,7 +24,7 @@ cvrefp vrefp 0 100p
 vvrefn vrefn_source 0 0.7
 rvrefn vrefn_source vrefn 20
 cvrefn vrefn 0 100p
-ibias vdd ibias dc 1u
+ibias vdd ibias dc 0.25u
 
 * The row driver belongs to the pixel array and is fed apart, so the
 * column's analog power holds only what the column draws.
@@ -154,7 +154,7 @@ bphoto pd 0 i='v(light)*min(1u, max(-1u, 20u*(v(pd)-v(pd_replica))))'
 * That level leans on the bottom plate BR's state before its window, and at ss_cold
 * it came out 0.2 mV higher in the judged dark conversion than in the preamble's.
 vreplica vdd_replica 0 {vdd}
-ireplica vdd_replica ibias_replica dc 1u
+ireplica vdd_replica ibias_replica dc 0.25u
 xbias_replica vdd_replica 0 ibias_replica vbp_replica bias
 xload_replica col_replica ibias_replica 0 column_load
 xpixel_replica vdd_replica pd_replica vdd_replica 0 col_replica 0 pixel

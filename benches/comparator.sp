@@ -36,7 +36,7 @@ CWIRE TOP 0 20f
 
 * supplies and bias
 VVDD vdd 0 {vdd}
-IBIAS vdd ibias dc 1u
+IBIAS vdd ibias dc 0.25u
 XBIAS vdd 0 ibias vbp bias
 
 * comparator and its array

@@ -66,7 +66,7 @@ cwtn6 tn6 0 3f
 cwtn7 tn7 0 3f
 
 * comparator preamp as load, amplifying as during conversion
-ibias vdd ibias dc 1u
+ibias vdd ibias dc 0.25u
 xbias vdd 0 ibias vbp bias
 xpreamp vdd 0 p n outp outn 0 0 ibias vbp preamp
 

@@ -5,7 +5,7 @@ Input-referred noise estimate from .noise of the column's stages
 
 * shared supply and bias
 vvdd vdd 0 {vdd}
-ibias vdd ibias dc 1u
+ibias vdd ibias dc 0.25u
 xbias vdd 0 ibias vbp bias
 vvrefp vrefp 0 1.1
 vvrefn vrefn 0 0.7

@@ -5,7 +5,7 @@ Preamplifier open-loop gain and output time constant, latch inputs as load
 
 * supplies and bias
 VVDD vdd 0 {vdd}
-IBIAS vdd ibias dc 1u
+IBIAS vdd ibias dc 0.25u
 XBIAS vdd 0 ibias vbp bias
 VOFF off 0 0
 

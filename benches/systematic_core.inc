@@ -20,7 +20,7 @@ cvrefp vrefp 0 100p
 vvrefn vrefn_source 0 0.7
 rvrefn vrefn_source vrefn 20
 cvrefn vrefn 0 100p
-ibias vdd ibias dc 1u
+ibias vdd ibias dc 0.25u
 vrow vdd_row 0 {vdd}
 
 * device under test
@@ -66,7 +66,7 @@ cwire_tn0 xcol.tn0 0 3f
 * replica less v(level), the deck's x, so Vr is the corner's own reset level and
 * Vs lies x below it. The real pixel is never reset, because its PD is driven.
 vreplica vdd_replica 0 {vdd}
-ireplica vdd_replica ibias_replica dc 1u
+ireplica vdd_replica ibias_replica dc 0.25u
 xbias_replica vdd_replica 0 ibias_replica vbp_replica bias
 xload_replica col_replica ibias_replica 0 column_load
 xpixel_replica vdd_replica pd_replica vdd_replica 0 col_replica 0 pixel

@@ -75,7 +75,7 @@ def capacitance_deck(header, netlist, sizes):
     lines = ["Capacitance matrix of the array and its loads at the corner",
              f".include {header}", f".include {netlist}",
              "vvdd vdd 0 {vdd}",
-             "ibias vdd ibias dc 1u",
+             "ibias vdd ibias dc 0.25u",
              "xbias vdd 0 ibias vbp bias",
              "xpreamp vdd 0 p n outp outn 0 0 ibias vbp preamp",
              "xarray " + " ".join(net.lower() for net in ARRAY_PORTS) + " 0 vdd 0 cap_array"]

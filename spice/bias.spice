@@ -1,12 +1,20 @@
 * Column bias reference
 .subckt bias VDD VSS IBIAS VBP
 
-* reference diode, 1 uA from the bench; its gate line is the VBN of every nfet sink
-XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference diode, 0.25 uA from the bench; its gate line is the VBN of every nfet sink
+* Two L = 4 halves in series give W/L = 1/16, the current density of the W/L = 1/4 sinks
+* at 1 uA. Halves of the sinks' own length keep the mirror in the same model bin,
+* where a single L = 8 device moved the preamp gain from 12.4 to 13.9.
+XMREF IBIAS IBIAS REF_MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF2 REF_MID IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* pfet reference, 0.25 uA into an lvt diode
-* Long L on both so the mirrors follow the reference over Vds. The diode keeps the
-* current density of a W = 1 device at 0.5 uA, so VBP sits where the loads expect it.
-XMPB VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pfet reference, about 0.13 uA into an lvt diode
+* Both stacks keep L = 4 segments for the same reason. The diode keeps the current
+* density of a W = 1 device at 0.5 uA, so VBP sits where the loads expect it.
+XMPB VBP IBIAS PB_MID1 VSS sky130_fd_pr__nfet_01v8 w=0.52 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPB2 PB_MID1 IBIAS PB_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.52 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPB3 PB_MID2 IBIAS PB_MID3 VSS sky130_fd_pr__nfet_01v8 w=0.52 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPB4 PB_MID3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.52 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD VBP VBP PD_MID VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD2 PD_MID VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends bias

@@ -100,6 +100,8 @@ Saving only the figures' nodes cut the memory of a run from 550 MB to 200 MB but
 
 Attempt 2 is the design. The column load keeps its 2.2 µA, because the cut above was enough and the follower's settling stays as it was.
 
+**The bias reference paid for the larger array and comparator.** Each column took 1 µA into its reference diode and 0.24 µA into the VBP branch, 2.3 µW at tt, for gate voltages that need far less. The reference now takes 0.25 µA and the VBP branch about 0.13 µA, with the same gate voltages. The first cut used single L = 8 and L = 13.4 devices, which fall in other model bins than the L = 4 sinks, and the sinks moved enough to raise the preamp gain from 12.4 to 13.9. Stacks of L = 4 halves kept the bins but ran every sink 7.5 % high, because the lower half works at a small drain voltage. Widening the reference halves to 0.545 µm and the VBP halves to 0.54 µm brought the column load to 2.265 µA (2.264 µA before) and the preamp's pfet sources to 1.526 µA (1.534 µA) in an operating-point run at tt. The column bench at tt then took 18.7 µW, 1.7 µW less, with 18 of 18 codes (`signoff sim signoff/column.toml column --corner tt`, schematic bias, drawn array and comparator of that time). The output time constant at ss_hot went from 9.2 ns to 8.9 ns.
+
 ## Layout
 
 **The drawn outputs slowed the preamp.** The schematic's output node is about 16 fF with the latch's gates on it. The first drawing of the preamp added about 8 fF of wiring to each output, and the time constant rose from 6.1 ns to 9.0 ns at tt and 10.6 ns at ss_hot on the cell alone. With the drawn latch on the outputs it was 11.6 ns at ss_hot, against the 10 ns that the strobe timing allows. Each femtofarad to ground costs about 0.35 ns, and each femtofarad between the two outputs about 0.7 ns. The attempts, each run with `preamp_loop` on the drawn cells:

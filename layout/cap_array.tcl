@@ -1,12 +1,13 @@
 # cap_array: split-capacitor DAC array with its X ties and AZ buffer
 source layout/common.tcl
 
-# Sites are 4.8 x 4.5 um. A unit's bottom plate carries a via2 tab on one side, and
-# unrelated metal 3 must stay 1.34 um from capm (capm.11), which sets both pitches.
-set pitch_x 4.8
-set pitch_y 4.5
-set unit 3.0
-set bridge_w 3.06
+# Every position below follows the unit. A unit's bottom plate carries a via2 tab on
+# one side, and unrelated metal 3 must stay 1.34 um from capm (capm.11), which sets the
+# gaps between sites: 1.8 um across the tabs and 1.5 um between rows.
+set unit 5.0
+set bridge_w 5.06
+set pitch_x [expr {$unit + 1.8}]
+set pitch_y [expr {$unit + 1.5}]
 set columns 9
 set rows 10
 
@@ -170,12 +171,13 @@ proc tab_edge {x0 width side} {
     return $x0
 }
 
-# via3 on the tab
+# via3 on the tab, at its outer end so that metal 4 leaving it keeps 0.4 um from the
+# wide top plate beside it (met4.5b)
 proc tab_via3 {edge y0 side} {
     if {$side > 0} {
-        via3_at [expr {$edge + 0.08}] [expr {$y0 + 1.9}]
+        via3_at [expr {$edge + 0.11}] [expr {$y0 + 1.9}]
     } else {
-        via3_at [expr {$edge - 0.4}] [expr {$y0 + 1.9}]
+        via3_at [expr {$edge - 0.43}] [expr {$y0 + 1.9}]
     }
 }
 
@@ -227,11 +229,12 @@ proc draw_array {} {
             }
         }
     }
-    set far_x [expr {[site_x $right_column] + 2.7}]
-    set far_y [expr {[site_y $top_row] + 2.7}]
-    rect m4 0.3 0.3 2.7 $far_y
+    set inner [expr {$::unit - 0.3}]
+    set far_x [expr {[site_x $right_column] + $inner}]
+    set far_y [expr {[site_y $top_row] + $inner}]
+    rect m4 0.3 0.3 $inner $far_y
     rect m4 [expr {[site_x $right_column] + 0.3}] 0.3 $far_x $far_y
-    rect m4 0.3 0.3 $far_x 2.7
+    rect m4 0.3 0.3 $far_x $inner
     rect m4 0.3 [expr {[site_y $top_row] + 0.3}] $far_x $far_y
 
     # interior units
@@ -261,7 +264,7 @@ proc draw_array {} {
             # top plate
             if {$top eq "P" || $top eq "N"} {
                 set cx [expr {$x0 + $width / 2.0 - 0.59}]
-                via4_at $cx [expr {$y + 0.91}]
+                via4_at $cx [expr {$y + $::unit / 2.0 - 0.59}]
             } elseif {$top eq "VREFN"} {
                 tab_short $edge $y $side
             } else {
@@ -272,9 +275,9 @@ proc draw_array {} {
             if {$bottom eq "XP" || $bottom eq "XN"} {
                 tab_via3 $edge $y $side
                 if {$side > 0} {
-                    rect m4 [expr {$edge + 0.075}] [expr {$y + 1.85}] [expr {$x + $::pitch_x + 0.3}] [expr {$y + 2.27}]
+                    rect m4 [expr {$edge + 0.105}] [expr {$y + 1.85}] [expr {$x + $::pitch_x + 0.3}] [expr {$y + 2.27}]
                 } else {
-                    rect m4 [expr {$x - $::pitch_x + 2.7}] [expr {$y + 1.85}] [expr {$edge - 0.075}] [expr {$y + 2.27}]
+                    rect m4 [expr {$x - $::pitch_x + $::unit - 0.3}] [expr {$y + 1.85}] [expr {$edge - 0.105}] [expr {$y + 2.27}]
                 }
                 set ::bridge_pad [dict create {*}$::bridge_pad $bottom [tab_drop $edge $y $side 1.9]]
             } else {
@@ -287,15 +290,18 @@ proc draw_array {} {
 
 # Met4 joins between neighbouring units of the same X net. They are narrow and keep
 # off the tabs, because met4 over a bottom plate adds to that shift unit, and the
-# units at the edge of the block have fewer joins than the others.
+# units at the edge of the block have fewer joins than the others. The upward join
+# leaves from the middle of the plate, since two joins meeting at a corner of a plate
+# wider than 3 um break met4.5a.
 proc x_connectors {column row net} {
     set x [site_x $column]
     set y [site_y $row]
     if {$column < $::columns && [entry_top [site_entry [expr {$column + 1}] $row]] eq $net} {
-        rect m4 [expr {$x + 2.7}] [expr {$y + 2.405}] [expr {$x + $::pitch_x + 0.3}] [expr {$y + 2.705}]
+        rect m4 [expr {$x + $::unit - 0.3}] [expr {$y + $::unit - 0.595}] [expr {$x + $::pitch_x + 0.3}] [expr {$y + $::unit - 0.295}]
     }
     if {$row < $::rows && [entry_top [site_entry $column [expr {$row + 1}]]] eq $net} {
-        rect m4 [expr {$x + 2.405}] [expr {$y + 2.7}] [expr {$x + 2.705}] [expr {$y + $::pitch_y + 0.3}]
+        set middle [expr {$x + $::unit / 2.0}]
+        rect m4 [expr {$middle - 0.15}] [expr {$y + $::unit - 0.3}] [expr {$middle + 0.15}] [expr {$y + $::pitch_y + 0.3}]
     }
 }
 
@@ -324,9 +330,9 @@ proc draw_escapes {} {
             set gap_index [lsearch $gap $net]
             if {$gap_index >= 0} {
                 if {$column == 1} {
-                    dict set slot $net [expr {$x - 1.5 + $gap_index * $::track_pitch}]
+                    dict set slot $net [expr {$x - $::pitch_x + $::unit + 0.3 + $gap_index * $::track_pitch}]
                 } else {
-                    dict set slot $net [expr {$x + 3.6 + $gap_index * $::track_pitch}]
+                    dict set slot $net [expr {$x + $::unit + 0.6 + $gap_index * $::track_pitch}]
                 }
                 continue
             }
@@ -338,10 +344,10 @@ proc draw_escapes {} {
         foreach via $vias {
             lassign $via net row vy
             set tx [dict get $slot $net]
-            if {$tx < $x + 3.0} {
-                rect m1 $tx [expr {$vy - 0.06}] [expr {$x + 3.44}] [expr {$vy + 0.32}]
+            if {$tx < $x + $::unit} {
+                rect m1 $tx [expr {$vy - 0.06}] [expr {$x + $::unit + 0.44}] [expr {$vy + 0.32}]
             } else {
-                rect m1 [expr {$x + 3.06}] [expr {$vy - 0.06}] [expr {$tx + 0.32}] [expr {$vy + 0.32}]
+                rect m1 [expr {$x + $::unit + 0.06}] [expr {$vy - 0.06}] [expr {$tx + 0.32}] [expr {$vy + 0.32}]
             }
             via1_at [expr {$tx + 0.03}] $vy
             if {![dict exists $highest $net] || [dict get $highest $net] < $vy} {
@@ -378,7 +384,7 @@ proc draw_escapes {} {
     }
 
     # buses, BS and BR run on to the left edge
-    set right [expr {[site_x [expr {$::columns + 1}]] + 3.45}]
+    set right [expr {[site_x [expr {$::columns + 1}]] + $::unit + 0.45}]
     foreach net $::buses {
         set by [bus_y $net]
         if {$net eq "BR"} {
@@ -388,7 +394,7 @@ proc draw_escapes {} {
             rect m1 -0.6 $by $right [expr {$by + $::bus_w}]
         }
     }
-    rect m1 $::edge_left $::bs_bus [expr {[site_x $::columns] + 5.0}] [expr {$::bs_bus + $::bus_w}]
+    rect m1 $::edge_left $::bs_bus [expr {[site_x $::columns] + $::unit + 2.0}] [expr {$::bs_bus + $::bus_w}]
     pin BS m1 $::edge_left $::bs_bus [expr {$::edge_left + 0.3}] [expr {$::bs_bus + $::bus_w}]
     dict for {net tx} $::pins_bottom {
         pin $net m2 $tx $::edge_bottom [expr {$tx + $::track_w}] [expr {$::edge_bottom + 0.3}]
@@ -397,21 +403,21 @@ proc draw_escapes {} {
 
 # Guards: met4 on VREFN around the X block, joined to the frame
 proc draw_guards {} {
-    set left 2.5
+    set left [expr {$::unit - 0.5}]
     set right [expr {[site_x [expr {$::columns + 1}]] + 0.5}]
-    set below [expr {[site_y [expr {$::xrow_low - 1}]] + 3.55}]
-    set between [expr {[site_y $::xrow_low] + 3.55}]
-    set above [expr {[site_y $::xrow_high] + 3.55}]
+    set below [expr {[site_y [expr {$::xrow_low - 1}]] + $::unit + 0.55}]
+    set between [expr {[site_y $::xrow_low] + $::unit + 0.55}]
+    set above [expr {[site_y $::xrow_high] + $::unit + 0.55}]
     rect m4 $left $below $right [expr {$below + 0.4}]
     rect m4 $left $above $right [expr {$above + 0.4}]
 
     # beside the bridges
-    rect m4 $left $between [expr {[site_x 1] + 4.4}] [expr {$between + 0.4}]
-    rect m4 [expr {[site_x [expr {$::columns - 1}]] + 3.4}] $between $right [expr {$between + 0.4}]
+    rect m4 $left $between [expr {[site_x 2] - 0.4}] [expr {$between + 0.4}]
+    rect m4 [expr {[site_x [expr {$::columns - 1}]] + $::unit + 0.4}] $between $right [expr {$between + 0.4}]
 
     # staircase between the XP and XN halves
-    set gap_low [expr {[site_x 5] + 3.7}]
-    set gap_high [expr {[site_x 4] + 3.7}]
+    set gap_low [expr {[site_x 5] + $::unit + 0.7}]
+    set gap_high [expr {[site_x 4] + $::unit + 0.7}]
     rect m4 $gap_low $below [expr {$gap_low + 0.4}] [expr {$between + 0.4}]
     rect m4 $gap_high $between [expr {$gap_low + 0.4}] [expr {$between + 0.4}]
     rect m4 $gap_high $between [expr {$gap_high + 0.4}] [expr {$above + 0.4}]
@@ -422,6 +428,8 @@ proc draw_guards {} {
 proc draw_straps {} {
     set p_comb [site_x 0]
     set n_comb [site_x [expr {$::columns + 1}]]
+    set comb_low [expr {$::unit / 2.0 - 0.8}]
+    set comb_high [expr {$::unit / 2.0 + 0.8}]
     set p_low {}
     set n_low {}
     for {set row 1} {$row <= $::rows} {incr row} {
@@ -438,21 +446,23 @@ proc draw_straps {} {
             if {$top eq "P"} { set p_right [expr {$centre + 0.8}] }
             if {$top eq "N" && $n_left eq ""} { set n_left [expr {$centre - 0.8}] }
         }
+        set strap_low [expr {$y + $::unit / 2.0 - 0.8}]
+        set strap_high [expr {$y + $::unit / 2.0 + 0.8}]
         if {$p_right ne ""} {
-            set left [expr {$row == $::bridge_row ? $::p_stack - 0.8 : $p_comb + 0.7}]
-            rect m5 $left [expr {$y + 0.7}] $p_right [expr {$y + 2.3}]
+            set left [expr {$row == $::bridge_row ? $::p_stack - 0.8 : $p_comb + $comb_low}]
+            rect m5 $left $strap_low $p_right $strap_high
             if {$p_low eq ""} { set p_low $y }
         }
         if {$n_left ne ""} {
-            set right [expr {$row == $::bridge_row ? $::n_stack + 0.8 : $n_comb + 2.3}]
-            rect m5 $n_left [expr {$y + 0.7}] $right [expr {$y + 2.3}]
+            set right [expr {$row == $::bridge_row ? $::n_stack + 0.8 : $n_comb + $comb_high}]
+            rect m5 $n_left $strap_low $right $strap_high
             if {$n_low eq ""} { set n_low $y }
         }
     }
-    rect m5 [expr {$p_comb + 0.7}] [expr {$p_low + 0.7}] [expr {$p_comb + 2.3}] $::edge_top
-    rect m5 [expr {$n_comb + 0.7}] [expr {$n_low + 0.7}] [expr {$n_comb + 2.3}] $::edge_top
-    pin P m5 [expr {$p_comb + 0.7}] [expr {$::edge_top - 0.5}] [expr {$p_comb + 2.3}] $::edge_top
-    pin N m5 [expr {$n_comb + 0.7}] [expr {$::edge_top - 0.5}] [expr {$n_comb + 2.3}] $::edge_top
+    rect m5 [expr {$p_comb + $comb_low}] [expr {$p_low + $comb_low}] [expr {$p_comb + $comb_high}] $::edge_top
+    rect m5 [expr {$n_comb + $comb_low}] [expr {$n_low + $comb_low}] [expr {$n_comb + $comb_high}] $::edge_top
+    pin P m5 [expr {$p_comb + $comb_low}] [expr {$::edge_top - 0.5}] [expr {$p_comb + $comb_high}] $::edge_top
+    pin N m5 [expr {$n_comb + $comb_low}] [expr {$::edge_top - 0.5}] [expr {$n_comb + $comb_high}] $::edge_top
 }
 
 # met5 down to an m2 pad below it, clear of capm
@@ -535,34 +545,38 @@ proc tie {name x yn yp top_drain} {
     via1_at [expr {$x - 0.13}] [expr {$yp + 0.92}]
 }
 
+# Switch rows sit beside the lower X row, and the lines that cross the array run in the
+# gaps below and above it.
 proc draw_switches {} {
-    set yn 20.0
-    set yp 23.0
-    set ::vss_y 18.4
-    set ::vdd_y 24.4
+    set base [site_y $::xrow_low]
+    set yn [expr {$base - 2.5}]
+    set yp [expr {$base + 0.5}]
+    set ::vss_y [expr {$base - 4.1}]
+    set ::vdd_y [expr {$base + 1.9}]
     set xa -10.5
     set xb -8.5
     set xt -5.5
     set left $::edge_left
-    set azon_y 21.05
-    set azb_y 21.9
-    set vdd_line 25.6
-    set vss_line 26.4
+    set azon_y [expr {$base - 1.45}]
+    set azb_y [expr {$base - 0.6}]
+    set vdd_line [expr {$base + $::unit + 0.1}]
+    set vss_line [expr {$base + $::unit + 0.9}]
+    set stack_y [expr {[site_y $::bridge_row] + $::unit / 2.0}]
     set right_edge [expr {$::right_block + 2.2}]
 
     # AZ buffer
     inverter AZ1 $xa $yn $yp
     inverter AZ2 $xb $yn $yp
     rect m1 [expr {$xa + 0.5}] [expr {$yn - 0.21}] [expr {$xa + 0.8}] [expr {$yp + 1.2}]
-    rect m1 [expr {$xa + 0.5}] 21.35 [expr {$xb + 0.145}] 21.65
+    rect m1 [expr {$xa + 0.5}] [expr {$base - 1.15}] [expr {$xb + 0.145}] [expr {$base - 0.85}]
     rect m1 [expr {$xb + 0.5}] [expr {$yn - 0.7}] [expr {$xb + 0.8}] [expr {$yp + 0.42}]
-    rect m1 -12.3 21.32 $xa 21.68
-    via1_at -12.2 21.37
-    rect m2 $left 21.3 -11.9 21.7
-    pin AZ m2 $left 21.3 [expr {$left + 0.3}] 21.7
+    rect m1 -12.3 [expr {$base - 1.18}] $xa [expr {$base - 0.82}]
+    via1_at -12.2 [expr {$base - 1.13}]
+    rect m2 $left [expr {$base - 1.2}] -11.9 [expr {$base - 0.8}]
+    pin AZ m2 $left [expr {$base - 1.2}] [expr {$left + 0.3}] [expr {$base - 0.8}]
 
     # XP tie
-    tie XTP $xt $yn $yp 25.2
+    tie XTP $xt $yn $yp [expr {$yp + 2.2}]
     rect m1 [expr {$xb + 0.5}] [expr {$yn - 0.7}] -3.6 [expr {$yn - 0.4}]
     rect m1 -3.9 [expr {$yn - 0.7}] -3.6 [expr {$azon_y + 0.36}]
     via1_at [expr {$xa + 0.52}] [expr {$yp + 0.9}]
@@ -570,13 +584,13 @@ proc draw_switches {} {
     rect m2 -3.6 [expr {$azb_y - 0.05}] -3.2 [expr {$yp + 1.25}]
     via1_at -3.53 [expr {$azb_y + 0.05}]
     rect m2 [expr {$xt - 1.05}] [expr {$yn - 0.1}] [expr {$::p_stack + 0.3}] [expr {$yn + 0.3}]
-    rect m2 [expr {$::p_stack - 0.3}] [expr {$yn - 0.1}] [expr {$::p_stack + 0.3}] [expr {[site_y $::bridge_row] + 0.6}]
-    stack $::p_stack [expr {[site_y $::bridge_row] + 1.5}]
+    rect m2 [expr {$::p_stack - 0.3}] [expr {$yn - 0.1}] [expr {$::p_stack + 0.3}] [expr {$stack_y - 0.9}]
+    stack $::p_stack $stack_y
     lassign [dict get $::bridge_pad XP] vx vy
     rect m1 [expr {$xt + 0.7}] [expr {$vy - 0.06}] [expr {$vx + 0.32}] [expr {$vy + 0.32}]
     via1_at [expr {$xt + 0.75}] $vy
-    rect m2 [expr {$xt + 0.7}] 24.8 [expr {$xt + 1.1}] [expr {$vy + 0.36}]
-    via1_at [expr {$xt + 0.75}] 24.87
+    rect m2 [expr {$xt + 0.7}] [expr {$yp + 1.8}] [expr {$xt + 1.1}] [expr {$vy + 0.36}]
+    via1_at [expr {$xt + 0.75}] [expr {$yp + 1.87}]
 
     # supplies and taps on the left
     rect m1 $left $::vss_y -4.2 [expr {$::vss_y + 0.4}]
@@ -589,7 +603,7 @@ proc draw_switches {} {
     pin VDD m2 $left $::vdd_y [expr {$left + 0.3}] [expr {$::vdd_y + 0.4}]
     foreach x {-11.5 -9.5 -7.0 -5.5} { tap p $x [expr {$::vss_y + 0.2}] }
     foreach x {-9.5 -7.0} { tap n $x [expr {$::vdd_y + 0.2}] }
-    rect nwell -11.6 21.9 -4.6 25.1
+    rect nwell -11.6 [expr {$base - 0.6}] -4.6 [expr {$base + 2.6}]
 
     # lines across the array: AZON and AZB below the X rows, supplies between them
     rect m1 -3.9 $azon_y [expr {$::right_block - 1.9}] [expr {$azon_y + 0.36}]
@@ -605,9 +619,8 @@ proc draw_switches {} {
     via1_at [expr {$xr - 1.68}] [expr {$azb_y + 0.05}]
     rect m2 [expr {$xr - 1.75}] [expr {$azb_y - 0.05}] [expr {$xr + 0.2}] [expr {$azb_y + 0.4}]
     rect m2 [expr {$xr - 0.2}] [expr {$azb_y - 0.05}] [expr {$xr + 0.2}] [expr {$yp + 1.25}]
-    set ny [expr {[site_y $::bridge_row] + 1.5}]
-    stack $::n_stack $ny
-    rect m2 [expr {$::n_stack - 0.3}] [expr {$yn - 0.1}] [expr {$::n_stack + 0.3}] [expr {$ny - 0.4}]
+    stack $::n_stack $stack_y
+    rect m2 [expr {$::n_stack - 0.3}] [expr {$yn - 0.1}] [expr {$::n_stack + 0.3}] [expr {$stack_y - 0.4}]
     rect m2 [expr {$::n_stack - 0.3}] [expr {$yn - 0.1}] [expr {$xr - 0.7}] [expr {$yn + 0.3}]
     lassign [dict get $::bridge_pad XN] vx vy
     rect m1 [expr {$vx - 0.06}] [expr {$vy - 0.06}] [expr {$xr + 1.05}] [expr {$vy + 0.32}]
@@ -622,12 +635,12 @@ proc draw_switches {} {
     rect m1 [expr {$right_edge - 0.3}] $::vss_y $right_edge [expr {$vss_line + 0.36}]
     foreach x [list [expr {$xr - 1.0}] [expr {$xr + 1.0}]] { tap p $x [expr {$::vss_y + 0.2}] }
     tap n [expr {$xr - 1.05}] [expr {$::vdd_y + 0.2}]
-    rect nwell [expr {$xr - 1.8}] 21.9 [expr {$xr + 0.9}] 25.1
+    rect nwell [expr {$xr - 1.8}] [expr {$base - 0.6}] [expr {$xr + 0.9}] [expr {$base + 2.6}]
 }
 
 # Layout
 set edge_left -13.4
-set bs_bus [expr {[site_y [expr {$rows + 1}]] + 4.0}]
+set bs_bus [expr {[site_y [expr {$rows + 1}]] + $unit + 1.0}]
 set edge_top [expr {$bs_bus + 0.8}]
 set p_stack -2.2
 set n_stack [expr {[site_x [expr {$columns + 1}]] + $unit + 2.2}]

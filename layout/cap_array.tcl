@@ -1,9 +1,11 @@
 # cap_array: split-capacitor DAC array with its X ties and AZ buffer
 source layout/common.tcl
 
-# Every position below follows the unit. A unit's bottom plate carries a via2 tab on
-# one side, and unrelated metal 3 must stay 1.34 um from capm (capm.11), which sets the
-# gaps between sites: 1.8 um across the tabs and 1.5 um between rows.
+# Sites, tracks, guards, straps and buses follow the unit, so a new unit size is one
+# edit here. A unit's bottom plate carries a via2 tab on one side, and unrelated metal 3
+# must stay 1.34 um from capm (capm.11), which sets the gaps between sites: 1.8 um
+# across the tabs and 1.5 um between rows. The bridges grow into the gaps beside the
+# ring, so they may be at most 0.3 um wider than a unit.
 set unit 5.0
 set bridge_w 5.06
 set pitch_x [expr {$unit + 1.8}]

@@ -14,7 +14,7 @@ from kedshift.model import (MARGIN, Converter, ParameterError, Systematic, Unit,
                             worst_after_offset, worst_difference, write_params)
 from kedshift.quantizer import COARSE_STEP, LSBM, ideal_code, ideal_thresholds  # noqa: E402
 
-UNIT = 20e-15
+UNIT = 53.05e-15
 
 
 def with_bridges(converter, farad):
@@ -88,7 +88,7 @@ def test_x_coupling_to_its_own_plate_acts_as_bridge():
     coupled = with_coupling(with_coupling(Converter.ideal(), "XP", "P", coupling), "XN", "N", coupling)
     wider = with_bridges(Converter.ideal(), UNIT + coupling)
     assert coupled.shift_errors() == pytest.approx(wider.shift_errors(), abs=1e-9)
-    assert coupled.shift_errors()[-1] > 0.5
+    assert coupled.shift_errors()[-1] == pytest.approx(72 * (UNIT + coupling) / (9 * UNIT + coupling) - 8, abs=1e-9)
 
 
 def test_coupling_between_the_x_nodes_acts_as_twice_the_load():
@@ -160,15 +160,16 @@ def test_termination_sets_only_the_full_scale_levels():
 
 # mismatch
 def test_unit_sigma_is_the_kit_matching_over_root_area():
-    assert Unit("u", "P", "BS", 3.0, 3.0, UNIT).sigma == pytest.approx(0.028 / 3)
-    assert Unit("b", "P", "XP", 3.06, 3.0, UNIT).sigma == pytest.approx(0.028 / math.sqrt(9.18))
+    assert Unit("u", "P", "BS", 5.0, 5.0, UNIT).sigma == pytest.approx(0.028 / 5)
+    assert Unit("b", "P", "XP", 5.06, 5.0, UNIT).sigma == pytest.approx(0.028 / math.sqrt(25.3))
+    assert Unit("s", "P", "BS", 3.0, 3.0, UNIT).sigma == pytest.approx(0.028 / 3)
 
 
 def test_mismatch_draws_have_the_unit_sigma():
     converter = Converter.ideal()
     rng = np.random.default_rng(3)
     draws = np.array([converter.mismatch_draw(rng) for _ in range(400)]) / UNIT - 1
-    assert np.std(draws) == pytest.approx(0.028 / 3, rel=0.05)
+    assert np.std(draws) == pytest.approx(0.028 / 5, rel=0.05)
     assert abs(np.mean(draws)) < 0.0005
 
 
@@ -240,11 +241,28 @@ def test_ideal_column_without_offset_always_yields():
     assert Converter.ideal().column_yield(draws=200, unit_mismatch=False) == 100.0
 
 
-def test_card_mismatch_of_ideal_units_loses_a_few_columns():
-    # sigma near 1 mV at the 350 mV threshold against a 2.78 mV margin
-    share = Converter.ideal().column_yield(draws=1000)
-    assert 95 < share < 100
-    assert share == Converter.ideal().column_yield(draws=1000)
+def with_unit_size(converter, side_um):
+    units = tuple(replace(unit, width_um=side_um, length_um=side_um) for unit in converter.units)
+    return replace(converter, units=units)
+
+
+def test_msb_gain_error_at_350_mv_has_the_closed_form_sigma():
+    # seven MSB units against sixteen on each side, both sides averaged
+    converter = Converter.ideal()
+    rng = np.random.default_rng(5)
+    errors = [converter.thresholds(converter.mismatch_draw(rng))[6, 0] - 7 * COARSE_STEP for _ in range(2000)]
+    expected = 7 * COARSE_STEP * 0.028 / 5 * math.sqrt(1 / 14 + 1 / 32)
+    assert np.std(errors) == pytest.approx(expected, rel=0.08)
+
+
+def test_card_mismatch_loses_a_few_columns_at_3_um_and_none_at_5_um():
+    # sigma near 1 mV at the 350 mV threshold with 3 x 3 um units, 0.63 mV with 5 x 5 um,
+    # against a 2.78 mV margin
+    small = with_unit_size(Converter.ideal(), 3.0)
+    share = small.column_yield(draws=1000)
+    assert 97 < share < 100
+    assert share == small.column_yield(draws=1000)
+    assert Converter.ideal().column_yield(draws=1000) > 99.8
 
 
 @pytest.mark.parametrize("sigma_x, offset_x", [(MARGIN, 0.0), (MARGIN / 2, 0.0), (MARGIN, MARGIN / 2),

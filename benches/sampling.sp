@@ -7,10 +7,14 @@ Level-dependent sampling error at x, the column on its own sequence with the DAC
 .include benches/systematic_core.inc
 
 * Column sequence, one conversion every tper
-* The preamp outputs are shorted from cycle 22 to 24 and P - N is read in cycle 24,
-* before the first strobe, so the latch is never clocked. Released outputs would run
-* to the rails with P - N this far from balance and pull P and N through the input
-* pair's gate-drain capacitance, which no decision of the column sees.
+* The held sample is read from the plates in cycle 20, after both bottom plates are
+* released and while AZ still holds P and N at the preamp's balance. Read as P - N after
+* the short, x would sit up to 200 mV from balance at the preamp's inputs, whose
+* capacitance there bends P - N against x by about 1 mV at ss_cold. No decision of the
+* column sees that, because every decision is made near balance. What the held charge
+* meets after AZ opens lands in the coarse deck's steps, which are read near balance.
+* The preamp outputs are still shorted from cycle 22 to 24 and the latch is never
+* clocked, so each conversion leaves the history it left before.
 vsel sel_pattern 0 pwl(0 {vddd} {tedge} 0 {22*tclk} 0 {22*tclk+tedge} {vddd} {tper} {vddd}) r=0 td={t0}
 vshs shs_pattern 0 pwl(0 0 {tedge} {vddd} {8*tclk} {vddd} {8*tclk+tedge} 0 {tper} 0) r=0 td={t0}
 vshr shr_pattern 0 pwl(0 0 {12*tclk} 0 {12*tclk+tedge} {vddd} {20*tclk} {vddd} {20*tclk+tedge} 0
@@ -49,36 +53,41 @@ vx400 x8 0 pulse(0 0.4 {t0+18*tper-5*tclk} {tedge} {tedge} {14*tclk-tedge} {40*t
 .tran 1n {t0+18*tper+25*tclk} 0 4n
 
 .control
-save v(xcol.p) v(xcol.n) v(col)
+save v(xcol.p) v(xcol.n) v(xcol.bs) v(xcol.br) v(col)
 run
 let tclk = 31.25e-9
 let tper = 32*tclk
 let t0 = 11*tclk
-let pn = v(xcol.p) - v(xcol.n)
 
-* x from the line at the two releases, as the column bench reads it, and P - N just
-* before the first strobe
+* x from the line at the two releases, as the column bench reads it, the x that Cs and
+* Cr hold, (P - BS) - (N - BR), just before AZ opens, and each bottom plate against the
+* line at the end of its window
 compose level_mv values 0 0 50 0 100 0 150 0 200 0 210 0 250 0 300 0 350 0 400
 let count = length(level_mv)
 let x_read = vector(count)
-let pn_read = vector(count)
+let x_held = vector(count)
 let j = 0
 while j < count
   let start = t0 + j*tper
   let t_vs = start + 8*tclk - 0.5e-9
   let t_vr = start + 20*tclk - 0.5e-9
-  let t_strobe = start + 24*tclk - 0.5e-9
+  let t_held = start + 21*tclk - 0.5e-9
   meas tran col_vs find v(col) at=$&t_vs
   meas tran col_vr find v(col) at=$&t_vr
-  meas tran pn_strobe find pn at=$&t_strobe
+  meas tran bs_vs find v(xcol.bs) at=$&t_vs
+  meas tran br_vr find v(xcol.br) at=$&t_vr
+  meas tran p_held find v(xcol.p) at=$&t_held
+  meas tran n_held find v(xcol.n) at=$&t_held
+  meas tran bs_held find v(xcol.bs) at=$&t_held
+  meas tran br_held find v(xcol.br) at=$&t_held
   let x_read[j] = col_vr - col_vs
-  let pn_read[j] = pn_strobe
+  let x_held[j] = (p_held - bs_held) - (n_held - br_held)
+  let level = level_mv[j]
+  let lag_bs = 1000*(bs_vs - col_vs)
+  let lag_br = 1000*(br_vr - col_vr)
+  echo "window x $&level bs $&lag_bs br $&lag_br"
   let j = j + 1
 end
-
-* alpha from 200 mV and 210 mV
-let alpha = (pn_read[10] - pn_read[8])/(x_read[10] - x_read[8])
-echo "alpha = $&alpha"
 
 * error of each level against the dark reference
 compose judged values 1 2 4 6 8 10 12 14 16 18
@@ -87,7 +96,7 @@ let position = 0
 while position < length(judged)
   let j = judged[position]
   let level = level_mv[j]
-  let error = 1000*((pn_read[j] - pn_read[1])/alpha - (x_read[j] - x_read[1]))
+  let error = 1000*((x_held[j] - x_held[1]) - (x_read[j] - x_read[1]))
   echo "sampling x $&level error $&error"
   if abs(error) > worst
     let worst = abs(error)

@@ -20,15 +20,26 @@ XCDSN2 CDS_ON CDS_X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XCDSP2 CDS_ON CDS_X VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Vs switch: lvt pair so both halves conduct over 0.5 to 1.2 V at every corner
-* Minimum nfet and a narrow pfet keep the charge dumped at release small; Ron x Cs is a few ns
-XSN BS SHS_ON COL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP BS SHS_X COL VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Three times the minimum width keeps Ron x Cs near 16 ns at ss_cold with the 5 x 5 um
+* units (Cs about 0.9 pF), so BS settles to 0.05 mV in the eight-cycle window.
+XSN BS SHS_ON COL VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XSP BS SHS_X COL VDD sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* Vr switch, a copy of the Vs switch so both plates take the same charge
-XRN BR SHR_ON COL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRP BR SHR_X COL VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Vs dummies, half width, on the opposite phase
+* Both halves of the gate dump charge on BS that falls with Vs, so their level-dependent
+* parts add instead of cancelling, and without the dummies the sampled x comes out about
+* 0.2 % large at tt. Each dummy takes back about half its partner's channel charge at the
+* release.
+XSND BS SHS_X BS VSS sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XSPD BS SHS_ON BS VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
-* bottom-plate short
-XCN BS CDS_ON BR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCP BS CDS_X BR VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Vr switch and dummies, a copy of the Vs ones so both plates take the same charge
+XRN BR SHR_ON COL VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XRP BR SHR_X COL VDD sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XRND BR SHR_X BR VSS sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XRPD BR SHR_ON BR VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+
+* bottom-plate short, as wide as the plate switches so the short settles before the first strobe
+XCN BS CDS_ON BR VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XCP BS CDS_X BR VDD sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends sampler

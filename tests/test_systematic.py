@@ -67,9 +67,22 @@ def test_sampling_empty_log_fails():
 
 
 def test_sampling_log_of_the_deck_at_tt():
-    levels, errors = sampling_errors((CASES / "sampling_tt.log").read_text())
+    levels, errors = sampling_errors((CASES / "sampling_held_tt.log").read_text())
     assert len(levels) == 10
     assert levels[0] == 0 and errors[0] == 0
+    assert errors[list(levels).index(0.05)] == pytest.approx(-0.007e-3)
+    assert errors[list(levels).index(0.4)] == pytest.approx(-0.1795e-3)
+    assert np.max(np.abs(errors)) == pytest.approx(0.1795e-3)
+
+
+def test_sampling_window_lines_are_not_levels():
+    text = "window x 400 bs 0.004 br -0.001\n" + sampling_log(sorted(SAMPLING))
+    levels, errors = sampling_errors(text)
+    assert errors[-1] == pytest.approx(0.138256e-3)
+
+
+def test_sampling_log_of_the_earlier_deck_at_tt():
+    levels, errors = sampling_errors((CASES / "sampling_tt.log").read_text())
     assert errors[list(levels).index(0.4)] == pytest.approx(-0.029192e-3)
     assert np.max(np.abs(errors)) == pytest.approx(0.397533e-3)
 
@@ -104,8 +117,29 @@ def test_coarse_garbled_line_fails(line):
 
 
 def test_coarse_log_of_the_deck_at_tt():
+    found = coarse_errors((CASES / "coarse_balanced_tt.log").read_text())
+    assert found[1] == pytest.approx((0.010031e-3, -5.68082e-8))
+    assert found[4] == pytest.approx((-0.190395e-3, -0.0342065e-3))
+    assert found[7] == pytest.approx((-0.146378e-3, -0.00113966e-3))
+    assert max(abs(gain) for gain, _ in found.values()) == pytest.approx(0.190395e-3)
+    assert max(abs(settling) for _, settling in found.values()) == pytest.approx(0.0342065e-3)
+
+
+def test_coarse_log_of_the_earlier_deck_at_tt():
     found = coarse_errors((CASES / "coarse_tt.log").read_text())
     assert found[1] == pytest.approx((-0.206695e-3, -0.00212931e-3))
-    assert found[7] == pytest.approx((-0.574592e-3, -0.0107183e-3))
     assert max(abs(gain) for gain, _ in found.values()) == pytest.approx(0.790285e-3)
-    assert max(abs(settling) for _, settling in found.values()) == pytest.approx(0.095534e-3)
+
+
+def test_coarse_exponent_in_upper_case():
+    found = coarse_errors(coarse_log([1, 2, 3, 5, 6, 7], "coarse n 4 gain -1.9E-01 settling 5E-05\n"))
+    assert found[4] == pytest.approx((-0.19e-3, 0.05e-6))
+
+
+def test_threshold_error_of_both_logs_at_tt():
+    levels, errors = sampling_errors((CASES / "sampling_held_tt.log").read_text())
+    found = coarse_errors((CASES / "coarse_balanced_tt.log").read_text())
+    combined = [found[n][0] - np.interp(n * 0.05, levels, errors) for n in range(1, 8)]
+    assert combined[0] == pytest.approx(0.017031e-3)
+    assert combined[3] == pytest.approx(-0.176395e-3)
+    assert max(combined, key=abs) == pytest.approx(-0.176395e-3)

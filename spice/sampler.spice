@@ -20,8 +20,8 @@ XCDSN2 CDS_ON CDS_X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XCDSP2 CDS_ON CDS_X VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Vs switch: lvt pair so both halves conduct over 0.5 to 1.2 V at every corner
-* Three times the minimum width keeps Ron x Cs near 16 ns at ss_cold with the 5 x 5 um
-* units (Cs about 0.9 pF), so BS settles to 0.05 mV in the eight-cycle window.
+* Three times the minimum width gives at most 13 kohm over the column range (ss_cold),
+* so Ron x Cs stays near 13 ns with the 5 x 5 um units (Cs about 0.9 pF).
 XSN BS SHS_ON COL VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XSP BS SHS_X COL VDD sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 

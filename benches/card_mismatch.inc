@@ -1,10 +1,10 @@
 * Rest of the MIM card's unit mismatch, beside each group of array units
-* The combined models draw 0.094 % a unit where the MIM card gives 0.56 %. Each group
-* of units gets a parallel capacitor that draws the rest, sqrt(0.56^2 - 0.094^2) = 0.552 %
-* of a 53.05 fF unit (5 x 5 um at tt) times sqrt(units), in mismatch samples only.
+* The combined models draw 0.12 % a unit where the MIM card gives 0.70 %. Each group
+* of units gets a parallel capacitor that draws the rest, sqrt(0.70^2 - 0.12^2) = 0.690 %
+* of a 34.46 fF unit (4 x 4 um at tt) times sqrt(units), in mismatch samples only.
 .subckt card_mismatch P N BS BR DP2 DP1 DP0 DN2 DN1 DN0 VREFP VREFN XP XN
 + TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
-.param unit_sigma = {MC_MM_SWITCH*0.00552*53.05f}
+.param unit_sigma = {MC_MM_SWITCH*0.0069*34.46f}
 
 * P side
 csup_cs_p p bs {unit_sigma*4*agauss(0, 1, 1)}

@@ -85,12 +85,12 @@ def array_nets():
     return nets
 
 
-def ideal_units(unit_farad=53.05e-15):
-    """Both halves with exact 5 x 5 um units, a bridge of one unit and no C_X."""
+def ideal_units(unit_farad=34.46e-15):
+    """Both halves with exact 4 x 4 um units, a bridge of one unit and no C_X."""
     units = []
 
     def add(name, top, bottom):
-        units.append(Unit(name, top, bottom, 5.0, 5.0, unit_farad))
+        units.append(Unit(name, top, bottom, 4.0, 4.0, unit_farad))
 
     for side, plate, sample in (("P", "P", "BS"), ("N", "N", "BR")):
         for index in range(16):

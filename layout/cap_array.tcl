@@ -6,8 +6,8 @@ source layout/common.tcl
 # must stay 1.34 um from capm (capm.11), which sets the gaps between sites: 1.8 um
 # across the tabs and 1.5 um between rows. The bridges grow into the gaps beside the
 # ring, so they may be at most 0.3 um wider than a unit.
-set unit 5.0
-set bridge_w 5.06
+set unit 4.0
+set bridge_w 4.06
 set pitch_x [expr {$unit + 1.8}]
 set pitch_y [expr {$unit + 1.5}]
 set columns 9
@@ -37,7 +37,9 @@ set plan {
 # escapes: m2 tracks under each column, then m1 buses below the array. BS alone
 # escapes upwards to its own bus above the array, so that no BR track or bus
 # ever crosses it.
-set track_x0 0.1
+# The tracks start 0.5 um into their column. From 0.1 um, BS and BR coupled 0.32 fF
+# at 4 um units (array bench at tt), and 0.275 fF from 0.5 um.
+set track_x0 0.5
 set track_w 0.32
 set track_pitch 0.48
 set buses {BR VREFN DP2 DP1 DN2 DN1}

@@ -14,7 +14,7 @@ from kedshift.model import (MARGIN, Converter, ParameterError, Systematic, Unit,
                             worst_after_offset, worst_difference, write_params)
 from kedshift.quantizer import COARSE_STEP, LSBM, ideal_code, ideal_thresholds  # noqa: E402
 
-UNIT = 53.05e-15
+UNIT = 34.46e-15
 
 
 def with_bridges(converter, farad):
@@ -160,7 +160,7 @@ def test_termination_sets_only_the_full_scale_levels():
 
 # mismatch
 def test_unit_sigma_is_the_kit_matching_over_root_area():
-    assert Unit("u", "P", "BS", 5.0, 5.0, UNIT).sigma == pytest.approx(0.028 / 5)
+    assert Unit("u", "P", "BS", 4.0, 4.0, UNIT).sigma == pytest.approx(0.028 / 4)
     assert Unit("b", "P", "XP", 5.06, 5.0, UNIT).sigma == pytest.approx(0.028 / math.sqrt(25.3))
     assert Unit("s", "P", "BS", 3.0, 3.0, UNIT).sigma == pytest.approx(0.028 / 3)
 
@@ -169,7 +169,7 @@ def test_mismatch_draws_have_the_unit_sigma():
     converter = Converter.ideal()
     rng = np.random.default_rng(3)
     draws = np.array([converter.mismatch_draw(rng) for _ in range(400)]) / UNIT - 1
-    assert np.std(draws) == pytest.approx(0.028 / 5, rel=0.05)
+    assert np.std(draws) == pytest.approx(0.028 / 4, rel=0.05)
     assert abs(np.mean(draws)) < 0.0005
 
 
@@ -251,12 +251,12 @@ def test_msb_gain_error_at_350_mv_has_the_closed_form_sigma():
     converter = Converter.ideal()
     rng = np.random.default_rng(5)
     errors = [converter.thresholds(converter.mismatch_draw(rng))[6, 0] - 7 * COARSE_STEP for _ in range(2000)]
-    expected = 7 * COARSE_STEP * 0.028 / 5 * math.sqrt(1 / 14 + 1 / 32)
+    expected = 7 * COARSE_STEP * 0.028 / 4 * math.sqrt(1 / 14 + 1 / 32)
     assert np.std(errors) == pytest.approx(expected, rel=0.08)
 
 
-def test_card_mismatch_loses_a_few_columns_at_3_um_and_none_at_5_um():
-    # sigma near 1 mV at the 350 mV threshold with 3 x 3 um units, 0.63 mV with 5 x 5 um,
+def test_card_mismatch_loses_a_few_columns_at_3_um_and_almost_none_at_4_um():
+    # sigma near 1 mV at the 350 mV threshold with 3 x 3 um units, 0.79 mV with 4 x 4 um,
     # against a 2.78 mV margin
     small = with_unit_size(Converter.ideal(), 3.0)
     share = small.column_yield(draws=1000)

@@ -5,11 +5,11 @@ VVDD vdd 0 {vdd}
 XDUT vdd 0 inp inn compclk out latch
 COUT out 0 3f
 
-* inputs at the preamp output's common mode
+* inputs at the preamp output's common mode of the corner, param cm
 * The difference flips from +1 mV to -1 mV while the latch is in reset.
 VDIFF diff 0 PWL(0 1m 78n 1m 78.2n -1m)
-BINP inp 0 V = 1.0 + v(diff)/2
-BINN inn 0 V = 1.0 - v(diff)/2
+BINP inp 0 V = {cm} + v(diff)/2
+BINN inn 0 V = {cm} - v(diff)/2
 
 * two strobes, one cycle each, from the logic supply
 VCLK clk_src 0 PWL(0 0 31.25n 0 31.45n {vddd} 62.5n {vddd} 62.7n 0 93.75n 0 93.95n {vddd} 125n

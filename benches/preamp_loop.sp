@@ -94,7 +94,7 @@ VSIGN sign 0 dc 0 ac 0.5 180
 op
 let cm = (v(outpa) + v(outna))/2
 let cmdut = (v(outp) + v(outn))/2
-let vtail = 1000*v(xaz.tail)
+let vtail = 500*(v(xaz.tail1) + v(xaz.tail2) - abs(v(xaz.tail1) - v(xaz.tail2)))
 echo "output_cm_v = $&cm"
 echo "tail_vds_mv = $&vtail"
 echo "loop_copy_cm_v = $&cmdut"
@@ -143,19 +143,26 @@ let tcm = -1/(1 - 1/(2*(ix3*ac3.vx4 - vx3*ac3.ix4) + vx3 + ac3.ix4))
 let tcm_db = db(tcm)
 let tcm_deg = 180/pi*cph(tcm)
 meas ac cm_loop_db find tcm_db at=1e3
-meas ac cm_cross_hz when tcm_db=0 fall=1
-meas ac cm_phase find tcm_deg at=cm_cross_hz
-let pm_cm = 180 + cm_phase
+let cm_peak = vecmax(tcm_db)
+echo "cm_loop_peak_db = $&cm_peak"
 
 * worst of the two loops
+* The second stage's loads hold the common mode of the plates by themselves, so the
+* ties close no common-mode loop and its gain stays far below unity. A phase margin is
+* printed only where the common-mode gain reaches unity.
 let pm_dm = ac2.pm_dm
 let pm = pm_dm
-if pm_cm < pm_dm
-  let pm = pm_cm
+if cm_peak > 0
+  meas ac cm_cross_hz when tcm_db=0 fall=1
+  meas ac cm_phase find tcm_deg at=cm_cross_hz
+  let pm_cm = 180 + cm_phase
+  echo "cm_phase_margin_deg = $&pm_cm"
+  if pm_cm < pm_dm
+    let pm = pm_cm
+  end
 end
 echo "phase_margin_deg = $&pm"
 echo "dm_phase_margin_deg = $&pm_dm"
-echo "cm_phase_margin_deg = $&pm_cm"
 echo "gain = $&ac1.gain_lf"
 .endc
 .end

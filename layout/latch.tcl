@@ -185,6 +185,13 @@ proc input_quad {} {
         gate_contact $x $high_y
     }
 
+    # lvt channels: the preamp holds its outputs near 0.62 V at ss_cold, where
+    # regular devices took 13.7 ns to decide 1 mV
+    foreach x {-0.43 0.43} {
+        r nfetlvt [expr {$x - 0.25}] $low0 [expr {$x + 0.25}] $low1
+        r nfetlvt [expr {$x - 0.25}] $high0 [expr {$x + 0.25}] $high1
+    }
+
     # Each input climbs over the outer half of its own lower finger on second
     # metal and crosses to its upper gate in the gap. INN crosses under INP and
     # the tail strap on local interconnect, so the inputs overlap only where

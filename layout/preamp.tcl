@@ -2,68 +2,65 @@
 source layout/common.tcl
 
 # Rows run from the array side (bottom) to the latch side (top), mirrored about
-# x = 0 with the INP half on the left. A row facing up has its gates on top. The
-# input quad faces down, which brings every output connection into the one
-# channel between it and the loads.
+# x = 0. A row facing up has its gates on top. The first stage sits below its
+# loads and the second stage above its own, so the first-stage drains and the
+# outputs never share a channel. The outputs leave at the top, next to the latch.
 #
-# Each half of the input quad is two 1.5 um fingers around one drain, which
-# halves the drain junction on the outputs. The narrower fingers raise the gain
-# by about 2 %.
-#
-# The tail source and the feedback mirror stay single devices. Drawn as two
-# w = 1 halves they carried a different current, which raised the gain by about
-# 7 % and the output time constant by about 0.5 ns.
+# Each half of the first-stage quad is two 1.5 um fingers around one drain, and
+# each half of the second-stage quad is a single 1 um finger. The Miller
+# neutralization devices sit outside the second-stage quad, beside the ties.
 #
 # device: name model w l nf centre-x, the nets of its diffusions from the left,
 # and its gate net. A gate of =L or =R is tied to that end's diffusion, and a
 # diffusion of = to the gate, with no stub of its own.
 set rows {
-    {p up {
-        {REFD  pfet_01v8_lvt 0.42 4.0  1 -12.71  {VREF VDD}        =L}
-        {CMTP  pfet_01v8_lvt 0.6  4    2 -4.685  {VDD CMSP VDD}    VBP}
-        {CMTN  pfet_01v8_lvt 0.6  4    2  4.685  {VDD CMSN VDD}    VBP}
-    }}
-    {p up {
-        {AZ1P  pfet_01v8     0.84 0.15 1 -11.83  {AZ_B VDD}        AZ}
-        {AZ2P  pfet_01v8     0.84 0.15 1 -10.6   {AZ_BUF VDD}      AZ_B}
-        {DUMPL pfet_01v8_lvt 4    0.5  1 -3.95   {= =}             VDD}
-        {CMIP  pfet_01v8_lvt 4    0.5  1 -2.37   {TAIL CMSP}       INP}
-        {CMRP  pfet_01v8_lvt 4    0.5  1 -0.79   {CMG CMSP}        VREF}
-        {CMRN  pfet_01v8_lvt 4    0.5  1  0.79   {CMSN CMG}        VREF}
-        {CMIN  pfet_01v8_lvt 4    0.5  1  2.37   {CMSN TAIL}       INN}
-        {DUMPR pfet_01v8_lvt 4    0.5  1  3.95   {= =}             VDD}
-        {EQ2P  pfet_01v8     0.84 0.15 1  10.6   {VDD PEQ_BUF}     PEQ_B}
-        {EQ1P  pfet_01v8     0.84 0.15 1  11.83  {VDD PEQ_B}       PEQ}
-    }}
     {n up {
-        {AZ1N  nfet_01v8     0.42 0.15 1 -16.045 {AZ_B VSS}        AZ}
-        {AZ2N  nfet_01v8     0.42 0.15 1 -14.815 {AZ_BUF VSS}      AZ_B}
-        {REFS  nfet_01v8     0.42 8    1 -9.16   {VSS VREF}        IBIAS}
-        {CMD   nfet_01v8     0.5  1    1 -3.58   {VSS CMG}         =R}
-        {TAIL  nfet_01v8     2    4    1  0      {VSS TAIL}        IBIAS}
-        {CMM   nfet_01v8     2    1    1  3.58   {TAIL VSS}        CMG}
-        {EQ2N  nfet_01v8     0.42 0.15 1  14.815 {VSS PEQ_BUF}     PEQ_B}
-        {EQ1N  nfet_01v8     0.42 0.15 1  16.045 {VSS PEQ_B}       PEQ}
+        {AZ1N  nfet_01v8     0.42 0.15 1 -16.045 {AZ_B VSS}         AZ}
+        {AZ2N  nfet_01v8     0.42 0.15 1 -14.815 {AZ_BUF VSS}       AZ_B}
+        {TL1   nfet_01v8     2    4    1 -4.0    {VSS TAIL1}        IBIAS}
+        {TL2   nfet_01v8     3.2  4    1  4.0    {TAIL2 VSS}        IBIAS}
+        {EQ2N  nfet_01v8     0.42 0.15 1  14.815 {VSS PEQ_BUF}      PEQ_B}
+        {EQ1N  nfet_01v8     0.42 0.15 1  16.045 {VSS PEQ_B}        PEQ}
     }}
     {n down {
-        {AZPN  nfet_01v8_lvt 1    0.15 1 -7.55   {INP OUTN}        AZ_BUF}
-        {DUML  nfet_01v8_lvt 1.5  0.5  1 -6.145  {= =}             VSS}
-        {INNA  nfet_01v8_lvt 1.5  0.5  2 -4.17   {TAIL OUTP TAIL}  INN}
-        {INPA  nfet_01v8_lvt 1.5  0.5  2 -1.8    {TAIL OUTN TAIL}  INP}
-        {EQN   nfet_01v8_lvt 0.42 0.15 1  0      {OUTP OUTN}       PEQ_BUF}
-        {INPB  nfet_01v8_lvt 1.5  0.5  2  1.8    {TAIL OUTN TAIL}  INP}
-        {INNB  nfet_01v8_lvt 1.5  0.5  2  4.17   {TAIL OUTP TAIL}  INN}
-        {DUMR  nfet_01v8_lvt 1.5  0.5  1  6.145  {= =}             VSS}
-        {AZNN  nfet_01v8_lvt 1    0.15 1  7.55   {OUTP INN}        AZ_BUF}
+        {DUML  nfet_01v8_lvt 1.5  1.5  1 -10.645 {= =}              VSS}
+        {INNA  nfet_01v8_lvt 1.5  1.5  2 -7.17   {TAIL1 MIDP TAIL1} INN}
+        {INPA  nfet_01v8_lvt 1.5  1.5  2 -2.8    {TAIL1 MIDN TAIL1} INP}
+        {EQN   nfet_01v8_lvt 0.42 0.15 1  0      {MIDP MIDN}        PEQ_BUF}
+        {INPB  nfet_01v8_lvt 1.5  1.5  2  2.8    {TAIL1 MIDN TAIL1} INP}
+        {INNB  nfet_01v8_lvt 1.5  1.5  2  7.17   {TAIL1 MIDP TAIL1} INN}
+        {DUMR  nfet_01v8_lvt 1.5  1.5  1  10.645 {= =}              VSS}
     }}
     {p up {
-        {SRCN  pfet_01v8_lvt 3.3  4    1 -9.565  {VDD OUTN}        VBP}
-        {AZPP  pfet_01v8     1    0.35 1 -5.81   {OUTN INP}        AZ_B}
-        {DION  pfet_01v8_lvt 0.42 2.0  1 -2.655  {VDD OUTN}        =R}
-        {EQP   pfet_01v8_lvt 0.42 0.35 1  0      {OUTN OUTP}       PEQ_B}
-        {DIOP  pfet_01v8_lvt 0.42 2.0  1  2.655  {OUTP VDD}        =L}
-        {AZNP  pfet_01v8     1    0.35 1  5.81   {INN OUTP}        AZ_B}
-        {SRCP  pfet_01v8_lvt 3.3  4    1  9.565  {OUTP VDD}        VBP}
+        {AZ1P  pfet_01v8     0.84 0.15 1 -14.23  {AZ_B VDD}         AZ}
+        {AZ2P  pfet_01v8     0.84 0.15 1 -13.0   {AZ_BUF VDD}       AZ_B}
+        {SRCN  pfet_01v8_lvt 0.8  4    1 -6.3    {VDD MIDN}         VBP}
+        {DION  pfet_01v8_lvt 0.42 1.2  1 -2.2    {VDD MIDN}         =R}
+        {EQP   pfet_01v8_lvt 0.42 0.35 1  0      {MIDN MIDP}        PEQ_B}
+        {DIOP  pfet_01v8_lvt 0.42 1.2  1  2.2    {MIDP VDD}         =L}
+        {SRCP  pfet_01v8_lvt 0.8  4    1  6.3    {MIDP VDD}         VBP}
+        {EQ2P  pfet_01v8     0.84 0.15 1  13.0   {VDD PEQ_BUF}      PEQ_B}
+        {EQ1P  pfet_01v8     0.84 0.15 1  14.23  {VDD PEQ_B}        PEQ}
+    }}
+    {p up {
+        {AZPP  pfet_01v8     1    0.35 1 -5.2    {OUTN INP}         AZ_B}
+        {LXN   pfet_01v8     2.2  0.5  1 -2.37   {VDD OUTN}         OUTP}
+        {LDN   pfet_01v8     4    0.5  1 -0.79   {VDD OUTN}         =R}
+        {LDP   pfet_01v8     4    0.5  1  0.79   {OUTP VDD}         =L}
+        {LXP   pfet_01v8     2.2  0.5  1  2.37   {OUTP VDD}         OUTN}
+        {AZNP  pfet_01v8     1    0.35 1  5.2    {INN OUTP}         AZ_B}
+    }}
+    {n down {
+        {NEUN  nfet_01v8     2    0.15 1 -6.3    {OUTN OUTN}        MIDN}
+        {AZPN  nfet_01v8_lvt 1    0.15 1 -5.2    {INP OUTN}         AZ_BUF}
+        {DUM2L nfet_01v8_lvt 1    0.5  1 -3.95   {= =}              VSS}
+        {N2A   nfet_01v8_lvt 1    0.5  1 -2.37   {OUTP TAIL2}       MIDN}
+        {P2A   nfet_01v8_lvt 1    0.5  1 -0.79   {TAIL2 OUTN}       MIDP}
+        {P2B   nfet_01v8_lvt 1    0.5  1  0.79   {OUTN TAIL2}       MIDP}
+        {N2B   nfet_01v8_lvt 1    0.5  1  2.37   {TAIL2 OUTP}       MIDN}
+        {DUM2R nfet_01v8_lvt 1    0.5  1  3.95   {= =}              VSS}
+        {AZNN  nfet_01v8_lvt 1    0.15 1  5.2    {OUTP INN}         AZ_BUF}
+        {NEUP  nfet_01v8     2    0.15 1  6.3    {OUTP OUTP}        MIDP}
     }}
 }
 
@@ -74,17 +71,16 @@ set trunks {
     AZ_BUF  {-14.4}
     AZ_B    {-13.6}
     AZ      {-12.8}
-    IBIAS   {-10.5 10.5}
-    VREF    {-8.0 8.0}
-    VBP     {-9.565 9.565}
-    INP     {-6.6}
-    CMSP    {-4.0}
-    OUTN    {-2.6}
-    TAIL    {0}
-    CMG     {-1.0 1.0}
-    OUTP    {2.6}
-    CMSN    {4.0}
-    INN     {6.6}
+    VBP     {-9.6 9.6}
+    IBIAS   {-8.0}
+    INP     {-7.2}
+    MIDN    {-4.0}
+    OUTN    {-1.6}
+    TAIL1   {0}
+    TAIL2   {-0.8 0.8}
+    OUTP    {1.6}
+    MIDP    {4.0}
+    INN     {7.2}
     PEQ     {12.8}
     PEQ_B   {13.6}
     PEQ_BUF {14.4}
@@ -98,37 +94,38 @@ set ports {
 
 # These nets keep metal1 only at the channel end of their diffusion strips,
 # so the locali alone runs along the strip.
-set short_nets {OUTP OUTN TAIL}
+set short_nets {OUTP OUTN MIDP MIDN TAIL1 TAIL2}
 
 set tap_half 17.6
 set track_pitch 0.6
 set track_half 0.14
 set stub_half 0.07
 
-# The outputs take the tracks next to the devices, and the inputs the ones after
-# them. Each femtofarad on an output adds about 0.35 ns to the output time
-# constant, and the stubs of the equalizers and offset ties run side by side.
-set near_nets {{OUTN OUTP} {INP INN}}
-
-# Output channel. TAIL runs between the two lower output tracks, which took
-# about 0.5 fF off the OUTP to OUTN coupling, and that coupling counts twice in
-# the differential time constant. Above, the outputs share the track next to
-# the loads, as they meet only at the equalizer.
+# The outputs of both stages take the tracks next to the devices, and the
+# inputs the ones after them. Where both nets of a pair need a track of their
+# own, a quiet net runs between them, so that each sees the same neighbours.
+# Between the two rows of the second stage the offset-tie gates also keep the
+# output tracks away from the first-stage outputs.
+set near_nets {{OUTN OUTP} {MIDN MIDP} {INP INN}}
 set channel_order {
-    4,lower {{OUTN} {TAIL INP INN} {OUTP}}
-    4,upper {{OUTN OUTP} {INP INN} {VDD}}
+    2,lower {{MIDN} {TAIL1} {MIDP}}
+    2,upper {{MIDN MIDP} {AZ_B} {AZ_BUF} {PEQ_B} {PEQ_BUF} {VDD}}
+    4,lower {{OUTN} {AZ_B} {OUTP}}
+    4,upper {{MIDP} {AZ_BUF} {MIDN}}
+    5,lower {{OUTN} {TAIL2} {OUTP} {INP INN}}
 }
 
 # output tracks end at their via landings
 set shared_nets {OUTN OUTP}
 
-# The outer pair of the quad and the offset tie on the far side make OUTP's
-# lower track longer than OUTN's. OUTN's is drawn longer by this much to keep
-# the two outputs' wiring equal.
-set track_trim {4,lower,OUTN 1.2}
+# Tracks of the inner net of a quad are drawn longer by these amounts, so that
+# each pair of outputs carries the same wiring. The first layout left OUTP with
+# 1.5 fF and MIDP with 1.0 fF more than their twins and gave -0.31 mV of
+# nominal offset.
+set track_trim {2,lower,MIDN 7.54 4,upper,MIDP 1.58 5,lower,OUTN 2.37}
 
-# The load sources take VDD from the channel above their row, which keeps the
-# VDD track out of the output channel.
+# The first-stage loads take VDD from the channel above their row, which keeps
+# the VDD track out of the channel that carries their drains.
 set raised_sources {SRCN SRCP DION DIOP}
 
 # Control tracks reach as far right as left. A track that crossed the INP
@@ -404,8 +401,8 @@ draw_block preamp {
                 set ty [expr {$y + $track_half + $slot * $track_pitch}]
                 dict set track_y $c,$side,$net $ty
                 rect metal2 $lo [expr {$ty - $track_half}] $hi [expr {$ty + $track_half}]
-                if {$net eq "TAIL"} {
-                    netlabel TAIL metal2 $lo [expr {$ty - $track_half}] $hi [expr {$ty + $track_half}]
+                if {$net in {TAIL1 TAIL2 MIDP MIDN}} {
+                    netlabel $net metal2 $lo [expr {$ty - $track_half}] $hi [expr {$ty + $track_half}]
                 }
             }
             set y [expr {$y + $count * $track_pitch}]

@@ -1,4 +1,4 @@
-* Comparator preamplifier with input offset storage
+* Comparator preamplifier: two gain stages with input offset storage around both
 .subckt preamp VDD VSS INP INN OUTP OUTN AZ PEQ IBIAS VBP
 
 * offset storage control, buffered on VDD
@@ -14,48 +14,48 @@ XMEQ1P PEQ_B PEQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMEQ2N PEQ_BUF PEQ_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEQ2P PEQ_BUF PEQ_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* input pair
-* lvt at W/L = 12 for gm near weak inversion and 150 mV of tail margin at ss_cold
-XMINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* first stage input pair
+* Its mismatch is divided by the loop gain of both stages, 23 to 27. L = 1.5 buys
+* area on the plates, where the extra gate capacitance costs nothing.
+XMINP MIDN INP TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMINN MIDP INN TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMTAIL1 TAIL1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* fixed part of the tail
-* 2.2 uA. The feedback below adds about 2.4 uA through its mirror and 0.6 uA from
-* its plate-side halves, leaving 2 uA a branch.
-XMTAIL TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first stage loads
+* The sources take 0.4 uA of the 1.1 uA branch, so the diodes drop little enough to
+* leave the second tail 0.23 V at ss_cold. A lower first gain (4.4 to 4.9) would cost
+* offset, a higher one the offset loop's phase margin. The diodes' own mismatch
+* reaches the plates divided by both gains, and is still the largest single part.
+XMSRCP MIDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMSRCN MIDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMDIOP MIDP MIDP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDION MIDN MIDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* loads
-* 1.5 uA sources, so the diode carries about 0.5 uA, a quarter of the branch
-XMSRCP OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.957 as=0.957 pd=7.18 ps=7.18
-XMSRCN OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.957 as=0.957 pd=7.18 ps=7.18
-* W/L = 0.21 gives a gain near 12.4. With the drawn outputs and latch inputs on the
-* node, L = 2.8 (gain 13.8) left an output time constant of 11.6 ns at ss_hot.
-XMDIOP OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDION OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* second stage input pair
+* Narrow, so that its gate-drain capacitance multiplied by the second gain stays
+* small on the first stage's outputs.
+XMIN2P OUTN MIDP TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN2N OUTP MIDN TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTAIL2 TAIL2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
-* common-mode reference
-* A load diode at the diode's own current marks where the outputs should sit. It has
-* the load diodes' current density at half their current, 0.22 uA.
-XMREFD VREF VREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMREFS VREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* second stage loads
+* Diodes with cross-coupled copies at 0.55 of their width, in weak inversion. The
+* common mode sees both, which settles the plates while AZ is on without a
+* common-mode loop, and the difference sees what is left, for a gain near 5.5.
+* Regular pfets hold the plates near 0.83 V at tt, where the lvt ties conduct at
+* every corner. Loads that held them near 1.1 V at ss_cold left both ties nearly off.
+XMLDP OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLDN OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLXP OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMLXN OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
-* common-mode feedback into the tail
-* While AZ is on, the loads alone would restore the common mode of P and N with a time
-* constant near 120 ns. Each pfet pair compares one plate with VREF. Its plate-side half
-* returns to TAIL, and its reference-side half feeds the diode XMCMD, which XMCMM copies
-* four times into TAIL. With 1.2 uA the loop has the gain and crossover (14 dB, 4 MHz)
-* that 6.4 uA gave when the reference halves went to ground. A differential input cancels at
-* TAIL and CMG, and nothing here is switched, so the stored offset sees no new mismatch.
-* W/L = 8 keeps the pairs in weak inversion at 0.3 uA a device.
-XMCMTP CMSP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=3.98 ps=3.98
-XMCMTN CMSN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=3.98 ps=3.98
-XMCMIP TAIL INP CMSP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCMRP CMG VREF CMSP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCMIN TAIL INN CMSN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCMRN CMG VREF CMSN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* L = 1 keeps the mirror's own pole well above the loop's crossover
-XMCMD CMG CMG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCMM TAIL CMG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Miller neutralization
+* Gate to shorted diffusions on the in-phase output, so that their overlap cancels
+* the second pair's gate-drain capacitance. Regular nfets stay near cut-off here.
+* They take about 1 ns off the output time constant and 3 degrees off the offset
+* loop's phase margin, so they are no wider.
+XMNEUP OUTP MIDP OUTP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNEUN OUTN MIDN OUTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * offset storage ties
 * The lvt nfet alone conducts over the whole common-mode range. The pfet half is a regular
@@ -65,7 +65,7 @@ XMAZPP INP AZ_B OUTN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2
 XMAZNN INN AZ_BUF OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAZNP INN AZ_B OUTP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output equalizer
-XMEQN OUTP PEQ_BUF OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMEQP OUTP PEQ_B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* equalizer on the first stage's outputs
+XMEQN MIDP PEQ_BUF MIDN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEQP MIDP PEQ_B MIDN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends preamp

@@ -291,7 +291,7 @@ proc place_devices {} {
 
     # NMOS: quad, then the tail and the rest above the local rails
     input_quad
-    fet_pair n 3.6 $n_level 1.0 0.15 {VSS TAIL1} CLK CLK
+    fet_pair n 3.6 $n_level 0.5 0.15 {VSS TAIL1} CLK CLK
     set edge [fet_pair n 5.85 $n_level 1.0 0.3 {VSS OP VSS} DIP DIN]
     set edge [fet_pair n [expr {$edge + $gap}] $n_level 1.0 0.3 {VSS OP} ON OP]
     set edge [fet_pair n [expr {$edge + $gap}] $n_level 0.42 0.15 {VSS OPB} OP ON]

@@ -13,10 +13,12 @@ XMCKN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMCKP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * first stage
+* The 1 um tail limits the lvt pair's current. With 2 um the pair emptied DIP and DIN
+* so fast at ff_hot that the comparator's sigma there rose by 40 % (schematic, 20 seeds).
 * 4 um2 lvt input pair. The preamp holds its outputs as low as 0.62 V (ss_cold), where a
 * regular pair took 13.7 ns to decide 1 mV. The lvt draw is 1.4 times larger, and the
 * preamp's gain of 23 to 27 divides it.
-XMTAIL1 TAIL1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTAIL1 TAIL1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINP DIP INP TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMINN DIN INN TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPREP DIP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -3,8 +3,8 @@ source layout/common.tcl
 
 # Rows run from the array side (bottom) to the latch side (top), mirrored about
 # x = 0. A row facing up has its gates on top. The first stage sits below its
-# loads and the second stage above its own, so the first-stage drains and the
-# outputs never share a channel. The outputs leave at the top, next to the latch.
+# loads and the second stage above its own, so no output drain shares a channel
+# with a first-stage drain. The outputs leave at the top, next to the latch.
 #
 # Each half of the first-stage quad is two 1.5 um fingers around one drain, and
 # each half of the second-stage quad is a single 1 um finger. The Miller

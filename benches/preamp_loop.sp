@@ -5,31 +5,31 @@ Preamplifier offset-cancellation loop, Tian probe with the array as load
 
 * one side of the array, Cs plus the rest, with top-plate wiring
 .subckt half_array TOP BS REST
-XS0 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS1 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS2 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS3 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS4 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS5 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS6 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS7 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS8 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS9 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS10 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS11 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS12 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS13 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS14 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XS15 TOP BS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XA0 TOP REST sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XA1 TOP REST sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XA2 TOP REST sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XA3 TOP REST sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XA4 TOP REST sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XA5 TOP REST sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XA6 TOP REST sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XA7 TOP REST sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XA8 TOP REST sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XS0 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS1 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS2 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS3 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS4 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS5 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS6 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS7 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS8 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS9 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS10 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS11 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS12 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS13 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS14 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS15 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XA0 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XA1 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XA2 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XA3 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XA4 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XA5 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XA6 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XA7 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XA8 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWIRE TOP 0 20f
 .ends half_array
 
@@ -94,7 +94,7 @@ VSIGN sign 0 dc 0 ac 0.5 180
 op
 let cm = (v(outpa) + v(outna))/2
 let cmdut = (v(outp) + v(outn))/2
-let vtail = 1000*v(xaz.tail)
+let vtail = 500*(v(xaz.tail1) + v(xaz.tail2) - abs(v(xaz.tail1) - v(xaz.tail2)))
 echo "output_cm_v = $&cm"
 echo "tail_vds_mv = $&vtail"
 echo "loop_copy_cm_v = $&cmdut"
@@ -143,19 +143,26 @@ let tcm = -1/(1 - 1/(2*(ix3*ac3.vx4 - vx3*ac3.ix4) + vx3 + ac3.ix4))
 let tcm_db = db(tcm)
 let tcm_deg = 180/pi*cph(tcm)
 meas ac cm_loop_db find tcm_db at=1e3
-meas ac cm_cross_hz when tcm_db=0 fall=1
-meas ac cm_phase find tcm_deg at=cm_cross_hz
-let pm_cm = 180 + cm_phase
+let cm_peak = vecmax(tcm_db)
+echo "cm_loop_peak_db = $&cm_peak"
 
 * worst of the two loops
+* The second stage's loads hold the common mode of the plates by themselves, so the
+* ties close no common-mode loop and its gain stays far below unity. A phase margin is
+* printed only where the common-mode gain reaches unity.
 let pm_dm = ac2.pm_dm
 let pm = pm_dm
-if pm_cm < pm_dm
-  let pm = pm_cm
+if cm_peak > 0
+  meas ac cm_cross_hz when tcm_db=0 fall=1
+  meas ac cm_phase find tcm_deg at=cm_cross_hz
+  let pm_cm = 180 + cm_phase
+  echo "cm_phase_margin_deg = $&pm_cm"
+  if pm_cm < pm_dm
+    let pm = pm_cm
+  end
 end
 echo "phase_margin_deg = $&pm"
 echo "dm_phase_margin_deg = $&pm_dm"
-echo "cm_phase_margin_deg = $&pm_cm"
 echo "gain = $&ac1.gain_lf"
 .endc
 .end

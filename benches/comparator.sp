@@ -6,31 +6,31 @@ Comparator offset after cancellation, on the column sequence
 
 * one side of the array, Cs and the rest, with top-plate wiring
 .subckt half_array TOP BS REST
-XS0 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS1 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS2 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS3 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS4 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS5 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS6 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS7 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS8 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS9 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS10 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS11 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS12 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS13 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS14 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS15 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA0 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA1 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA2 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA3 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA4 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA5 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA6 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA7 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA8 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS0 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS1 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS2 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS3 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS4 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS5 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS6 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS7 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS8 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS9 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS10 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS11 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS12 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS13 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS14 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS15 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA0 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA1 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA2 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA3 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA4 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA5 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA6 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA7 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA8 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 CWIRE TOP 0 20f
 .ends half_array
 
@@ -121,6 +121,9 @@ let alpha = (d_after - d_before)/10m
 let signed = 1000*alpha*u_trip
 let offset = abs(signed)
 
+* the same offset at x, through this sample's own alpha
+let offset_x = offset/alpha
+
 * error at x from P and N moving between the releases and the end of cancellation
 let release = 1000*abs(p_hold - n_hold - d_az)
 
@@ -128,5 +131,6 @@ echo "alpha = $&alpha"
 echo "release_error_mv = $&release"
 echo "offset_signed_mv = $&signed"
 echo "offset_mv = $&offset"
+echo "offset_x_mv = $&offset_x"
 .endc
 .end

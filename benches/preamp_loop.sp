@@ -5,31 +5,31 @@ Preamplifier offset-cancellation loop, Tian probe with the array as load
 
 * one side of the array, Cs plus the rest, with top-plate wiring
 .subckt half_array TOP BS REST
-XS0 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS1 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS2 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS3 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS4 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS5 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS6 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS7 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS8 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS9 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS10 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS11 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS12 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS13 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS14 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS15 TOP BS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA0 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA1 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA2 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA3 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA4 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA5 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA6 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA7 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XA8 TOP REST sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS0 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS1 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS2 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS3 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS4 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS5 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS6 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS7 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS8 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS9 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS10 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS11 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS12 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS13 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS14 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XS15 TOP BS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA0 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA1 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA2 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA3 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA4 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA5 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA6 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA7 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XA8 TOP REST sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 CWIRE TOP 0 20f
 .ends half_array
 

@@ -35,9 +35,9 @@ set rows {
         {AZ1P  pfet_01v8     0.84 0.15 1 -14.23  {AZ_B VDD}         AZ}
         {AZ2P  pfet_01v8     0.84 0.15 1 -13.0   {AZ_BUF VDD}       AZ_B}
         {SRCN  pfet_01v8_lvt 0.8  4    1 -6.3    {VDD MIDN}         VBP}
-        {DION  pfet_01v8_lvt 0.42 1.2  1 -2.2    {VDD MIDN}         =R}
+        {DION  pfet_01v8_lvt 0.84 1.0  1 -2.2    {VDD MIDN}         =R}
         {EQP   pfet_01v8_lvt 0.42 0.35 1  0      {MIDN MIDP}        PEQ_B}
-        {DIOP  pfet_01v8_lvt 0.42 1.2  1  2.2    {MIDP VDD}         =L}
+        {DIOP  pfet_01v8_lvt 0.84 1.0  1  2.2    {MIDP VDD}         =L}
         {SRCP  pfet_01v8_lvt 0.8  4    1  6.3    {MIDP VDD}         VBP}
         {EQ2P  pfet_01v8     0.84 0.15 1  13.0   {VDD PEQ_BUF}      PEQ_B}
         {EQ1P  pfet_01v8     0.84 0.15 1  14.23  {VDD PEQ_B}        PEQ}

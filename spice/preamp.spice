@@ -15,7 +15,7 @@ XMEQ2N PEQ_BUF PEQ_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 XMEQ2P PEQ_BUF PEQ_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * first stage input pair
-* Its mismatch is divided by the loop gain of both stages, 23 to 27. L = 1.5 buys
+* Its mismatch is divided by the gain of both stages, 18 to 21. L = 1.5 buys
 * area on the plates, where the extra gate capacitance costs nothing.
 XMINP MIDN INP TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMINN MIDP INN TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -23,13 +23,14 @@ XMTAIL1 TAIL1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4
 
 * first stage loads
 * The sources take 0.4 uA of the 1.1 uA branch, so the diodes drop little enough to
-* leave the second tail 0.23 V at ss_cold. A lower first gain (4.4 to 4.9) would cost
-* offset, a higher one the offset loop's phase margin. The diodes' own mismatch
-* reaches the plates divided by both gains, and is still the largest single part.
+* leave the second tail 0.23 V at ss_cold. The array is the offset loop's compensation.
+* With 4 x 4 um units, diodes of 0.42/1.2 gave a first gain of 4.4 to 4.9 and left the
+* loop 54 deg at ss_cold and ff_hot, so W/L = 0.84 lowers the gain by about a quarter
+* and moves the first stage's pole up. A lower gain still would cost offset.
 XMSRCP MIDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMSRCN MIDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMDIOP MIDP MIDP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDION MIDN MIDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIOP MIDP MIDP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMDION MIDN MIDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * second stage input pair
 * Narrow, so that its gate-drain capacitance multiplied by the second gain stays

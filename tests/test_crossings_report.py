@@ -17,7 +17,7 @@ GOOD = {
     "dac": {"run": {"shift_error_lsbm": 0.02, "settle_ns": 4.3, "hold_drift_mv": 0.2, "x_drift_mv": 0.01, "coarse_mv": 28.1}},
     "comparator": {"run": {"offset_mv": 0.3, "release_error_mv": 0.05, "alpha": 0.55}},
     "preamp_loop": {"run": {"output_cm_v": 0.978, "tail_vds_mv": 424.6, "loop_copy_cm_v": 0.978, "output_tau_ns": 5.8,
-                            "phase_margin_deg": 94.6, "cm_phase_margin_deg": 101.8}},
+                            "phase_margin_deg": 94.6, "cm_loop_peak_db": -39.4}},
     "noise": {"run": {"alpha": 0.55, "preamp_gain": 13.1},
               "post": {"noise_follower_sampler_mv": 0.2, "noise_az_release_mv": 0.24, "noise_preamp_mv": 0.47,
                        "noise_latch_mv": 0.1, "input_noise_mv": 0.58}},
@@ -91,7 +91,7 @@ def test_each_kind_of_miss_is_named(tmp_path, capsys):
     write_all(runs)
     write_run(runs, "dac", "hot", {"shift_error_lsbm": 0.26, "settle_ns": 40.0})
     write_run(runs, "comparator", "cold", {"offset_mv": 2.1})
-    write_run(runs, "preamp_loop", "cold", {"cm_phase_margin_deg": 59.0, "tail_vds_mv": 140.0, "loop_copy_cm_v": 0.99})
+    write_run(runs, "preamp_loop", "cold", {"cm_loop_peak_db": -19.0, "tail_vds_mv": 140.0, "loop_copy_cm_v": 0.99})
     write_run(runs, "noise", "hot", {"input_noise_mv": 1.6})
     write_run(runs, "column", "cold", {"correct_codes": 17}, rc=1, stdout="row column_corners, missed on the schematic\n")
     code, text, out = run(tmp_path, capsys)
@@ -99,7 +99,7 @@ def test_each_kind_of_miss_is_named(tmp_path, capsys):
     assert verdict(text, "dac", "hot") == "missed shift_error_lsbm = 0.26 LSBm (max 0.25), settle_ns = 40 ns (max 31.25)"
     assert verdict(text, "dac", "cold") == "held"
     assert verdict(text, "comparator", "cold") == "missed offset_mv = 2.1 mV (max 2)"
-    assert verdict(text, "preamp_loop", "cold") == ("missed cm_phase_margin_deg = 59 deg (min 60), tail_vds_mv = 140 mV "
+    assert verdict(text, "preamp_loop", "cold") == ("missed cm_loop_peak_db = -19 dB (max -20), tail_vds_mv = 140 mV "
                                                     "(min 150), copy_cm_error_mv = 12 mV (max 10)")
     assert verdict(text, "noise", "hot") == "missed input_noise_mv = 1.6 mV (max 1.5)"
     assert verdict(text, "column", "cold") == "missed correct_codes = 17 codes (min 18)"

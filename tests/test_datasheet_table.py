@@ -62,8 +62,8 @@ def test_rows_with_at_take_the_tt_value(tmp_path):
 def test_rows_a_run_lacks(tmp_path):
     text = table(tmp_path)
     assert cells(text, "logic_bench") == ["≤ 0", "0", "0", "0", "not run", "not run", "not run", "checks"]
-    assert cells(text, "cm_loop_phase_margin") == ["≥ 60", "not run", "not run", "not run", "97.9", "no tt", "97.9",
-                                                   "deg"]
+    assert cells(text, "cm_loop_gain") == ["≤ -20", "not run", "not run", "not run", "-38.2", "no tt", "-38.2",
+                                           "dB"]
     assert cells(text, "psnr (stretch)")[1:7] == ["not run"] * 6
 
 

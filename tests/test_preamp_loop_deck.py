@@ -17,7 +17,7 @@ G1, R1, C1 = 1e-4, 1e5, 0.2e-12
 G2, R2 = 1e-5, 1e6
 C_LATCH = 5e-15
 R_TIE = 1.0
-UNIT = 2e-15 * 5 * 5
+UNIT = 2e-15 * 4 * 4
 C_WIRE, R_BS, C_BS, R_REST = 20e-15, 2e3, 15e-15, 200.0
 
 

@@ -46,7 +46,7 @@ BENCHES = {
     ),
     "preamp_loop": (
         Figure("phase_margin_deg", "deg", row="az_loop_phase_margin"),
-        Figure("cm_phase_margin_deg", "deg", row="az_loop_phase_margin"),
+        Figure("cm_loop_peak_db", "dB", max=-20),
         Figure("output_tau_ns", "ns", max=10),
         Figure("tail_vds_mv", "mV", min=150),
         Figure("copy_cm_error_mv", "mV", max=10),

@@ -75,6 +75,12 @@ Saving only the figures' nodes cut the memory of a run from 550 MB to 200 MB but
 
 **No probe access to the cancellation loop.** The offset ties sit inside the preamp cell. The loop bench holds the cell's own ties open and closes the loop through kit copies of them outside the cell, with the Tian probes in series. A second copy of the cell with its ties closed checks that the operating point is the same.
 
+**The two-stage preamp (first cut of the present comparator).** Loads that held the plates near 1.1 V at ss_cold left both offset ties nearly off, and the release error was 14 mV, so the second stage has regular-pfet loads that hold the plates at 0.62 V to 1.06 V. Second-stage loads in moderate inversion restored the common mode with a 95 ns time constant (release error 9.7 mV), so they work in weak inversion. Diodes alone in the first stage left the second tail 0.07 V at ss_cold, so part of the first stage's current comes through VBP sources. A 4 µm second pair's gate-drain capacitance, multiplied by the second gain, slowed the first stage to 5.7 ns, so the pair is 2 µm with neutralizing devices, which cost about 3° of the offset loop's margin. Split into two halves, the second tail carried a different current and slowed the output by 0.3 ns, so it is one device. A regular latch input pair at the lower common mode of 0.62 V took 13.7 ns to decide at ss_cold, so the latch pair is lvt with a 1 µm first-stage tail.
+
+**The first drawing of the two-stage preamp was unbalanced.** It put 1.5 fF more on OUTP and 1.0 fF more on MIDP than on their twins, which gave −0.31 mV of nominal offset. Trimmed track lengths and channel orders brought it to −0.05 mV.
+
+**Twenty samples cannot resolve a sigma near 0.3 mV.** The same two-stage design gave 0.21 mV at tt with one extraction order and 0.40 mV with another, and 40 samples gave 0.33 mV. The layout was not chosen by which draws looked better.
+
 ## Controller
 
 **vlnggen names its library after the first .v file.** With only .sv sources it wrote a hidden file named `.so`. The make rule links the wrapper in as `controller_cosim.v` and passes `-sv`.
@@ -126,6 +132,8 @@ The higher common mode of attempt 2 widened the comparator offset at ff_hot on t
 
 **The comparator's worst sample no longer fits the margin at x.** On the extracted cells the comparator's signed offset spreads 0.50 mV to 0.52 mV (one sigma over 20 samples) at tt, ss_cold and ss_hot and 0.74 mV at ff_hot, against about 0.43 mV on the schematic before the diodes were shortened. The worst sample, 1.52 mV at P − N at ff_hot, still meets its 2 mV row, but the drawn array loads P and N with about 70 fF of its own (25 fF to the VREFN guards and dummies, 11 fF from P to N, 10 fF to VSS), so alpha fell to 0.53 there and the sample is 2.87 mV at x, above the column rows' 2.78 mV margin. This is not fixed. The diode length trades it against the output time constant: L = 2.8 gave 1.27 mV (sigma 0.62 mV) at ff_hot on the same drawn cells but 10.9 ns at ss_hot. More preamp current, which we have not tried, would cost the 21 µW margin row. The budget is listed in the pending list.
 
+**Wide top plates follow the wide-metal rules.** A 5 µm top plate counts as wide metal 4 (over 3 µm) and needs 0.4 µm to unrelated metal 4 (met4.5b). The XP and XN strip leaving the bridge's tab was 0.37 µm from the P or N plate, so the via3 sits at the tab's outer end and the strip starts 0.105 µm out. Two X joins met at the corner of a wide plate (met4.5a), and the upward join now leaves from the middle of the plate. The array script draws every unit size from 3 µm to 6 µm with Magic's full rules clean.
+
 **Magic traps.** `magic::gencell` places a device by its bounding box, not its gate, so each script offsets it (0.13 µm for an nfet, 0.44 µm with the gate contact below, 0.18 µm by 0.31 µm for a pfet). A pfet gate drawn over an n-tap extracted as a varactor, which ngspice rejected with "internal check of parse tree". A via4 whose centre sits on a half grid comes out 1.175 µm wide and fails via4.1, so its origin is snapped first. Tracks narrower than their via landings leave notches that fail met2.2 and met3.2, so tracks are as wide as the landings or end in pads. `signoff extract` writes no netlist when LVS fails, so trial edits were extracted with Magic directly.
 
 ## Benches
@@ -145,13 +153,43 @@ The higher common mode of attempt 2 widened the comparator offset at ff_hot on t
 
 **Far from balance the preamp outputs pull P and N.** The first sampling and coarse decks read P − N a cycle after the preamp outputs were released, as the column strobes. With the DAC at rest P − N lies up to 200 mV from balance there, the outputs run to the rails, and the input pair's gate-drain capacitance carries that swing back onto P and N. The local gain from x to P − N rose from 0.50 near balance to 0.53 at 200 mV, and the decks read 5 mV to 7 mV of sampling error and coarse-step gain error, most of which cancelled in their sum. A decision of the column happens near balance, so the decks now keep the outputs shorted through each read. The sampling error fell to 0.37 mV to 0.65 mV and the coarse-step gain error to 0.78 mV to 1.16 mV. Both terms still rest on readings far from balance, where the preamp's input capacitance is not the one at a decision, so their sum is only as good as that superposition. A search for the threshold at each code would avoid it at several times the cost.
 
-**The coarse step misses its budget at the slow corners.** Read against the sampling path's own gain, the settled step of code 7 lies 1.16 mV (ss_cold) and 0.78 mV (ss_hot) from 350 mV, with the sampling error adding 0.5 mV at ss_hot, against the 0.3 mV that the plan gave coarse-step gain and settling together. The cause has not been traced. The row is listed, and the column yield carries the measured figure.
+**The coarse step misses its budget at the slow corners.** Read against the sampling path's own gain, the settled step of code 7 lies 1.16 mV (ss_cold) and 0.78 mV (ss_hot) from 350 mV, with the sampling error adding 0.5 mV at ss_hot, against the 0.3 mV that the plan gave coarse-step gain and settling together. The cause has not been traced. The row is listed, and the column yield carries the measured figure. Traced since: the step at code 4 is the array's MSB 2 group, whose nets couple 0.24 fF (DP2 to N) and 0.15 fF (DN2 to P) to the other side's plate and leave it 0.115 % light (−0.2 mV at x at tt), and the slope in n was the sampler.
+
+**The sampled x came out 0.2 % large.** Both halves of the minimum transmission gate dump channel charge on BS that falls with Vs, so their level-dependent parts add instead of cancelling, which cost −0.39 mV at code 7 at tt. At ss_cold the minimum switch also left BS 0.40 mV behind the line at the end of the Vs window (1.0 mV after a bright conversion). The Vs and Vr gates are now three times as wide with half-width dummies on the opposite phase.
+
+**The systematic decks read far from balance.** Each carried the bow of the preamp's input capacitance (0.4 mV at tt and about 1 mV at ss_cold), which cancelled in their sum and hid a release error at ss_hot. The coarse deck now samples each code's own level and reads its step near balance, and the sampling deck reads the held x from the plates before AZ opens.
 
 **The previous pixel reaches the next conversion.** A 400 mV pixel moves the next dark conversion by 0.3 mV at P − N (0.57 mV at x), and a search whose DAC returns to rest together with AZ moves the next conversion by 0.27 mV. The common mode of P and N settles slowly during AZ (a time constant near 125 ns at tt), and BS is released 12 cycles before BR, so the drift between the two releases lands on BS alone. The sampling and coarse decks put a dark conversion before every measured one, which removes it by more than a thousand times. The column bench's inputs alternate and are placed with that history, so its codes include it, but no budget line covers it beyond the 0.15 mV given to c(BS, BR).
 
 **At 2 MS/s the top plates were still settling when Vs was sampled.** The 2 MS/s bench returned 4 for 5 in conversion 14 (B, k = 5) at tt and at ss_cold. At its last strobe P − N was −0.17 mV, where the 1 MS/s bench sees +1.4 mV, and the latch followed it with COMP 5.4 ns ahead of the capture edge, so neither the latch nor the controller's timing is at fault. Every B conversion at 64 MHz carries P − N about 1.6 mV low from the moment BS and BR are shorted. Each Vs window starts with BS stepping from the last conversion's shorted level, and at the end of the eight-cycle window (125 ns) the offset-storage loop and the common-mode feedback still held both plates 2.2 mV below their final level, against 0.12 mV at 1 MS/s. That error is frozen into Cs at the SHS release. In A conversions the errors on P and N nearly cancel. The fix belongs to the preamp (a faster common-mode loop) or the timing (a longer Vs window), and neither was made, so the stretch row stays missed.
 
 **Ten comparator samples read a low sigma.** The yield bench takes the comparator's sigma from ten mismatch samples to keep its cost near 6 minutes a corner in CI. At tt they give 0.44 mV at P − N against 0.52 mV from the 20 samples of the comparator_offset row, inside the 90 % interval of ten samples (0.73 to 1.65 times the estimate). The bench prints the yield at the upper end of that interval beside the row's figure, and the README gives the yield with the 20-sample sigma as well.
+
+## Unit size and comparator for the column yield
+
+We chose the unit size and the comparator together from the column yield. `tools/yield_study.py` draws the ideal array at a given unit size with a Gaussian comparator offset and one common systematic error at x (1000 draws, seed 1, the model's card matching). It gives these shares of columns whose 63 decided thresholds lie within 2.78 mV:
+
+| unit | systematic at x | sigma 0.4 mV | 0.5 mV | 0.6 mV | 0.7 mV | 0.95 mV | 1.39 mV |
+|---|---|---|---|---|---|---|---|
+| 3 x 3 µm | 0.3 mV | 97.8 % | 96.9 % | 96.2 % | 94.5 % | 90.2 % | 80.3 % |
+| 3 x 3 µm | 0.5 mV | 96.6 % | 95.8 % | 93.9 % | 93.3 % | 89.0 % | 78.3 % |
+| 4 x 4 µm | 0.3 mV | 99.8 % | 99.6 % | 99.2 % | 98.3 % | 95.4 % | 85.4 % |
+| 4 x 4 µm | 0.5 mV | 99.0 % | 98.8 % | 98.0 % | 97.1 % | 93.7 % | 84.5 % |
+| 4 x 4 µm | 1.0 mV | 96.4 % | 94.9 % | 93.1 % | 91.8 % | 86.8 % | 78.3 % |
+| 5 x 5 µm | 0.3 mV | 100.0 % | 99.9 % | 99.8 % | 99.5 % | 96.5 % | 88.0 % |
+| 5 x 5 µm | 0.5 mV | 99.9 % | 99.8 % | 99.5 % | 98.1 % | 95.8 % | 87.2 % |
+| 5 x 5 µm | 1.0 mV | 98.7 % | 97.6 % | 96.5 % | 94.6 % | 90.0 % | 81.9 % |
+| 6 x 6 µm | 0.5 mV | 100.0 % | 99.9 % | 99.9 % | 99.4 % | 96.3 % | 88.3 % |
+
+The yield alone points at 5 x 5 µm units with sigma near 0.5 mV at x and systematic terms near 0.5 mV. The power split was written from gm/C before the comparator's topology was chosen. One stage with a gain of 25 at a 7 ns output time constant into the 48 fF of the latch side needs about 170 µS, or 6 µA a side in weak inversion, against 2 µA. Two stages fit: the first drives only the second pair's gates and wiring (about 20 fF, gain 5 at 3 ns, 1.2 µA a side) and the second drives the latch (gain 5.5 at 6 ns, 1.7 µA a side). Together they take about 5.8 µA, which fits beside the 5.4 µA of the old preamp only if the common-mode feedback and its reference (1.4 µA) go, so the second stage's loads must set the common mode of the plates themselves. The bias reference was cut first (section Power) to make room.
+
+**Attempt 1: 5 x 5 µm units.** The array was redrawn at 5 x 5 µm (53 fF a unit) with every row of its configuration met, and the two-stage comparator gave a sigma of 0.39 mV to 0.50 mV at P − N over 20 samples a corner with that array on its plates. The sampling path then failed. Each Vs window starts with BS stepping from the last conversion's shorted level, which kicks P by about 0.57 of the step, and the larger Cs also dumps more charge into the column line, which only the 2.2 µA column load can remove. At the end of the eight-cycle window the common mode of P and N still carried several millivolts of that kick, and it is frozen into Cs. The sampling deck read 13.8 mV at tt and 21 mV at ss_hot with the old preamp, and 1.8 mV at tt and 5.4 mV at ss_hot with the two-stage preamp (schematic cells, `signoff sim signoff/column.toml sampling --schematic`). Twice the column-load current (4 µW) still left 2.1 mV at ss_hot.
+
+**Attempt 2: 4.5 x 4.5 µm units.** With 0.55 µA more in the column load the sampling error at ss_hot was 2.2 mV on the schematic, so the power row could not pay for it.
+
+**Attempt 3: 4 x 4 µm units.** The sampling error at ss_hot was 1.0 mV on the schematic and 1.6 mV with the drawn cells, against 0.30 mV to 0.38 mV at the other corners. Two more faults came with the smaller array. The array's own BS-to-BR coupling rose to 0.32 fF, above its 0.3 fF row, at every unit from 3.5 µm to 4.4 µm (0.284 fF at 3 µm, 0.245 fF at 4.5 µm). Starting the escape tracks 0.5 µm into their columns instead of 0.1 µm brought it to 0.276 fF. The array is also the offset loop's compensation, and with 4 x 4 µm units the two-stage loop had 58° at tt and 54° at ss_cold and ff_hot, below the 60° row. First-stage diodes of W/L = 0.84 instead of 0.35 lower the first gain by about a quarter and move that stage's pole up, which gave 62° to 71°, but the comparator's sigma rose to 0.47 mV to 0.54 mV at P − N. This is the design.
+
+The trade that limits the yield is the sampling of Vs. Every step up in unit size cuts the units' mismatch but slows the plates' recovery from BS's kick, whose cure is current in the preamp's second stage and in the column load, in proportion to the array. The comparator's sigma is held by the same loop, because its first gain must stay low enough for the loop's phase margin with the array as its only compensation. The two-stage preamp also doubled the input-referred noise estimate (0.93 mV at tt against 0.51 mV), because the wider loop lets more of the release noise through, and its first tail has 87 mV of drain-source margin at ss_cold, below the 150 mV that the plan gives it.
 
 ## Offset split of the comparator
 

@@ -132,7 +132,7 @@ The higher common mode of attempt 2 widened the comparator offset at ff_hot on t
 
 **The comparator's worst sample no longer fits the margin at x.** On the extracted cells the comparator's signed offset spreads 0.50 mV to 0.52 mV (one sigma over 20 samples) at tt, ss_cold and ss_hot and 0.74 mV at ff_hot, against about 0.43 mV on the schematic before the diodes were shortened. The worst sample, 1.52 mV at P − N at ff_hot, still meets its 2 mV row, but the drawn array loads P and N with about 70 fF of its own (25 fF to the VREFN guards and dummies, 11 fF from P to N, 10 fF to VSS), so alpha fell to 0.53 there and the sample is 2.87 mV at x, above the column rows' 2.78 mV margin. This is not fixed. The diode length trades it against the output time constant: L = 2.8 gave 1.27 mV (sigma 0.62 mV) at ff_hot on the same drawn cells but 10.9 ns at ss_hot. More preamp current, which we have not tried, would cost the 21 µW margin row. The budget is listed in the pending list.
 
-**Wide top plates follow the wide-metal rules.** A 5 µm top plate counts as wide metal 4 (over 3 µm) and needs 0.4 µm to unrelated metal 4 (met4.5b). The XP and XN strip leaving the bridge's tab was 0.37 µm from the P or N plate, so the via3 sits at the tab's outer end and the strip starts 0.105 µm out. Two X joins met at the corner of a wide plate (met4.5a), and the upward join now leaves from the middle of the plate. The array script draws every unit size from 3 µm to 6 µm with Magic's full rules clean.
+**Wide top plates follow the wide-metal rules.** A 5 µm top plate counts as wide metal 4 (over 3 µm) and needs 0.4 µm to unrelated metal 4 (met4.5b). The XP and XN strip leaving the bridge's tab was 0.37 µm from the P or N plate, so the via3 sits at the tab's outer end and the strip starts 0.105 µm out. Two X joins met at the corner of a wide plate (met4.5a), and the upward join now leaves from the middle of the plate. Magic's full rules found no error in the array drawn at 3, 4, 5 and 6 µm units; the kit's KLayout deck and LVS ran at 5 µm and at the 4 µm of the design.
 
 **Magic traps.** `magic::gencell` places a device by its bounding box, not its gate, so each script offsets it (0.13 µm for an nfet, 0.44 µm with the gate contact below, 0.18 µm by 0.31 µm for a pfet). A pfet gate drawn over an n-tap extracted as a varactor, which ngspice rejected with "internal check of parse tree". A via4 whose centre sits on a half grid comes out 1.175 µm wide and fails via4.1, so its origin is snapped first. Tracks narrower than their via landings leave notches that fail met2.2 and met3.2, so tracks are as wide as the landings or end in pads. `signoff extract` writes no netlist when LVS fails, so trial edits were extracted with Magic directly.
 

@@ -43,14 +43,17 @@ set rows {
         {EQ1P  pfet_01v8     0.84 0.15 1  14.23  {VDD PEQ_B}        PEQ}
     }}
     {p up {
+        {EOPL  pfet_01v8_lvt 0.42 0.35 1 -7.0    {OUTN OUTP}        PEQ_B}
         {AZPP  pfet_01v8     1    0.35 1 -5.2    {OUTN INP}         AZ_B}
         {LXN   pfet_01v8     2.2  0.5  1 -2.37   {VDD OUTN}         OUTP}
         {LDN   pfet_01v8     4    0.5  1 -0.79   {VDD OUTN}         =R}
         {LDP   pfet_01v8     4    0.5  1  0.79   {OUTP VDD}         =L}
         {LXP   pfet_01v8     2.2  0.5  1  2.37   {OUTP VDD}         OUTN}
         {AZNP  pfet_01v8     1    0.35 1  5.2    {INN OUTP}         AZ_B}
+        {EOPR  pfet_01v8_lvt 0.42 0.35 1  7.0    {OUTP OUTN}        PEQ_B}
     }}
     {n down {
+        {EONL  nfet_01v8_lvt 0.42 0.15 1 -7.6    {OUTN OUTP}        PEQ_BUF}
         {NEUN  nfet_01v8     2    0.15 1 -6.3    {OUTN OUTN}        MIDN}
         {AZPN  nfet_01v8_lvt 1    0.15 1 -5.2    {INP OUTN}         AZ_BUF}
         {DUM2L nfet_01v8_lvt 1    0.5  1 -3.95   {= =}              VSS}
@@ -61,6 +64,7 @@ set rows {
         {DUM2R nfet_01v8_lvt 1    0.5  1  3.95   {= =}              VSS}
         {AZNN  nfet_01v8_lvt 1    0.15 1  5.2    {OUTP INN}         AZ_BUF}
         {NEUP  nfet_01v8     2    0.15 1  6.3    {OUTP OUTP}        MIDP}
+        {EONR  nfet_01v8_lvt 0.42 0.15 1  7.6    {OUTP OUTN}        PEQ_BUF}
     }}
 }
 
@@ -111,8 +115,8 @@ set channel_order {
     2,lower {{MIDN} {TAIL1} {MIDP}}
     2,upper {{MIDN MIDP} {AZ_B} {AZ_BUF} {PEQ_B} {PEQ_BUF} {VDD}}
     4,lower {{OUTN} {AZ_B} {OUTP}}
-    4,upper {{MIDP} {AZ_BUF} {MIDN}}
-    5,lower {{OUTN} {TAIL2} {OUTP} {INP INN}}
+    4,upper {{MIDP} {AZ_BUF} {MIDN} {PEQ_B}}
+    5,lower {{OUTN} {TAIL2} {OUTP} {INP INN} {PEQ_BUF}}
 }
 
 # output tracks end at their via landings

@@ -69,4 +69,13 @@ XMAZNP INN AZ_B OUTP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2
 * equalizer on the first stage's outputs
 XMEQN MIDP PEQ_BUF MIDN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEQP MIDP PEQ_B MIDN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* equalizer on the second stage's outputs, two halves at the ends of the rows
+* Without it the outputs kept part of the last decision's swing at the next strobe,
+* and at ff_hot a decision 2.9 mV from its threshold went the wrong way. The nfet halves
+* alone leave the outputs apart when a decision holds both near VDD at ff_hot.
+XMEQONL OUTN PEQ_BUF OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEQONR OUTP PEQ_BUF OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEQOPL OUTN PEQ_B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEQOPR OUTP PEQ_B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends preamp

@@ -173,9 +173,9 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 
 ### Signal chain
 
-The pixel is a 3T cell. A pfet_01v8 resets the photodiode to VDD, an nfet_01v8_lvt source follower drives the column line, and a pfet_01v8 select sits on the follower's drain. The column load is a 2 µA nfet mirror of the 1 µA bench reference. The sampler puts Vs on the bottom plate of Cs (BS) and Vr on the bottom plate of Cr (BR) through lvt transmission gates, and a third gate shorts BS to BR for the conversion. Each side of the capacitor DAC holds Cs (16 units), MSB groups of 4, 2 and 1 units, a termination unit and a bridge to a floating node with eight shift units. The bridge is one MIM of about Cu + C_X/8 (w = 3.06 µm, 20.22 fF against a 19.85 fF unit), so each shift unit weighs one ninth of an MSB unit. Its width comes from the extracted array. Δ = 2·Cu·(VREFP − VREFN)/C_S = 50 mV with VREFP − VREFN = 0.4 V.
+The pixel is a 3T cell. A pfet_01v8 resets the photodiode to VDD, an nfet_01v8_lvt source follower drives the column line, and a pfet_01v8 select sits on the follower's drain. The column load is a 2.2 µA nfet mirror of the 0.25 µA bench reference, whose diode is a stack of two L = 4 halves so that every sink stays in its model bin. The sampler puts Vs on the bottom plate of Cs (BS) and Vr on the bottom plate of Cr (BR) through lvt transmission gates three times the minimum width, each with half-width dummies on the opposite phase, and a third gate shorts BS to BR for the conversion. Each side of the capacitor DAC holds Cs (16 units of 4 × 4 µm), MSB groups of 4, 2 and 1 units, a termination unit and a bridge to a floating node with eight shift units. The bridge is one MIM of about Cu + C_X/8 (w = 4.06 µm against a 4 µm unit of about 34.5 fF), so each shift unit weighs one ninth of an MSB unit. Its width comes from the extracted array. Δ = 2·Cu·(VREFP − VREFN)/C_S = 50 mV with VREFP − VREFN = 0.4 V.
 
-The comparator is a static preamplifier with input offset storage in front of a double-tail latch, each leaf with its own input buffers (AZ and PEQ in the preamp, the strobe in the latch). While AZ is high each input gate is tied to its own drain, so the preamp offset is stored on the array. Its loads are current sources with lvt diodes of W/L = 0.21 beside them, which give a gain near 12.4 and an output time constant under 10 ns with the drawn latch on the outputs, and hold the outputs at 0.82 V (ss_cold) to 1.32 V (ff_hot). Always-on common-mode feedback from P and N into the preamp tail settles the common mode of both plates during sampling. Each of its two pfet pairs compares one plate with a reference diode. The plate-side halves return to the tail, and the reference-side halves feed an nfet diode that a 1:4 mirror copies into the tail, so 1.2 µA of feedback current gives the loop gain (13 dB, crossover near 3.4 MHz at tt) that needed 6.4 µA when those halves went to ground. A switch (PEQ) shorts the preamp outputs while the DAC moves. Eleven dac_drivers switch the bottom plates between VREFN = 0.7 V and VREFP = 1.1 V with lvt inverters, and every switch gate is buffered on VDD.
+The comparator is a two-stage static preamplifier with input offset storage around both stages, in front of a double-tail latch, each leaf with its own input buffers (AZ and PEQ in the preamp, the strobe in the latch). While AZ is high each plate is tied to the second stage's opposite output, so the preamp's offset is stored on the array, and the array is the loop's compensation. The first stage (lvt 6/1.5 input pair, lvt diodes of W/L = 0.84 beside VBP sources) gives a gain near 3.7, and the second (lvt 2/0.5 pair, regular-pfet diodes with cross-coupled copies at 0.55 of their width, in weak inversion) near 5.5, for 18 to 20 in all. The latch's mismatch is therefore divided by about 19 where one stage of 12.4 divided it before. The second stage's loads also set the common mode of the plates while AZ is on (0.62 V at ss_cold to 1.06 V at ff_hot), so no common-mode loop is closed. Neutralizing devices cancel the second pair's gate-drain capacitance on the first stage's outputs, and a switch (PEQ) shorts the first stage's outputs while the DAC moves. The latch's input pair is lvt because the plates now sit as low as 0.62 V. Eleven dac_drivers switch the bottom plates between VREFN = 0.7 V and VREFP = 1.1 V with lvt inverters, and every switch gate is buffered on VDD.
 
 ### Ports of the column
 
@@ -183,7 +183,7 @@ The comparator is a static preamplifier with input offset storage in front of a 
 |---|---|---|
 | VDD, VSS | supply | analog supply, 1.7 V to 1.9 V |
 | VREFP, VREFN | reference | 1.1 V and 0.7 V |
-| IBIAS | input | 1 µA reference current |
+| IBIAS | input | 0.25 µA reference current |
 | COL | inout | column line |
 | SHS, SHR, CDS, AZ, PEQ, COMPCLK | input | controller phases, logic level |
 | MSB2..MSB0, THERM7..THERM0 | input | SAR bits and shift thermometer, logic level |

@@ -77,6 +77,8 @@ Saving only the figures' nodes cut the memory of a run from 550 MB to 200 MB but
 
 **The two-stage preamp (first cut of the present comparator).** Loads that held the plates near 1.1 V at ss_cold left both offset ties nearly off, and the release error was 14 mV, so the second stage has regular-pfet loads that hold the plates at 0.62 V to 1.06 V. Second-stage loads in moderate inversion restored the common mode with a 95 ns time constant (release error 9.7 mV), so they work in weak inversion. Diodes alone in the first stage left the second tail 0.07 V at ss_cold, so part of the first stage's current comes through VBP sources. A 4 µm second pair's gate-drain capacitance, multiplied by the second gain, slowed the first stage to 5.7 ns, so the pair is 2 µm with neutralizing devices, which cost about 3° of the offset loop's margin. Split into two halves, the second tail carried a different current and slowed the output by 0.3 ns, so it is one device. A regular latch input pair at the lower common mode of 0.62 V took 13.7 ns to decide at ss_cold, so the latch pair is lvt with a 1 µm first-stage tail.
 
+**The second stage's outputs remembered the last decision.** The first two-stage cut equalized only the first stage's outputs while PEQ was high. The second stage's outputs, which are also the latch's inputs and the nodes the offset ties return to, kept part of the previous decision's swing at the next strobe. At ff_hot the column bench then returned 1 for 2 in a conversion whose input lay 2.9 mV below t(2, 1) (17 of 18), and with the schematic cells 17 and 14 of 18. A fit of P − N at each strobe against x − t left residuals of 2 mV to 2.5 mV at the second and third decisions at ff_hot, against 0.3 mV at the other corners. An equalizer on the second stage's outputs gave 18 of 18 on the schematic at ff_hot in both column runs. Drawn as nfet and pfet halves at the ends of the second stage's rows, it raised the output time constant at ff_hot to 10.3 ns and moved the mean offset to −0.7 mV, because the PEQ_B track ran beside one first-stage output only. With the nfet halves alone the time constant was 9.6 ns, but the column at ff_hot still returned 17 and 16 of 18, because after a decision both outputs sit high and the nfets barely conduct there. The design therefore keeps both halves and misses the own 10 ns row at ff_hot, which is listed.
+
 **The first drawing of the two-stage preamp was unbalanced.** It put 1.5 fF more on OUTP and 1.0 fF more on MIDP than on their twins, which gave −0.31 mV of nominal offset. Trimmed track lengths and channel orders brought it to −0.05 mV.
 
 **Twenty samples cannot resolve a sigma near 0.3 mV.** The same two-stage design gave 0.21 mV at tt with one extraction order and 0.40 mV with another, and 40 samples gave 0.33 mV. The layout was not chosen by which draws looked better.

@@ -65,10 +65,14 @@ cwtn5 tn5 0 3f
 cwtn6 tn6 0 3f
 cwtn7 tn7 0 3f
 
-* comparator preamp as load, amplifying as during conversion
+* comparator preamp as load, outputs equalized as while the DAC moves
+* In the column PEQ shorts both stages' outputs while the DAC settles, and every
+* decision is made near balance. Amplifying here, the two-stage preamp saturates on
+* the shift steps of 3 mV to 25 mV at P - N, and the charge that its saturated
+* stages put back through the input pair bowed the levels by about 0.1 LSBm.
 ibias vdd ibias dc 0.25u
 xbias vdd 0 ibias vbp bias
-xpreamp vdd 0 p n outp outn 0 0 ibias vbp preamp
+xpreamp vdd 0 p n outp outn 0 vdd ibias vbp preamp
 
 * bottom plates held at mid level
 vbmid bmid 0 0.75

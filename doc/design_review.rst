@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand.
-A second review of the plan added three cases (S1 to S3), a review of the revised plan (power target, layout, reconstruction) added five more (R1 to R5), and a review of the plan beyond the specification added B1 to B5, of which B1, B3 and B4 are covered so far.
+A second review of the plan added three cases (S1 to S3), a review of the revised plan (power target, layout, reconstruction) added five more (R1 to R5), and a review of the plan beyond the specification added B1 to B5, of which B1 to B4 are covered so far.
 The table keeps each finding with its failing case, its severity, the fix and the run that now covers it.
 The array, the preamp and the latch are drawn, and figures come from ``signoff run signoff/column.toml`` on a clean clone of ab49559, with those three leaves extracted, unless a row names another run.
 
@@ -123,14 +123,19 @@ The array, the preamp and the latch are drawn, and figures come from ``signoff r
    * - R5
      - The common-mode feedback is a second loop around the preamp, and no row held its stability.
      - minor
-     - An own row holds its phase margin to 60° at every corner.
-     - Row cm_loop_phase_margin (``preamp_loop`` prints ``cm_phase_margin_deg``, 97° to 99° at the four corners).
+     - An own row held its phase margin to 60° at every corner. The two-stage preamp has no common-mode loop: its second stage's loads set the plates' common mode, and an own row holds the gain of the common-mode path around the ties under −20 dB, so that no loop closes.
+     - Row cm_loop_gain (``preamp_loop`` prints ``cm_loop_peak_db``, −44 dB to −37 dB at the four corners); ``tests/test_preamp_loop_deck.py`` runs the deck's control block on linear stand-ins with and without a common-mode crossing.
 
    * - B1
      - The first target for the step beyond the specification, a comparator sigma at x of 0.5 mV, does not close the column rows' 2.78 mV margin, and the budget left out the MSB groups against Cs, whose mismatch at the MIM card's 0.93 % a unit gives a sigma near 1.04 mV at the 350 mV thresholds. That is a gain error, which removing the common offset does not take away.
      - serious
-     - The error at x is judged as a column yield: the share of 1000 drawn columns whose 63 decided thresholds all lie within 2.78 mV of ideal, from the model's yield bench with the card's unit mismatch at the drawn size, the comparator's sigma from ten of its mismatch samples and the systematic terms measured apart by the sampling and coarse decks. An own row holds it to 99 % at every corner.
-     - Row column_yield: 90.7 % at tt, 85.6 % at ss_cold, 87.4 % at ss_hot and 71.0 % at ff_hot, listed in ``signoff/pending`` until the unit size and the comparator are chosen again. ``tests/test_model.py``: ``test_ideal_column_without_offset_always_yields``, ``test_comparator_sigma_gives_the_closed_form_yield``, ``test_card_mismatch_of_ideal_units_loses_a_few_columns``, ``test_systematic_table_of_each_term`` and the parameter-file tests; ``tests/test_model_bench.py``: the mismatch header and sample sigma tests. ``make column-tail`` (ten mismatch samples at ff_hot and ss_cold, with the card's unit mismatch): two ff_hot samples return 17 of 18, recorded in ``doc/column_tail.md``.
+     - The error at x is judged as a column yield from the model's yield bench, with an own row at 99 % at every corner. The unit size and the comparator were chosen again together: 4 × 4 µm units (0.70 % a unit) and a two-stage preamp with offset storage around both stages. Units of 5 × 5 µm and 4.5 × 4.5 µm, which the yield alone favours, left 5 mV and 2.2 mV of sampling error at ss_hot, because the preamp and the column load cannot settle the top plates after BS's larger kick within the Vs window at this power. Three attempts are recorded in the design notes, and the row stays listed.
+     - Row column_yield (model_yield), with its terms measured apart: rows comparator_offset_x (worst of 20 samples at x, each through its own alpha), sampling_error, coarse_gain_error and coarse_settling_error. ``tools/yield_study.py`` gives the yield against unit size, comparator sigma and a common systematic error (``tests/test_yield_study.py``). The column bench's two mismatch samples a corner and ``make column-tail`` (``doc/column_tail.md``) show single misses in agreement with the yield. Figures in the README, section Column yield.
+   * - B2
+     - τ ≤ 5 ns for 2 MS/s at every corner at the preamp's gain and load needs 1.84 times the gm, 4.7 µW to 8.6 µW more, and a two-stage preamp about 5 µW more, against 0.6 µW left under the 21 µW row.
+     - serious
+     - The comparator keeps τ ≤ 10 ns and spends power on offset, not speed. The power split was written from gm/C before the topology was chosen, and the bias reference was cut from 1.24 µA to 0.38 µA a column with the same gate voltages, which paid for the second preamp stage and the larger array's reference charge. The 2 MS/s stretch row stays at tt.
+     - Rows analog_power (20.3 µW at tt) and analog_power_margin (≤ 21 µW, met); rows preamp_output_tau (10.3 ns at ff_hot, missed and listed) and az_loop_phase_margin. The preamp bench does not yet print gm, C_out and the branch current at every corner, which is listed in ``signoff/pending``.
    * - B3
      - The 2 MS/s bench returns 4 for 5 in conversion 14 at tt, which the preamp's output time constant does not explain, and the flow timed the COMP input only at 32 MHz.
      - serious

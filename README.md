@@ -124,20 +124,20 @@ Three leaves are drawn, each by one Magic script in `layout/` that places the ki
 
 | block | size | DRC, LVS | own rows (worst of four corners, extracted) |
 |---|---|---|---|
-| cap_array | 72.1 × 60.6 µm (the array with its dummy ring 51.9 × 52.8 µm) | 0 errors, match | level 8 with ideal drivers 0.018 LSBm at ff_hot (≤ 0.1), c(BS, BR) 0.284 fF (≤ 0.3) |
-| preamp | 39.7 × 52.8 µm | 0 errors, match | gain 12.1 at ff_hot (≥ 10), output time constant 8.2 ns at ss_hot with the schematic latch as load (≤ 10 ns) |
-| latch | 35.0 × 27.8 µm | 0 errors, match | decision for ±1 mV 3.36 ns at ss_cold (≤ 5 ns), both signs right at every corner |
+| cap_array | 83.1 × 72.6 µm | 0 errors, match | level 8 with ideal drivers 0.019 LSBm at ff_hot (≤ 0.1), c(BS, BR) 0.276 fF at tt (≤ 0.3) |
+| preamp | 39.7 × 53.6 µm | 0 errors, match | gain and output time constant with the schematic latch as load (`signoff/preamp.toml`) |
+| latch | 35.0 × 27.8 µm | 0 errors, match | decision for ±1 mV within 5 ns, both signs right at every corner (`signoff/latch.toml`) |
 
-The array holds its 66 MIMs on a 4.8 × 4.5 µm grid of 9 × 10 sites inside a ring of dummies, whose plates are shorted to VREFN. The P and N groups of Cs, Cr and the four-unit and two-unit MSB groups have their centroids at the centre. The one-unit MSB group and the termination are single units in the middle column, so they cannot: on the P side they sit 2.5 rows above and below the centre, on the N side 1.5 rows. Cs and Cr sit in different columns and rows, so no Cs unit faces a Cr unit. The two centre rows hold the shift block, the P-side units and bridge in its left half and the N-side ones in its right half, fenced by metal 4 guards on VREFN. Top plates are on metal 4 and the P and N straps and combs on metal 5. Every bottom plate escapes on metal 2 through a via2 tab, and BS alone leaves upwards to its own bus so that no BR track crosses it. The X ties and the AZ buffer sit beside the shift block. The bridge is w = 3.06 µm, resized once from the level-8 error of the dac bench on the extracted array at tt without mismatch (+0.035 LSBm at w = 3.09). `tools/array_couplings.py` reads the extracted netlist and gives, in the CI run:
+The array holds its 66 MIMs of 4 × 4 µm on a 5.8 × 5.5 µm grid of 9 × 10 sites inside a ring of dummies, whose plates are shorted to VREFN. The grid, tracks, guards and buses follow one unit variable in `layout/cap_array.tcl`, so a new unit size is one edit there and one in the schematic. The P and N groups of Cs, Cr and the four-unit and two-unit MSB groups have their centroids at the centre. The one-unit MSB group and the termination are single units in the middle column, so they cannot: on the P side they sit 2.5 rows above and below the centre, on the N side 1.5 rows. Cs and Cr sit in different columns and rows, so no Cs unit faces a Cr unit. The two centre rows hold the shift block, the P-side units and bridge in its left half and the N-side ones in its right half, fenced by metal 4 guards on VREFN. Top plates are on metal 4 and the P and N straps and combs on metal 5. Every bottom plate escapes on metal 2 through a via2 tab, the tracks starting 0.5 µm into their column, and BS alone leaves upwards to its own bus so that no BR track crosses it. The X ties and the AZ buffer sit beside the shift block. The bridge is w = 4.06 µm, set from the level-8 error of the array bench on the extracted array at tt (−0.005 LSBm). `tools/array_couplings.py` reads the extracted netlist and gives, in the run on f8617b3:
 
 | node | to ground | to its own plate | to the other side's plates | to the other X | to the guard |
 |---|---|---|---|---|---|
-| XP | 2.65 fF | 1.50 fF | 0.17 fF | 0 | 4.30 fF |
-| XN | 3.12 fF | 1.55 fF | 0 | 0 | 3.73 fF |
+| XP | 3.24 fF | 2.20 fF | 0.18 fF | 0 | 5.30 fF |
+| XN | 3.73 fF | 2.26 fF | 0 | 0 | 4.58 fF |
 
-The coupling to its own plate lies beside the bridge and is taken up by its size. BS couples about 8.6 fF to driver nets that pass under Cs units (DN2 2.5 fF, DN1 1.5 fF, the rest under 1 fF each). The drivers move only while BS and BR are shorted, so this charge lands on both plates alike. One DN1 track runs alone under three N straps, on metal 2 about 4 µm below the metal 5 strap.
+The coupling to its own plate lies beside the bridge and is taken up by its size. The MSB 2 group's nets couple to the other side's plate (DP2 to N and DN2 to P, about 0.24 fF and 0.15 fF on the 3 × 3 µm array), which leaves that group about 0.1 % light and shows as a step of about 0.2 mV at x at code 4 in the coarse deck. The drivers move only while BS and BR are shorted, so the charge that BS takes from driver tracks under Cs lands on both plates alike.
 
-The preamp's input pair is an ABBA quad of 1.5 µm fingers that share their drains, with dummies at both ends, and its loads, sources and common-mode pairs are placed in mirrored pairs about the cell's axis. OUTP and OUTN carry 7.1 fF and 7.0 fF of wiring. The latch's input pair is a cross-coupled 2 × 2 quad with dummies and a substrate tap between its rows, and every other device sits in a mirrored pair, the output buffer's dummy copy included. Its inputs carry 2.3 fF and 2.4 fF, OP and ON 13.5 fF each.
+The preamp's first-stage input pair is an ABBA quad of 1.5 µm fingers that share their drains, with dummies at both ends, and the second-stage pair a quad of single 1 µm fingers with dummies. Loads, sources, neutralizing devices and offset ties sit in mirrored pairs about the cell's axis, and the output equalizer is two halves at the ends of the second stage's rows. Track lengths are trimmed so that the twin nets of each stage carry the same wiring. The latch's input pair is a cross-coupled 2 × 2 quad with dummies and a substrate tap between its rows, and every other device sits in a mirrored pair, the output buffer's dummy copy included.
 
 ![Capacitor array](doc/layout_cap_array.png)
 ![Preamplifier](doc/layout_preamp.png)
@@ -222,18 +222,18 @@ While rst_n is low the controller holds RST_B low and every switch open. The fir
 
 ### Budgets
 
-Power at 1 MS/s, tt, 1.8 V, with the drawn blocks extracted. The total is measured by the column bench. The split is from the static currents of each block at its own operating point, and the rest is switching.
+Power at 1 MS/s, tt, 1.8 V, with the drawn blocks extracted, from `signoff run signoff/column.toml` on a clean clone of f8617b3. The total is measured by the column bench. The split is from the static currents of each block at its own operating point, and the rest is switching.
 
 | part | current or energy | power |
 |---|---|---|
-| preamp: input pair 2 × 2 µA, common-mode feedback 1.2 µA, common-mode reference 0.22 µA | 5.4 µA | 9.8 µW |
+| preamp: first stage 2.2 µA, second stage 3.5 µA, no common-mode feedback | 5.9 µA | 10.7 µW |
 | column load (follower bias) | 2.2 µA | 4.0 µW |
-| bias reference (1 µA) and VBP branch (0.26 µA) | 1.26 µA | 2.3 µW |
-| latch, drivers, switch buffers, DAC charge, with the drawn wiring | about 3.3 pJ a conversion | 3.3 µW |
-| references, taken as drawn from VDD by their buffers | 0.27 µA each | 1.0 µW |
-| total measured by the column bench (specification 30 µW, own margin row 21 µW) | | 20.3 µW |
+| bias reference (0.25 µA) and VBP branch (0.13 µA) | 0.38 µA | 0.7 µW |
+| references, taken as drawn from VDD by their buffers | 0.39 µA each | 1.4 µW |
+| latch, drivers, switch buffers, DAC charge, with the drawn wiring | about 3.5 pJ a conversion | 3.5 µW |
+| total measured by the column bench (specification 30 µW, own margin row 21 µW) | 20.3 pJ a conversion | 20.3 µW |
 
-On the schematic the total was 18.1 µW. The drawn cells add wiring that switches with the strobes and the DAC: the latch carries 113 fF of wiring (20 fF of it on its clock), and the array's bottom-plate tracks and the reference nets inside it are now extracted. At ff_hot the column takes 23.6 µW and at ss_cold 19.2 µW, but the power row is stated at tt alone.
+The 4 × 4 µm array draws 0.39 µA from each reference where the 3 × 3 µm array drew 0.27 µA. The bias reference gave the room for it and for the second preamp stage: it took 1 µA and its VBP branch 0.24 µA before, with the same gate voltages. The power split was written from gm/C before the comparator's topology was chosen (see the design notes, section Unit size and comparator for the column yield). The column takes 19.4 µW at ss_cold, 20.3 µW at ss_hot and 22.0 µW at ff_hot, but the power row is stated at tt alone.
 
 Input-referred noise at x, estimated from .noise (ngspice has no periodic noise analysis) with the drawn blocks extracted. The follower and sampler spectrum is weighted by the correlated double sampling of two samples 12 cycles apart. The comparator parts are referred to x through alpha.
 

@@ -142,6 +142,8 @@ The higher common mode of attempt 2 widened the comparator offset at ff_hot on t
 
 **The noise bench held its amplifying preamp off the operating point.** The copy of the preamp that stands for the decision holds P and N through noiseless ties to the levels of the copy in offset storage. With 1 TΩ ties, 0.06 pA (tt) to 0.28 pA (ff, 85 C) of junction leakage from the open offset and X ties pulled P and N 63 mV to 283 mV low. The preamp gain then read 7.7 at tt and 4.0 at ss_hot instead of about 13, and at ff_hot the input pair was cut off and the estimate read several millivolts. The ties are now 1 GΩ, and alpha and the gain are taken at 100 kHz, above the 260 Hz pole that the ties make with the array. The gain is 13.5 to 14 at every corner, and the estimate fell from 0.58 mV to 0.50 mV at tt.
 
+**The dac deck read the two-stage preamp in saturation.** The deck loads the array with the preamp and steps the shift units with P − N far from balance. Amplifying there, the two-stage preamp saturated on steps of 3 mV to 25 mV at P − N, and the charge that its stages put back through the input pair bowed the transistor levels by about 0.1 LSBm (+0.11 LSBm at k = 5 at tt) against a flat model, which missed the 0.1 LSBm of model_agreement at tt and ss_cold. In the column PEQ shorts both stages' outputs while the DAC moves and every decision is made near balance, where the input capacitance is linear and divides x and the DAC steps alike. The deck now holds PEQ high, and the agreement is 0.0015 LSBm at tt.
+
 **The mismatch samples draw a sixth of the MIM card's unit mismatch.** The combined models that every bench loads give the MIM a sigma of 0.47 %·µm/√area, 0.15 % for a 3 × 3 µm unit, while the kit's MIM card gives 2.8 %·µm/√area, 0.93 %. The shift_levels row therefore understated the unit spread. The dac_card deck adds the difference, 0.918 % of a unit times the square root of the group's units, as one capacitor beside each group, in mismatch samples only. Its own row holds the worst shift level to 0.25 LSBm over 20 samples a corner, and it gave at most 0.13 LSBm (ff_hot).
 
 

@@ -13,55 +13,50 @@ Note that nine 3-bit codes sum to at most 63. A tile resolves LSBm steps from 0 
 
 ## Results
 
-The capacitor array and the comparator's two leaves (preamp and latch) are drawn in Magic, and every bench of the sign-off simulates their extracted netlists (capacitance only) at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, −20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). The pixel, row driver, column load, bias, sampler and DAC drivers are still schematics with estimated wires. The extracted column comes from `signoff run signoff/column.toml` on a clean clone of commit ab49559, which ended SIGNOFF PASS with both planted faults caught, and for the rows added since and the column bench's figures after its cost was cut, from `.ci/run` on a clean clone of commit 90c876f. That run ended SIGNOFF OPEN, with the two missed own rows column_yield and coarse_gain_error listed in `signoff/pending`, and gave the same figures as ab49559 for every other row except the power at tt (20.34 µW against 20.37 µW). The schematic column comes from `signoff sim signoff/column.toml dac dac_card comparator preamp_loop column column_2msps noise --schematic` on commit ef78f75, whose schematics and benches are the same, and from `signoff sim signoff/column.toml model --schematic` at the four corners on commit 36cf8c5. The logic rows come from Icarus and the stock OpenROAD flow. signoff words every analog row "met on the schematic", because each bench also holds undrawn cells.
+The capacitor array and the comparator's two leaves (preamp and latch) are drawn in Magic, and every bench of the sign-off simulates their extracted netlists (capacitance only) at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, −20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). The pixel, row driver, column load, bias, sampler and DAC drivers are still schematics with estimated wires. The array has 4 × 4 µm units and the comparator a two-stage preamp since commit afed6ae. Every figure below comes from `.ci/run` on a clean clone of afed6ae, which exited 0: cap_array, preamp and latch ended SIGNOFF PASS, and column ended SIGNOFF OPEN with every locked row met and five own rows missed, each listed in `signoff/pending`. The schematic figures of the earlier design are dropped, because its cells changed. The logic rows come from Icarus and the stock OpenROAD flow. signoff words every analog row "met on the schematic", because each bench also holds undrawn cells.
 
-| Row (limit) | Schematic | Extracted | Where (extracted) | Status |
-|---|---|---|---|---|
-| Shift levels within 0.25 LSBm of k/9 of the coarse step (20 mismatch samples) | 0.138 LSBm | 0.138 LSBm | ss_cold, sample 8 of 20 | met |
-| Own row: the same with the MIM card's unit mismatch of 0.93 % (20 samples) | 0.257 LSBm | 0.177 LSBm | ss_cold, sample 8 of 20 | met |
-| Comparator offset after cancellation ≤ 2 mV (20 mismatch samples) | 1.91 mV | 1.52 mV | ff_hot, sample 12 of 20 | met |
-| Offset-cancellation loop phase margin ≥ 60° | 93.8° | 92.8° | tt | met |
-| Own row: common-mode feedback loop phase margin ≥ 60° | 98.8° | 95.9° | ss_hot | met |
-| Own row: preamp output time constant ≤ 10 ns, latch as load | 5.99 ns | 9.19 ns | ss_hot | met |
-| 18 conversions at 1 MS/s correct, tt | 18 of 18 | 18 of 18 | tt | met |
-| 18 conversions at 1 MS/s correct, every corner | 18 of 18 | 18 of 18 | all four corners | met |
-| Own row: 18 conversions correct with fixed-seed mismatch, two samples a corner (with the MIM card's unit mismatch since 90c876f) | 18 of 18 | 18 of 18 | all eight samples | met |
-| Own row: 18 conversions correct, brightest fine cell nine times and then the darkest | 18 of 18 | 18 of 18 | all four corners | met |
-| Own row: sampler on-resistance ≤ 80 kΩ over the column range | | 49.7 kΩ | ss_cold | met |
-| Own row: level-dependent sampling error ≤ 0.8 mV at x | | 0.65 mV | ss_hot | met |
-| Own row: coarse-step gain error ≤ 0.3 mV at x | | 1.16 mV | ss_cold | missed (listed in `signoff/pending`) |
-| Own row: DAC settling error at the strobe ≤ 0.3 mV at x | | 0.16 mV | ss_hot | met |
-| Input-referred noise ≤ 1.5 mV rms (estimate from .noise) | 0.56 mV | 0.54 mV | ss_hot (0.51 mV at tt) | met |
-| Analog power ≤ 30 µW at 1 MS/s, tt | 18.1 µW | 20.3 µW | tt | met |
-| Own stretch row: analog power ≤ 21 µW at tt | 18.1 µW | 20.3 µW | tt | met |
-| 72 thresholds within 0.5 LSBm, worst of 100 draws (model) | 0.428 LSBm | 0.448 LSBm | ff_hot | met |
-| Model shift levels within 0.1 LSBm of the transistors' | 0.009 LSBm | 0.014 LSBm | ss_cold | met |
-| Own row: column yield ≥ 99 % at the column rows' margin, 1000 drawn columns (model) | | 71.0 % | ff_hot (90.7 % at tt) | missed (listed in `signoff/pending`) |
-| Controller bench failures = 0 | | 0 | Icarus | met |
-| Controller outputs unknown after reset = 0 | | 0 | Icarus | met |
-| Setup slack ≥ 0 at slow and fast corners, 5 % derate | | 4.61 ns | sky130hd, ss 100 C 1.60 V | met |
-| Hold slack ≥ 0 at slow and fast corners, 5 % derate | | 0.104 ns | sky130hd, ff −40 C 1.95 V | met |
-| Detailed-route violations = 0 | | 0 | sky130hd | met |
-| Stretch: PSNR ≥ 30 dB, full-range sinusoid through the model | 33.1 dB | 33.0 dB | tt (32.99 dB to 33.07 dB at the other corners) | met |
-| Stretch: 18 conversions at 2 MS/s correct, tt | 18 of 18 | 17 of 18 | tt | missed (listed in `signoff/pending`) |
+| Row (limit) | Figure | Where | Status |
+|---|---|---|---|
+| Shift levels within 0.25 LSBm of k/9 of the coarse step (20 mismatch samples) | 0.028 LSBm | ff_hot | met |
+| Own row: the same with the MIM card's unit mismatch of 0.70 % (20 samples) | 0.084 LSBm | ff_hot | met |
+| Comparator offset after cancellation ≤ 2 mV (20 mismatch samples) | 1.79 mV | ff_hot, sample 3 | met |
+| Own row: the same referred to x through each sample's alpha ≤ 1.1 mV | 3.17 mV | ff_hot, sample 3 | missed (listed) |
+| Offset-cancellation loop phase margin ≥ 60° | 62.0° | ss_cold | met |
+| Own row: gain of the common-mode path around the ties ≤ −20 dB | −36.8 dB | ss_cold | met |
+| Own row: preamp output time constant ≤ 10 ns, latch as load | 10.3 ns | ff_hot (8.4 ns to 9.1 ns elsewhere) | missed (listed) |
+| 18 conversions at 1 MS/s correct, tt | 18 of 18 | tt | met |
+| 18 conversions at 1 MS/s correct, every corner | 18 of 18 | all four corners | met |
+| Own row: 18 conversions correct with fixed-seed mismatch, two samples a corner | 16 of 18 | ss_cold, sample 1 (17 in sample 1 at tt and ss_hot) | missed (listed) |
+| Own row: 18 conversions correct, brightest fine cell nine times and then the darkest | 18 of 18 | all four corners | met |
+| Own row: sampler on-resistance ≤ 80 kΩ over the column range | 13.3 kΩ | ss_cold | met |
+| Own row: level-dependent sampling error ≤ 0.8 mV at x | 1.59 mV | ss_hot (0.31 mV to 0.38 mV elsewhere) | missed (listed) |
+| Own row: coarse-step gain error ≤ 0.3 mV at x | 0.19 mV | ff_hot | met |
+| Own row: DAC settling error at the strobe ≤ 0.3 mV at x | 0.001 mV | ss_cold | met |
+| Input-referred noise ≤ 1.5 mV rms (estimate from .noise) | 0.73 mV | ss_hot (0.68 mV at tt) | met |
+| Analog power ≤ 30 µW at 1 MS/s, tt | 20.3 µW | tt | met |
+| Own stretch row: analog power ≤ 21 µW at tt | 20.3 µW | tt | met |
+| 72 thresholds within 0.5 LSBm, worst of 100 draws (model) | 0.218 LSBm | ff_hot | met |
+| Model shift levels within 0.1 LSBm of the transistors' | 0.002 LSBm | ff_hot | met |
+| Own row: column yield ≥ 99 % at the column rows' margin, 1000 drawn columns (model) | 87.1 % | ss_hot (92.1 % at tt) | missed (listed) |
+| Controller bench failures = 0 | 0 | Icarus | met |
+| Controller outputs unknown after reset = 0 | 0 | Icarus | met |
+| Setup slack ≥ 0 at slow and fast corners, 5 % derate | 4.61 ns | sky130hd, ss 100 C 1.60 V | met |
+| Hold slack ≥ 0 at slow and fast corners, 5 % derate | 0.104 ns | sky130hd, ff −40 C 1.95 V | met |
+| Detailed-route violations = 0 | 0 | sky130hd | met |
+| Stretch: PSNR ≥ 30 dB, full-range sinusoid through the model | 32.8 dB | ff_hot (33.0 dB at tt) | met |
+| Stretch: 18 conversions at 2 MS/s correct, tt | 18 of 18 | tt | met |
 
-The schematic column of the two shift-level rows is not a design figure. The bridge is sized for the drawn array, whose X nodes carry extracted parasitics that the schematic no longer estimates, so the schematic's shift units weigh slightly too much. The comparator offset on the schematic is worst at ff_hot, where the preamp holds P and N near 1.32 V (see the design notes). On the extracted netlists its signed spread over 20 samples is 0.50 mV to 0.52 mV (one sigma) at tt, ss_cold and ss_hot and 0.74 mV at ff_hot, so the 2 mV row holds its 20 samples with 24 % margin but a 3-sigma offset at ff_hot would not.
+Over its 20 samples the comparator's signed offset spreads 0.51 mV (tt), 0.62 mV (ss_cold), 0.53 mV (ss_hot) and 0.54 mV (ff_hot) at P − N, one sigma, which is 0.89 mV, 1.07 mV, 0.91 mV and 0.95 mV at x with alpha near 0.57. On the 3 × 3 µm array with the one-stage preamp it was 0.94 mV to 1.39 mV at x. Its mean is −0.36 mV to −0.75 mV, mostly from the equalizer on the second stage's outputs. The column takes 19.4 µW at ss_cold, 20.3 µW at ss_hot and 22.0 µW at ff_hot, but the power row is stated at tt alone. The 2 MS/s bench now gives 18 of 18 at tt, with 25.4 µW.
 
-In the CI run on 90c876f the column bench placed every judged input within 0.037 LSBm of its fine-cell centre (ss_cold, sample 2), so the smallest distance of any input from a threshold was 0.46 LSBm. The sampler's Vs gate, swept at DC over the column range of 0.45 V to 1.35 V by its own deck, is at most 20.1 kΩ at tt, 49.7 kΩ at ss_cold, 34.8 kΩ at ss_hot and 13.1 kΩ at ff_hot, against its own row of 80 kΩ, which keeps BS settling to 0.05 mV within the sampling window. The release error P(cycle 8) − N(cycle 20) of the comparator bench was at most 0.006 mV at tt, 0.033 mV at ss_cold, 0.032 mV at ss_hot and 0.005 mV at ff_hot over 20 samples. The column takes 19.2 µW at ss_cold, 18.9 µW at ss_hot and 23.6 µW at ff_hot, but the power row is stated at tt alone. The drawn blocks add about 2.3 µW of switching power at tt.
+The controller's setup and hold slack are timed at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners on one SPEF. The stock flow extracts it once with the sky130hd platform's single set of RC rules (`rcx_patterns.rules`, nominal RC), which has no slow or fast RC corner, so the slow corner's wires are not slowed and the fast corner's not sped up. The 4.61 ns of setup slack leaves room for that. The 0.104 ns of hold slack at the fast corner has not been checked against a low-RC extraction. The flow also times the controller at 64 MHz.
 
-At 2 MS/s the drawn comparator gives 17 of 18 at tt (conversion 14, input B with k = 5, returns 4 for 5), where the schematic gave 18. The strobe trace of the bench (`tools/strobe_trace.py`) shows that neither the latch nor the controller's timing is at fault. At the last strobe of conversion 14, P − N is already −0.17 mV where the 1 MS/s bench sees +1.4 mV, the latch follows its input, and COMP reaches the controller 5.4 ns before the falling edge that captures it. Every B conversion at 64 MHz carries P − N about 1.6 mV low from the moment BS and BR are shorted. Each Vs window starts with BS stepping from the last conversion's shorted level, and at the end of the eight-cycle window (125 ns) the offset-storage loop and the common-mode feedback still hold both plates about 2.2 mV below their final level, against 0.12 mV at 1 MS/s. That error is frozen into Cs at the SHS release. For input A the errors on P and N nearly cancel, and conversion 12 carries the same error in the safe direction. The fix belongs to the preamp (a faster common-mode loop) or the timing (a longer Vs window), so the stretch row stays missed and listed. The flow now also times the controller at 64 MHz, with the COMP input budget taken from the drawn latch's decision time at ss_cold (3.36 ns, rounded up to 3.5 ns): setup slack 1.61 ns and hold slack 0.104 ns.
+The comparator and preamp_loop benches load P and N with a stand-in half array of their own (schematic MIMs of 4 × 4 µm and 20 fF of wiring a side), and not with the drawn array. Their comparator leaves are the extracted ones. The dac, dac_card, column and noise benches use the drawn array.
 
-The controller's setup and hold slack are timed at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners on one SPEF. The stock flow extracts it once with the sky130hd platform's single set of RC rules (`rcx_patterns.rules`, nominal RC), which has no slow or fast RC corner, so the slow corner's wires are not slowed and the fast corner's not sped up. The 4.61 ns of setup slack leaves room for that. The 0.104 ns of hold slack at the fast corner has not been checked against a low-RC extraction.
+The mismatch samples of the sign-off draw the combined models' MIM mismatch, 0.12 % a unit, while the kit's MIM card gives 0.70 % at 4 × 4 µm. The own row on the dac_card deck and the column deck's mismatch samples add the difference.
 
-The comparator and preamp_loop benches load P and N with a stand-in half array of their own (schematic MIMs and 20 fF of wiring a side), as before, and not with the drawn array, whose top plates carry about 70 fF more (see Budgets). Their comparator leaves are the extracted ones. The dac, dac_card, column and noise benches use the drawn array.
+`make column-sweep` last ran on the schematic of commit ca71ffc, before anything was drawn (`doc/column_sweep.md`), and `make crossings` on the schematic of commit 80a0533 (`doc/crossings.md`). Neither has been rerun on the present design: both were started on f8617b3 and stopped unfinished to keep the CI run's cores, so their records still describe the earlier design.
 
-The mismatch samples of the sign-off draw the combined models' MIM mismatch, 0.15 % a unit, while the kit's MIM card gives 0.93 %. The own row on the dac_card deck adds the difference, and the column_mismatch row has no such stand-in yet (listed in `signoff/pending`).
-
-`make column-sweep` ran the column bench for six pairs of fine-cell centres from 0.5 LSBm to 62.5 LSBm at tt and ss_cold, nominal and with two mismatch samples each, on the schematic of commit ca71ffc. All 36 runs gave 18 correct codes, and the worst input landed 0.030 LSBm from its centre (`doc/column_sweep.md`). It has not been rerun on the drawn blocks.
-
-`make crossings` ran the short bench of every block at five crossings of the supply and temperature ranges on the schematic of commit 80a0533 (slow and cold with nominal passives, fast and hot at 1.7 V, and slow transistors with low passives or fast ones with high passives). All 25 runs held their rows and the benches' own bounds (`doc/crossings.md`). It has not been rerun on the drawn blocks or the shorter load diodes.
-
-The datasheet (`doc/datasheet.md`) gives every row with its least, typical and greatest value over the corners, schematic and extracted side by side, in a table made by `tools/datasheet_table.py` from the two runs above. Its curves are made by `tools/plot_datasheet.py` (`make plots`) from the logs of the run on ab49559 and labelled with it.
+The datasheet (`doc/datasheet.md`) still carries the generated table and the curves of the earlier design, from the run on ab49559, beside a table of the present design's figures from the CI run on afed6ae.
 
 ![Column codes against the ideal quantizer](doc/column_codes.png)
 ![Shift levels](doc/shift_levels.png)
@@ -77,7 +72,7 @@ The model bench (`model` in `signoff/column.toml`, run as `python3 -m kedshift.b
 
 | simulation | what the model takes from it |
 |---|---|
-| AC run at 1 MHz of the array with the preamp and the dac bench's wire estimates, each net driven in turn, and a lone MIM of each drawn size | the capacitance matrix, the unit (19.85 fF at tt) and the bridge |
+| AC run at 1 MHz of the array with the preamp and the dac bench's wire estimates, each net driven in turn, and a lone MIM of each drawn size | the capacitance matrix, the unit (about 34.5 fF at tt) and the bridge |
 | the dac bench's deck | the transistors' shift levels k = 1 to 8 |
 | the comparator bench's deck | the residual offset at P − N |
 | the noise bench's deck and `tools/noise_estimate.py` | the sampled and the decision noise at x |
@@ -145,7 +140,7 @@ The preamp's first-stage input pair is an ABBA quad of 1.5 µm fingers that shar
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench at each corner, and with fixed-seed mismatch where a row asks for samples, and holds each figure to the locked limits in `signoff/column.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. `signoff/column.toml` holds the specification's rows and ends SIGNOFF PASS. It plants two faults: a duplicated shift in the controller's order (caught by the logic bench) and a bridge whose width is typed 3.6 µm instead of 3.06 µm in the schematic and the drawing (caught by the model's thresholds at all four corners, 0.88 LSBm at tt). The three drawn leaves have configurations of their own (`signoff/cap_array.toml`, `signoff/preamp.toml`, `signoff/latch.toml`), which end SIGNOFF PASS. The array's plants two more faults, a bridge drawn as a plain unit (caught by its level-8 row at all four corners) and a shift unit wired to the neighbouring MSB 2 track (caught by LVS). What is still open (a missed stretch row, the error budget at x, and the MIM mismatch that the kit's combined models understate) is written down in `signoff/pending`, the one place for it, and CI prints it.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench at each corner, and with fixed-seed mismatch where a row asks for samples, and holds each figure to the locked limits in `signoff/column.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. `signoff/column.toml` holds the specification's rows and the project's own, and ends SIGNOFF OPEN while own rows stay listed in `signoff/pending`: every locked row is met. It plants two faults: a duplicated shift in the controller's order (caught by the logic bench) and a bridge whose width is typed 4.6 µm instead of 4.06 µm in the schematic and the drawing (caught by the model's thresholds at all four corners, 0.66 LSBm at ff_hot). The three drawn leaves have configurations of their own (`signoff/cap_array.toml`, `signoff/preamp.toml`, `signoff/latch.toml`), which end SIGNOFF PASS. The array's plants two more faults, a bridge drawn as a plain unit (caught by its level-8 row at two of the four corners, 0.119 LSBm at ff_hot) and a shift unit wired to the neighbouring MSB 2 track (caught by LVS). What is still open is written down in `signoff/pending`, the one place for it, and CI prints it.
 
 ## Getting started
 
@@ -165,7 +160,7 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 | `python3 -m kedshift.image --synthetic NAME` | converts a built-in scene through the ideal quantizer, or through the model with `--params FILE`, reconstructs it and prints its PSNR (options in Model and reconstruction) |
 | `python3 tools/datasheet_table.py --schematic DIR --extracted DIR --schematic-run TEXT --extracted-run TEXT` | prints the datasheet's table from the `values.csv` of a schematic and an extracted run (each folder may be repeated for a run in parts) |
 
-`make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. On a clean clone of commit dfc67f2, with an empty HOME and nothing beside the clone, `.ci/run` took 1340 s on 8 cores (144 core-minutes). The column's sign-off took 1212 s of it and its two planted faults 35 s. One column run takes about 2.8 minutes at tt on an idle machine and 2.2 to 3.9 minutes while eight simulations share the machine in CI, where CI runs it 16 times. The yield bench takes about 6 minutes a corner there. Before the column bench's cost was cut, and with the yield still in the model bench, so that its planted fault reran the comparator samples at every corner, a clean CI run on 90c876f took 1988 s. The corner for `make column` can be changed with `CORNER=ss_cold`.
+`make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. On a clean clone of commit dfc67f2, with an empty HOME and nothing beside the clone, `.ci/run` took 1340 s on 8 cores (144 core-minutes). The column's sign-off took 1212 s of it and its two planted faults 35 s. One column run takes about 2.8 minutes at tt on an idle machine and 2.2 to 3.9 minutes while eight simulations share the machine in CI, where CI runs it 16 times. The yield bench takes about 6 minutes a corner there. Before the column bench's cost was cut, and with the yield still in the model bench, so that its planted fault reran the comparator samples at every corner, a clean CI run on 90c876f took 1988 s. On a clean clone of afed6ae, the present design, `.ci/run` took 2436 s, but `make column-tail`, `make column-sweep` and `make crossings` ran on the same 8 cores at lower priority for most of that time, so the figure is not the cost of CI alone and the 30-minute aim has not been checked on an idle machine for this design. The column's sign-off took 2256 s of it. The corner for `make column` can be changed with `CORNER=ss_cold`.
 
 `make column-sweep` runs the column bench for six pairs of inputs at tt and ss_cold, nominal and with two mismatch samples each, three simulations at a time. It is not part of CI. Its table goes to `build/column_sweep/table.csv` and its page to `doc/column_sweep.md`, and it fails when a run leaves no result.
 
@@ -249,23 +244,22 @@ Input-referred noise at x, estimated from .noise (ngspice has no periodic noise 
 
 The column rows judge codes with inputs 0.5 LSBm (2.78 mV) from a threshold and remove no offset, so a column converts every such input right only while each of its 63 decided thresholds lies within 2.78 mV of ideal at x. A sensor holds hundreds of columns, so the figure that counts is the share of columns that do, the column yield. The model's yield bench (`model_yield` in `signoff/column.toml`, run as `python3 -m kedshift.bench --yield`) draws 1000 columns at each corner. Each draw takes every unit of the array from the kit's MIM card (2.8 %·µm/√area at the drawn 3 × 3 µm, 0.93 % a unit) and a comparator offset from a normal distribution with the sigma of ten mismatch samples of the comparator deck, which the yield bench runs itself with the first ten seeds of the comparator_offset row. It then adds the nominal offset and the measured systematic terms, and counts the columns whose 63 thresholds all stay within the margin. The charge model supplies only the units' mismatch here, because the transistor benches behind the systematic terms already hold the array's nominal errors.
 
-Each term is measured apart, at each corner, on the extracted array, preamp and latch, from `.ci/run` on a clean clone of commit dfc67f2 (the run on 90c876f, where the model bench still printed the yield, gave the same figures):
+Each term is measured apart, at each corner, on the extracted array, preamp and latch, from `.ci/run` on a clean clone of commit afed6ae:
 
 | term (at x) | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| comparator sigma, ten samples (model's alpha) | model_yield (comparator deck) | 0.83 mV | 0.80 mV | 0.79 mV | 1.37 mV |
-| comparator sigma, upper end of its 90 % interval | model_yield | 1.37 mV | 1.32 mV | 1.30 mV | 2.25 mV |
-| comparator nominal offset | model_yield (comparator deck) | −0.15 mV | −0.05 mV | −0.15 mV | −0.21 mV |
-| level-dependent sampling error, worst of 0 to 400 mV | sampling | 0.40 mV | 0.54 mV | 0.65 mV | 0.37 mV |
-| coarse-step gain, worst of codes 1 to 7 | coarse | 0.79 mV | 1.16 mV | 0.78 mV | 1.09 mV |
-| DAC settling at the strobe, worst of codes 1 to 7 | coarse | 0.10 mV | 0.02 mV | 0.16 mV | 0.09 mV |
-| systematic error of a decided threshold (the three above with the shift levels), worst | model_yield | 0.61 mV | 1.31 mV | 1.28 mV | 1.05 mV |
-| column yield (own row, at least 99 %) | model_yield | 90.7 % | 85.6 % | 87.4 % | 71.0 % |
-| column yield with the sigma at the upper end of its interval | model_yield | 77.5 % | 76.4 % | 76.8 % | 54.7 % |
+| comparator sigma, ten samples (model's alpha) | model_yield (comparator deck) | 1.10 mV | 1.30 mV | 1.12 mV | 1.17 mV |
+| comparator nominal offset | model_yield (comparator deck) | −0.41 mV | −0.11 mV | −0.31 mV | −0.76 mV |
+| level-dependent sampling error, worst of 0 to 400 mV | sampling | 0.32 mV | 0.31 mV | 1.59 mV | 0.38 mV |
+| coarse-step gain, worst of codes 1 to 7 | coarse | 0.16 mV | 0.13 mV | 0.13 mV | 0.19 mV |
+| DAC settling at the strobe, worst of codes 1 to 7 | coarse | 0.000 mV | 0.001 mV | 0.000 mV | 0.000 mV |
+| systematic error of a decided threshold (the three above with the shift levels), worst | model_yield | 0.18 mV | 0.26 mV | 1.32 mV | 0.27 mV |
+| column yield (own row, at least 99 %) | model_yield | 92.1 % | 87.8 % | 87.1 % | 88.8 % |
+| column yield with the sigma at the upper end of its interval | model_yield | 74.0 % | 67.1 % | 69.0 % | 70.6 % |
 
-The units' mismatch sets a sigma near 1.04 mV at the 350 mV thresholds. It is a gain error of the MSB groups against Cs, so removing the common offset does not take it away. With no comparator spread the yield would be 97.5 % at tt and 91.5 % at ff_hot, and with no systematic terms 94.4 % and 81.6 %, so all three terms must shrink together, and the unit size and the comparator are to be chosen again. The ten samples give a lower sigma than the 20 of the comparator_offset row (0.44 mV against 0.52 mV at P − N at tt). With the 20-sample sigma the yield is 87.0 % at tt and 69.7 % at ff_hot. The row is listed in `signoff/pending`.
+The 4 × 4 µm units set a sigma near 0.79 mV at the 350 mV thresholds (1.04 mV with 3 × 3 µm). The comparator's spread now takes most of the margin: its ten samples read 0.59 mV to 0.71 mV at P − N, against 0.51 mV to 0.62 mV over the 20 samples of the comparator_offset row, and the model refers them to x through its own alpha (0.52 to 0.55), below the comparator bench's 0.57. The systematic terms are within 0.3 mV at every corner but ss_hot, where the sampling error takes 1.3 mV. The yield on the 3 × 3 µm array with the one-stage preamp was 90.7 %, 85.6 %, 87.4 % and 71.0 %. The row is listed in `signoff/pending`, and the design notes (section Unit size and comparator for the column yield) record the three attempts and the trade that limits it.
 
-The sampling deck samples x from 0 to 400 mV through the real pixel and sampler with the DAC at rest, and the coarse deck steps the DAC through each trial code n = 1 to 7 from the code that the search holds before it, with x = 0. Both read P − N with the preamp outputs shorted, because P − N lies up to 200 mV from balance there, and released outputs would run to the rails and pull P and N through the input pair's gate-drain capacitance by several millivolts, which no decision of the column sees. Both refer P − N to x through the local gain between 200 mV and 210 mV, so their sum is the systematic error of the threshold at n·Δ, while each term alone also carries the difference between that gain and the mean gain. The coarse-step gain misses the 0.3 mV that the plan budgeted and is listed. The yield bench runs both decks again, because benches share no results. The two decks take about 70 s and 150 s a corner, and the yield bench about 6 minutes in CI, most of it in the ten comparator samples. It is a bench of its own so that the planted fault, which reruns the model rows at every corner, does not rerun it.
+The sampling deck samples x from 0 to 400 mV through the real pixel and sampler with the DAC at rest, and reads the x that Cs and Cr hold, (P − BS) − (N − BR), just before AZ opens, against x read on the line. The coarse deck steps the DAC through each trial code n = 1 to 7 as the search reaches it, with x at the code's own level, so that each step is read near balance. Read far from balance, both decks carried the preamp's input capacitance, which no decision sees. By construction their difference at n·Δ is the threshold error there. The yield bench runs both decks again, because benches share no results, and takes about 6 minutes a corner in CI.
 
 `make column-tail` runs the column bench with ten mismatch samples at ff_hot and at ss_cold, each with the rest of the MIM card's unit mismatch added beside every group of units. On commit f141dba two of the ten ff_hot samples returned 17 of 18 (`doc/column_tail.md`): in sample 4 an input 2.7 mV above t(2, 2) came back as 1, and in sample 5 an input 2.8 mV below t(5, 4) came back as 5. All ten ss_cold samples and the eight samples of the sign-off gave 18. Each run tests 18 of the 63 thresholds, so this agrees with a yield between 70 % and 90 % but does not measure it.
 
@@ -273,10 +267,10 @@ The sampling deck samples x from 0 to 400 mV through the real pixel and sampler 
 
 | bench | deck | what it measures |
 |---|---|---|
-| dac | `benches/dac.sp` | DAC levels as differential top-plate steps, shift error against k/9 of the coarse step, driver settling, hold drift |
+| dac | `benches/dac.sp` | DAC levels as differential top-plate steps with the preamp's outputs equalized, shift error against k/9 of the coarse step, driver settling, hold drift |
 | dac_card | `benches/dac_card.sp` | the dac bench with the rest of the MIM card's unit mismatch added beside each group of units, in mismatch samples only |
-| comparator | `benches/comparator.sp` | offset after cancellation, one transient on the column's own sequence with steps on BS and BR, and the frozen release error |
-| preamp_loop | `benches/preamp_loop.sp` | Tian-probe loop gain of the cancellation loop and of the common-mode loop with the array as load, output common mode, tail Vds |
+| comparator | `benches/comparator.sp` | offset after cancellation at P − N and at x through the sample's own alpha, one transient on the column's own sequence with steps on BS and BR, and the frozen release error |
+| preamp_loop | `benches/preamp_loop.sp` | Tian-probe loop gain of the cancellation loop with the array as load and the peak gain of the common-mode path around the ties, output common mode, lower tail Vds |
 | column | `benches/column.sp` | pixel, column and co-simulated controller: a discarded dark conversion then 18 at 1 MS/s, codes, input placement, margins, power, and P − N, the preamp outputs and the COMP edge at every strobe (`tools/strobe_trace.py`) |
 | column_2msps | `benches/column_2msps.sp` | the same at 64 MHz |
 | sampler_ron | `benches/sampler_ron.sp` | DC sweep of the Vs gate's on-resistance over the column range |
@@ -286,8 +280,8 @@ The sampling deck samples x from 0 to 400 mV through the real pixel and sampler 
 | latch_decision | `benches/latch_decision.sp` | the drawn latch alone at 1.0 V common mode: decision time and sign for +1 mV and −1 mV (`signoff/latch.toml`) |
 | model | `python3 -m kedshift.bench` | the model's parameters from an AC run of the array and from the dac, comparator and noise decks at the corner, then its 72 thresholds over 100 draws, its shift levels against the transistors' and the PSNR of the full-range sinusoid |
 | model_yield | `python3 -m kedshift.bench --yield` | the model again with the comparator's spread from ten mismatch samples and the systematic terms from the sampling and coarse decks, then the column yield over 1000 drawn columns |
-| sampling | `benches/sampling.sp` | level-dependent sampling error at x, 0 to 400 mV through the real pixel and sampler with the DAC at rest |
-| coarse | `benches/coarse.sp` | coarse-step gain and DAC settling at x for each trial code 1 to 7, reached as the search reaches it |
+| sampling | `benches/sampling.sp` | level-dependent sampling error at x, 0 to 400 mV through the real pixel and sampler with the DAC at rest, read as the x that Cs and Cr hold before AZ opens, and the lag of BS and BR behind the line |
+| coarse | `benches/coarse.sp` | coarse-step gain and DAC settling at x for each trial code 1 to 7, reached as the search reaches it with x at the code's own level, so that each step is read near balance |
 | logic | `make logic-bench` | self-checking controller bench and reset test in Icarus |
 | flow | `flow/run.sh` | the controller through the stock OpenROAD flow on sky130hd |
 

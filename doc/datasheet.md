@@ -7,11 +7,11 @@ kedshift-column-sar is one column of the readout of a low-power compressive imag
 | conversion rate | 1 MS/s, 32 cycles of a 32 MHz clock |
 | input range | x = 0 to 0.4 V, with LSBm steps from 0 to 350 mV and one coarse bin from 350 mV to 400 mV |
 | coarse step and fine step | Δ = 50 mV, LSBm = 5.56 mV |
-| analog supply, references, bias | 1.7 V to 1.9 V, VREFP = 1.1 V, VREFN = 0.7 V, IBIAS = 1 µA |
+| analog supply, references, bias | 1.7 V to 1.9 V, VREFP = 1.1 V, VREFN = 0.7 V, IBIAS = 0.25 µA |
 | temperature | −20 C to 85 C |
-| analog power at 1 MS/s, tt | 20.4 µW (extracted) |
-| input-referred noise | 0.51 mV at tt, 0.54 mV at ss_hot (estimate from .noise) |
-| capacitor array | 66 MIM units of 3 × 3 µm (19.85 fF at tt) in a 72.1 × 60.6 µm cell |
+| analog power at 1 MS/s, tt | 20.3 µW, 20.3 pJ a conversion (extracted) |
+| input-referred noise | 0.68 mV at tt, 0.73 mV at ss_hot (estimate from .noise) |
+| capacitor array | 66 MIM units of 4 × 4 µm (about 34.5 fF at tt) in an 83.1 × 72.6 µm cell |
 
 Note that nine 3-bit codes sum to at most 63. A tile therefore resolves LSBm steps only from 0 to 350 mV, and above 350 mV every code is 7 whatever its shift, so the range from 350 mV to 400 mV is one coarse bin. The reconstruction places it at 375 mV.
 
@@ -21,7 +21,7 @@ Note that nine 3-bit codes sum to at most 63. A tile therefore resolves LSBm ste
 |---|---|---|
 | VDD, VSS | supply | analog supply |
 | VREFP, VREFN | reference | DAC references, 1.1 V and 0.7 V |
-| IBIAS | input | 1 µA reference current into the column's bias |
+| IBIAS | input | 0.25 µA reference current into the column's bias |
 | COL | inout | column line of the pixel array |
 | SHS, SHR | input | sample Vs on BS and Vr on BR, logic level |
 | CDS | input | short BS to BR for the conversion |
@@ -58,6 +58,9 @@ The shift of each pixel follows the row count modulo 3 and the column's strap:
 | 2 | 4 | 1 | 8 |
 
 ## Characteristics
+
+The present design (4 × 4 µm units, two-stage comparator) was signed off by `.ci/run` on a clean clone of afed6ae, and its figures, one per row at the worst corner, are in the README's section Results. The tables and curves below are still those of the earlier design (3 × 3 µm units, one-stage preamp) and have not been regenerated.
+
 
 Every row of the specification and the project's own rows are below, with the least, typical and greatest value over the four corners: tt (1.8 V, 27 C), ss_cold (1.7 V, −20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). Typical is the value at tt, or the median of the tt samples for rows with mismatch samples. Mismatch samples use fixed seeds. The extracted column has the array, the preamp and the latch extracted from their layouts (capacitance only) and the other blocks as schematics with estimated wires. The schematic column has every block as a schematic, with the wire estimates that the benches keep between cells, so its shift-level rows are not design figures: the bridge is sized for the extracted X node, which the schematic no longer estimates.
 
@@ -141,8 +144,8 @@ A full-range sinusoid (0 to 400 mV) converted through the model at tt with its n
 
 | block | size | DRC, LVS |
 |---|---|---|
-| cap_array | 72.1 × 60.6 µm | 0 errors, match |
-| preamp | 39.7 × 52.8 µm | 0 errors, match |
+| cap_array | 83.1 × 72.6 µm | 0 errors, match |
+| preamp | 39.7 × 53.6 µm | 0 errors, match |
 | latch | 35.0 × 27.8 µm | 0 errors, match |
 
 ![Capacitor array](layout_cap_array.png)

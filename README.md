@@ -81,12 +81,12 @@ It writes the model's parameter file (`params.json`) into its run folder and pri
 
 | corner | threshold error, worst / median draw (≤ 0.5 LSBm) | shift levels, model / transistors, worst | agreement (≤ 0.1 LSBm) | PSNR (≥ 30 dB) | alpha | offset at x | noise at x, sampled / decision |
 |---|---|---|---|---|---|---|---|
-| tt | 0.436 / 0.162 LSBm | 0.035 / 0.036 LSBm | 0.001 LSBm | 33.0 dB | 0.527 | −0.15 mV | 0.34 / 0.38 mV |
-| ss_cold | 0.427 / 0.164 LSBm | 0.033 / 0.023 LSBm | 0.014 LSBm | 33.1 dB | 0.523 | −0.05 mV | 0.29 / 0.33 mV |
-| ss_hot | 0.428 / 0.164 LSBm | 0.033 / 0.031 LSBm | 0.004 LSBm | 33.0 dB | 0.537 | −0.15 mV | 0.35 / 0.41 mV |
-| ff_hot | 0.448 / 0.164 LSBm | 0.037 / 0.038 LSBm | 0.002 LSBm | 33.0 dB | 0.512 | −0.21 mV | 0.41 / 0.50 mV |
+| tt | 0.208 / 0.116 LSBm | 0.020 / 0.020 LSBm | 0.002 LSBm | 33.0 dB | 0.537 | −0.41 mV | 0.52 / 0.44 mV |
+| ss_cold | 0.205 / 0.114 LSBm | 0.020 / 0.020 LSBm | 0.001 LSBm | 33.1 dB | 0.549 | −0.11 mV | 0.49 / 0.41 mV |
+| ss_hot | 0.205 / 0.114 LSBm | 0.020 / 0.020 LSBm | 0.001 LSBm | 33.0 dB | 0.551 | −0.31 mV | 0.53 / 0.50 mV |
+| ff_hot | 0.218 / 0.117 LSBm | 0.020 / 0.020 LSBm | 0.002 LSBm | 32.8 dB | 0.525 | −0.76 mV | 0.62 / 0.52 mV |
 
-Without mismatch the 72 thresholds lie within 0.07 LSBm of ideal, so the row is taken almost entirely by unit mismatch, mostly as the gain error of the MSB groups against Cs at the full-scale levels. The ideal array with the same draws gives 0.37 LSBm. The extracted units carry about 0.93 fF each from their via2 tab and metal 2 to their own top plate, so the ratios hold. The termination unit's share cannot be told apart from the plate's coupling to its reference net, and the model gives it the mean of its side's MSB units. X carries 18.2 fF beside its MIMs, of which 1.50 fF goes to its own plate, 0.17 fF (XP) or none (XN) to the other side's plates and none to the other X.
+The table comes from `.ci/run` on a clean clone of afed6ae, with the 4 × 4 µm array (a lone unit is 34.4 fF at tt). On the earlier 3 × 3 µm array, without mismatch the 72 thresholds lay within 0.07 LSBm of ideal, so the row was taken almost entirely by unit mismatch, mostly as the gain error of the MSB groups against Cs at the full-scale levels, and the ideal array with the same draws gave 0.37 LSBm. Those two figures have not been taken again for the 4 × 4 µm array. The extracted units carry about 0.93 fF each from their via2 tab and metal 2 to their own top plate, so the ratios hold. The termination unit's share cannot be told apart from the plate's coupling to its reference net, and the model gives it the mean of its side's MSB units. X carries 18.2 fF beside its MIMs, of which 1.50 fF goes to its own plate, 0.17 fF (XP) or none (XN) to the other side's plates and none to the other X.
 
 `python3 -m kedshift.image` converts a scene through the model, reconstructs it and prints `psnr_db = N`:
 

@@ -261,7 +261,7 @@ The 4 × 4 µm units set a sigma near 0.79 mV at the 350 mV thresholds (1.04 mV 
 
 The sampling deck samples x from 0 to 400 mV through the real pixel and sampler with the DAC at rest, and reads the x that Cs and Cr hold, (P − BS) − (N − BR), just before AZ opens, against x read on the line. The coarse deck steps the DAC through each trial code n = 1 to 7 as the search reaches it, with x at the code's own level, so that each step is read near balance. Read far from balance, both decks carried the preamp's input capacitance, which no decision sees. By construction their difference at n·Δ is the threshold error there. The yield bench runs both decks again, because benches share no results, and takes about 6 minutes a corner in CI.
 
-`make column-tail` runs the column bench with ten mismatch samples at ff_hot and at ss_cold, each with the rest of the MIM card's unit mismatch added beside every group of units. On commit f141dba two of the ten ff_hot samples returned 17 of 18 (`doc/column_tail.md`): in sample 4 an input 2.7 mV above t(2, 2) came back as 1, and in sample 5 an input 2.8 mV below t(5, 4) came back as 5. All ten ss_cold samples and the eight samples of the sign-off gave 18. Each run tests 18 of the 63 thresholds, so this agrees with a yield between 70 % and 90 % but does not measure it.
+`make column-tail` runs the column bench with ten mismatch samples at ff_hot and at ss_cold, each with the rest of the MIM card's unit mismatch added beside every group of units. On commit f8617b3, whose column is the present one, 20 of its 22 runs gave 18 of 18 (`doc/column_tail.md`). ss_cold sample 1 returned 16, the same sample that misses in the sign-off's own mismatch runs. ff_hot sample 7 left no result, because its simulation was stopped by hand while CI ran, so the target ended with an error and that sample is untested. On the earlier design two of the ten ff_hot samples returned 17. Each run tests 18 of the 63 thresholds, so this agrees with the model's yield of 87 % to 92 % but does not measure it.
 
 ## Benches
 

@@ -9,38 +9,38 @@ adds the rest of the MIM card's unit mismatch beside each group of units, as the
 Each run tests 18 of the 63 decided thresholds, so a run that passes does not show that its column
 converts every input right. The model's column yield covers all 63.
 
-The table was made by `make column-sweep COLUMN_SWEEP_PAIRS='16.5:40.5' COLUMN_SWEEP_CORNERS=ff_hot,ss_cold COLUMN_SWEEP_SAMPLES=10` on commit f141dba.
+The table was made by `make column-sweep COLUMN_SWEEP_PAIRS='16.5:40.5' COLUMN_SWEEP_CORNERS=ff_hot,ss_cold COLUMN_SWEEP_SAMPLES=10` on commit f8617b3.
 
 | result | value |
 |---|---|
 | runs | 22 |
-| runs that failed or left no result | 0 |
+| runs that failed or left no result | 1 |
 | runs with all 18 codes correct | 20 |
 | misplaced inputs | 0 |
-| worst placement | 0.040 LSBm (pair 16.5, 40.5, ff_hot, sample 8) |
-| smallest margin to a threshold | 0.460 LSBm |
+| worst placement | 0.052 LSBm (pair 16.5, 40.5, ss_cold, sample 5) |
+| smallest margin to a threshold | 0.448 LSBm |
 
 | xa (LSBm) | xb (LSBm) | corner | sample | correct codes | misplaced inputs | worst placement (LSBm) | smallest margin (LSBm) |
 |---|---|---|---|---|---|---|---|
-| 16.5 | 40.5 | ff_hot | nominal | 18 | 0 | 0.011 | 0.489 |
-| 16.5 | 40.5 | ff_hot | 1 | 18 | 0 | 0.036 | 0.464 |
-| 16.5 | 40.5 | ff_hot | 2 | 18 | 0 | 0.015 | 0.485 |
-| 16.5 | 40.5 | ff_hot | 3 | 18 | 0 | 0.032 | 0.468 |
-| 16.5 | 40.5 | ff_hot | 4 | 17 | 0 | 0.014 | 0.486 |
-| 16.5 | 40.5 | ff_hot | 5 | 17 | 0 | 0.011 | 0.489 |
-| 16.5 | 40.5 | ff_hot | 6 | 18 | 0 | 0.013 | 0.486 |
-| 16.5 | 40.5 | ff_hot | 7 | 18 | 0 | 0.015 | 0.485 |
-| 16.5 | 40.5 | ff_hot | 8 | 18 | 0 | 0.040 | 0.460 |
-| 16.5 | 40.5 | ff_hot | 9 | 18 | 0 | 0.013 | 0.487 |
-| 16.5 | 40.5 | ff_hot | 10 | 18 | 0 | 0.010 | 0.490 |
-| 16.5 | 40.5 | ss_cold | nominal | 18 | 0 | 0.016 | 0.484 |
-| 16.5 | 40.5 | ss_cold | 1 | 18 | 0 | 0.026 | 0.474 |
-| 16.5 | 40.5 | ss_cold | 2 | 18 | 0 | 0.037 | 0.463 |
-| 16.5 | 40.5 | ss_cold | 3 | 18 | 0 | 0.025 | 0.475 |
-| 16.5 | 40.5 | ss_cold | 4 | 18 | 0 | 0.033 | 0.468 |
-| 16.5 | 40.5 | ss_cold | 5 | 18 | 0 | 0.026 | 0.474 |
-| 16.5 | 40.5 | ss_cold | 6 | 18 | 0 | 0.028 | 0.472 |
-| 16.5 | 40.5 | ss_cold | 7 | 18 | 0 | 0.025 | 0.475 |
-| 16.5 | 40.5 | ss_cold | 8 | 18 | 0 | 0.021 | 0.479 |
-| 16.5 | 40.5 | ss_cold | 9 | 18 | 0 | 0.012 | 0.488 |
-| 16.5 | 40.5 | ss_cold | 10 | 18 | 0 | 0.030 | 0.470 |
+| 16.5 | 40.5 | ff_hot | nominal | 18 | 0 | 0.018 | 0.482 |
+| 16.5 | 40.5 | ff_hot | 1 | 18 | 0 | 0.012 | 0.488 |
+| 16.5 | 40.5 | ff_hot | 2 | 18 | 0 | 0.052 | 0.448 |
+| 16.5 | 40.5 | ff_hot | 3 | 18 | 0 | 0.018 | 0.482 |
+| 16.5 | 40.5 | ff_hot | 4 | 18 | 0 | 0.019 | 0.480 |
+| 16.5 | 40.5 | ff_hot | 5 | 18 | 0 | 0.022 | 0.478 |
+| 16.5 | 40.5 | ff_hot | 6 | 18 | 0 | 0.043 | 0.457 |
+| 16.5 | 40.5 | ff_hot | 7 | missing | | | |
+| 16.5 | 40.5 | ff_hot | 8 | 18 | 0 | 0.041 | 0.459 |
+| 16.5 | 40.5 | ff_hot | 9 | 18 | 0 | 0.020 | 0.480 |
+| 16.5 | 40.5 | ff_hot | 10 | 18 | 0 | 0.016 | 0.484 |
+| 16.5 | 40.5 | ss_cold | nominal | 18 | 0 | 0.029 | 0.471 |
+| 16.5 | 40.5 | ss_cold | 1 | 16 | 0 | 0.018 | 0.482 |
+| 16.5 | 40.5 | ss_cold | 2 | 18 | 0 | 0.047 | 0.453 |
+| 16.5 | 40.5 | ss_cold | 3 | 18 | 0 | 0.015 | 0.485 |
+| 16.5 | 40.5 | ss_cold | 4 | 18 | 0 | 0.022 | 0.478 |
+| 16.5 | 40.5 | ss_cold | 5 | 18 | 0 | 0.052 | 0.448 |
+| 16.5 | 40.5 | ss_cold | 6 | 18 | 0 | 0.029 | 0.471 |
+| 16.5 | 40.5 | ss_cold | 7 | 18 | 0 | 0.023 | 0.477 |
+| 16.5 | 40.5 | ss_cold | 8 | 18 | 0 | 0.033 | 0.467 |
+| 16.5 | 40.5 | ss_cold | 9 | 18 | 0 | 0.011 | 0.489 |
+| 16.5 | 40.5 | ss_cold | 10 | 18 | 0 | 0.023 | 0.477 |

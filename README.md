@@ -160,7 +160,7 @@ On a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, Yosys, 
 | `python3 -m kedshift.image --synthetic NAME` | converts a built-in scene through the ideal quantizer, or through the model with `--params FILE`, reconstructs it and prints its PSNR (options in Model and reconstruction) |
 | `python3 tools/datasheet_table.py --schematic DIR --extracted DIR --schematic-run TEXT --extracted-run TEXT` | prints the datasheet's table from the `values.csv` of a schematic and an extracted run (each folder may be repeated for a run in parts) |
 
-`make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. On a clean clone of commit dfc67f2, with an empty HOME and nothing beside the clone, `.ci/run` took 1340 s on 8 cores (144 core-minutes). The column's sign-off took 1212 s of it and its two planted faults 35 s. One column run takes about 2.8 minutes at tt on an idle machine and 2.2 to 3.9 minutes while eight simulations share the machine in CI, where CI runs it 16 times. The yield bench takes about 6 minutes a corner there. Before the column bench's cost was cut, and with the yield still in the model bench, so that its planted fault reran the comparator samples at every corner, a clean CI run on 90c876f took 1988 s. On a clean clone of afed6ae, the present design, `.ci/run` took 2436 s, but `make column-tail`, `make column-sweep` and `make crossings` ran on the same 8 cores at lower priority for most of that time, so the figure is not the cost of CI alone and the 30-minute aim has not been checked on an idle machine for this design. The column's sign-off took 2256 s of it. The corner for `make column` can be changed with `CORNER=ss_cold`.
+`make signoff` runs the whole sign-off, and `.ci/run` runs `make test` followed by `signoff run` on every configuration in `signoff/`. On a clean clone of commit dfc67f2, with an empty HOME and nothing beside the clone, `.ci/run` took 1340 s on 8 cores (144 core-minutes). The column's sign-off took 1212 s of it and its two planted faults 35 s. One column run takes about 2.8 minutes at tt on an idle machine and 2.2 to 3.9 minutes while eight simulations share the machine in CI, where CI runs it 16 times. The yield bench takes about 6 minutes a corner there. Before the column bench's cost was cut, and with the yield still in the model bench, so that its planted fault reran the comparator samples at every corner, a clean CI run on 90c876f took 1988 s. On a clean clone of afed6ae, the present design, `.ci/run` took 2436 s, but `make column-tail`, `make column-sweep` and `make crossings` ran on the same 8 cores at lower priority for most of that time, so the figure is not the cost of CI alone. On an otherwise idle machine `.ci/run` on a clean clone of a8d371e had not finished after 31 minutes, so CI on this design is above the 30-minute aim, which is listed in `signoff/pending`. The column's sign-off took 2256 s of it. The corner for `make column` can be changed with `CORNER=ss_cold`.
 
 `make column-sweep` runs the column bench for six pairs of inputs at tt and ss_cold, nominal and with two mismatch samples each, three simulations at a time. It is not part of CI. Its table goes to `build/column_sweep/table.csv` and its page to `doc/column_sweep.md`, and it fails when a run leaves no result.
 

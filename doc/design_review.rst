@@ -146,3 +146,8 @@ The array, the preamp and the latch are drawn, and figures come from ``signoff r
      - serious
      - The column bench caps its time step at 4 ns, moves the sampler's on-resistance to a DC deck of its own, places its inputs with one Newton step in a preamble of five conversions and saves only the nodes that its figures use. A run takes about 2.8 minutes at tt instead of 4.4. The tail of the mismatch spread runs outside CI (``make column-tail``).
      - ``.ci/run`` on a clean clone of dfc67f2: 1340 s on 8 cores, with column runs of 2.2 to 3.9 minutes each among eight parallel simulations. The README gives the cost of one column run and of the whole CI.
+   * - D1
+     - At 2 MS/s inputs near either end of the range convert wrongly, which the bench's two mid-range inputs hid.
+     - minor
+     - Not fixed. The stretch row is written as missed.
+     - Listed in ``signoff/pending`` (column-2msps-range).

@@ -21,7 +21,7 @@ The capacitor array and the comparator's two leaves (preamp and latch) are drawn
 | Own row: the same with the MIM card's unit mismatch of 0.70 % (20 samples) | 0.084 LSBm | ff_hot | met |
 | Comparator offset after cancellation ≤ 2 mV (20 mismatch samples) | 1.79 mV | ff_hot, sample 3 | met |
 | Own row: the same referred to x through each sample's alpha ≤ 1.1 mV | 3.17 mV | ff_hot, sample 3 | missed (listed) |
-| Offset-cancellation loop phase margin ≥ 60° | 62.0° | ss_cold | met |
+| Offset-cancellation loop phase margin ≥ 60° | 62.0° | ss_cold | met at the four corners, but below 60° at two crossings, ss with low R and C at −20 C and ff at 1.9 V and −20 C (listed) |
 | Own row: gain of the common-mode path around the ties ≤ −20 dB | −36.8 dB | ss_cold | met |
 | Own row: preamp output time constant ≤ 10 ns, latch as load | 10.3 ns | ff_hot (8.4 ns to 9.1 ns elsewhere) | missed (listed) |
 | 18 conversions at 1 MS/s correct, tt | 18 of 18 | tt | met |
@@ -44,9 +44,9 @@ The capacitor array and the comparator's two leaves (preamp and latch) are drawn
 | Hold slack ≥ 0 at slow and fast corners, 5 % derate | 0.104 ns | sky130hd, ff −40 C 1.95 V | met |
 | Detailed-route violations = 0 | 0 | sky130hd | met |
 | Stretch: PSNR ≥ 30 dB, full-range sinusoid through the model | 32.8 dB | ff_hot (33.0 dB at tt) | met |
-| Stretch: 18 conversions at 2 MS/s correct, tt | 18 of 18 | tt | met |
+| Stretch: 18 conversions at 2 MS/s correct, tt | 18 of 18 only at the bench's inputs of 91.7 mV and 225 mV | tt | missed (listed) |
 
-Over its 20 samples the comparator's signed offset spreads 0.51 mV (tt), 0.62 mV (ss_cold), 0.53 mV (ss_hot) and 0.54 mV (ff_hot) at P − N, one sigma, which is 0.89 mV, 1.07 mV, 0.91 mV and 0.95 mV at x with alpha near 0.57. On the 3 × 3 µm array with the one-stage preamp it was 0.94 mV to 1.39 mV at x. Its mean is −0.36 mV to −0.75 mV, mostly from the equalizer on the second stage's outputs. The column takes 19.4 µW at ss_cold, 20.3 µW at ss_hot and 22.0 µW at ff_hot, but the power row is stated at tt alone. The 2 MS/s bench now gives 18 of 18 at tt, with 25.4 µW.
+Over its 20 samples the comparator's signed offset spreads 0.51 mV (tt), 0.62 mV (ss_cold), 0.53 mV (ss_hot) and 0.54 mV (ff_hot) at P − N, one sigma, which is 0.89 mV, 1.07 mV, 0.91 mV and 0.95 mV at x with alpha near 0.57. On the 3 × 3 µm array with the one-stage preamp it was 0.94 mV to 1.39 mV at x. Its mean is −0.36 mV to −0.75 mV, mostly from the equalizer on the second stage's outputs. The column takes 19.4 µW at ss_cold, 20.3 µW at ss_hot and 22.0 µW at ff_hot, but the power row is stated at tt alone. The 2 MS/s bench gives 18 of 18 at tt with 25.4 µW, but only for its two mid-range inputs. Inputs near either end of the range convert wrongly at 2 MS/s, because the column line has not settled and P and N have not recovered from the kick of SHS and SHR when the 125 ns sampling windows close. The bench reads x on the line, so it counts the line's own settling as input and does not show this.
 
 The controller's setup and hold slack are timed at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners on one SPEF. The stock flow extracts it once with the sky130hd platform's single set of RC rules (`rcx_patterns.rules`, nominal RC), which has no slow or fast RC corner, so the slow corner's wires are not slowed and the fast corner's not sped up. The 4.61 ns of setup slack leaves room for that. The 0.104 ns of hold slack at the fast corner has not been checked against a low-RC extraction. The flow also times the controller at 64 MHz.
 
@@ -179,7 +179,7 @@ The comparator is a two-stage static preamplifier with input offset storage arou
 | VDD, VSS | supply | analog supply, 1.7 V to 1.9 V |
 | VREFP, VREFN | reference | 1.1 V and 0.7 V |
 | IBIAS | input | 0.25 µA reference current |
-| COL | inout | column line |
+| COL | inout | column line, 0.6 pF in every bench (the figures hold with that load, and a 1.5 pF line gives wrong codes at ss_hot) |
 | SHS, SHR, CDS, AZ, PEQ, COMPCLK | input | controller phases, logic level |
 | MSB2..MSB0, THERM7..THERM0 | input | SAR bits and shift thermometer, logic level |
 | COMP | output | 1 when P > N at the strobe |
@@ -230,15 +230,7 @@ Power at 1 MS/s, tt, 1.8 V, with the drawn blocks extracted, from `signoff run s
 
 The 4 × 4 µm array draws 0.39 µA from each reference where the 3 × 3 µm array drew 0.27 µA. The bias reference gave the room for it and for the second preamp stage: it took 1 µA and its VBP branch 0.24 µA before, with the same gate voltages. The power split was written from gm/C before the comparator's topology was chosen (see the design notes, section Unit size and comparator for the column yield). The column takes 19.4 µW at ss_cold, 20.3 µW at ss_hot and 22.0 µW at ff_hot, but the power row is stated at tt alone.
 
-Input-referred noise at x, estimated from .noise (ngspice has no periodic noise analysis) with the drawn blocks extracted. The follower and sampler spectrum is weighted by the correlated double sampling of two samples 12 cycles apart. The comparator parts are referred to x through alpha.
-
-| part | tt | ss_hot |
-|---|---|---|
-| follower, load and sampler, two samples | 0.22 mV | 0.23 mV |
-| top-plate release on P and N (offset storage loop) | 0.26 mV | 0.26 mV |
-| preamp at the decision | 0.37 mV | 0.41 mV |
-| latch (integration over 1 ns assumed) | 0.10 mV | 0.06 mV |
-| total (specification 1.5 mV) | 0.51 mV | 0.54 mV |
+Input-referred noise at x is estimated from .noise (ngspice has no periodic noise analysis) with the drawn blocks extracted. The total is the root sum of squares of four parts: the follower, load and sampler, whose spectrum is weighted by the correlated double sampling of two samples 12 cycles apart, the top-plate release on P and N, the preamp at the decision and the latch (integration over 1 ns assumed). The comparator parts are referred to x through alpha. In `.ci/run` on a clean clone of afed6ae the total was 0.68 mV at tt and 0.73 mV at ss_hot, against the specification's 1.5 mV. The parts of that run were not kept.
 
 ### Column yield
 

@@ -11,6 +11,7 @@ kedshift-column-sar is one column of the readout of a low-power compressive imag
 | temperature | −20 C to 85 C |
 | analog power at 1 MS/s, tt | 20.3 µW, 20.3 pJ a conversion (extracted) |
 | input-referred noise | 0.68 mV at tt, 0.73 mV at ss_hot (estimate from .noise) |
+| column line load | 0.6 pF on COL, with which every figure here holds; a 1.5 pF line gives wrong codes at ss_hot |
 | capacitor array | 66 MIM units of 4 × 4 µm (about 34.5 fF at tt) in an 83.1 × 72.6 µm cell |
 
 Note that nine 3-bit codes sum to at most 63. A tile therefore resolves LSBm steps only from 0 to 350 mV, and above 350 mV every code is 7 whatever its shift, so the range from 350 mV to 400 mV is one coarse bin. The reconstruction places it at 375 mV.
@@ -90,7 +91,7 @@ Every row of the specification and the project's own rows are below, with the le
 | analog_power_margin (stretch) | ≤ 21 | 18.12 | 18.12 | 18.12 | 20.37 | 20.37 | 20.37 | uW |
 | shift_levels_card_mismatch | ≤ 0.25 | 0.00979 | 0.112 | 0.2567 | 0.01772 | 0.04865 | 0.1775 | LSBm |
 
-The noise row is an estimate from .noise, because ngspice has no periodic noise analysis: the follower and sampler spectrum is weighted by the double sampling, and the comparator's parts are referred to x through alpha. The model rows come from the Python model, whose parameters come from simulations of the extracted array at each corner. The power row is stated at tt alone. The 2 MS/s stretch row is missed (17 of 18 at tt with the drawn comparator), because the top plates are still settling when Vs is sampled at that rate (see the README).
+The noise row is an estimate from .noise, because ngspice has no periodic noise analysis: the follower and sampler spectrum is weighted by the double sampling, and the comparator's parts are referred to x through alpha. The model rows come from the Python model, whose parameters come from simulations of the extracted array at each corner. The power row is stated at tt alone. The 2 MS/s stretch row is missed. The run above gave 17 of 18 at tt. On the present design the bench's two inputs (91.7 mV and 225 mV) give 18 of 18 at tt, but inputs near either end of the range convert wrongly at 2 MS/s (see the README's section Results).
 
 The table above comes from the run on ab49559. The rows added since, on the extracted array, preamp and latch, come from `.ci/run` on a clean clone of commit 90c876f, where the column bench already ran with its shorter preamble and 4 ns step (its rows gave the same codes, and the power at tt is 20.34 µW there):
 

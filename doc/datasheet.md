@@ -91,7 +91,7 @@ Every row of the specification and the project's own rows are below, with the le
 | analog_power_margin (stretch) | ≤ 21 | 18.12 | 18.12 | 18.12 | 20.37 | 20.37 | 20.37 | uW |
 | shift_levels_card_mismatch | ≤ 0.25 | 0.00979 | 0.112 | 0.2567 | 0.01772 | 0.04865 | 0.1775 | LSBm |
 
-The noise row is an estimate from .noise, because ngspice has no periodic noise analysis: the follower and sampler spectrum is weighted by the double sampling, and the comparator's parts are referred to x through alpha. The model rows come from the Python model, whose parameters come from simulations of the extracted array at each corner. The power row is stated at tt alone. The 2 MS/s stretch row is missed. The run above gave 17 of 18 at tt. On the present design the bench's two inputs (91.7 mV and 225 mV) give 18 of 18 at tt, but inputs near either end of the range convert wrongly at 2 MS/s (see the README's section Results).
+The noise row is an estimate from .noise, because ngspice has no periodic noise analysis: the follower and sampler spectrum is weighted by the double sampling, and the comparator's parts are referred to x through alpha. The model rows come from the Python model, whose parameters come from simulations of the extracted array at each corner. The power row is stated at tt alone. The 2 MS/s stretch row is missed. On the present design the bench's two inputs (91.7 mV and 225 mV) give 18 of 18 at tt, but inputs near either end of the range convert wrongly at 2 MS/s (see the README's section Results).
 
 The table above comes from the run on ab49559. The rows added since, on the extracted array, preamp and latch, come from `.ci/run` on a clean clone of commit 90c876f, where the column bench already ran with its shorter preamble and 4 ns step (its rows gave the same codes, and the power at tt is 20.34 µW there):
 
